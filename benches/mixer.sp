@@ -1,0 +1,31 @@
+hagmix conversion gain, rf imbalance, lo isolation and power
+.include ../spice/hagmix.spice
+
+.param prf=-30 plo=0
+.param vrf={sqrt(8*50*1e-3*pwr(10,prf/10))}
+.param vlo={sqrt(8*50*1e-3*pwr(10,plo/10))}
+
+vcc vcc 0 {vdd}
+vrf rf_src 0 dc 0 sin(0 {vrf} 77.5g)
+rrf rf_src rf_in 50
+vlo lo_src 0 dc 0 sin(0 {vlo} 77g)
+rlo lo_src lo_in 50
+rload out_p out_n 100
+xdut rf_in lo_in out_p out_n vcc 0 hagmix
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out_p) v(out_n) v(rf_in) v(rf_src) v(lo_src) i(vcc)
+save @q.xdut.xcore.xquad.xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqa2.qnpn13g2[ie]
+save @q.xdut.xcore.xquad.xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb2.qnpn13g2[ie]
+
+* lo starts from the lo-off operating point, so 15 ns let the hbt self-heating settle
+tran 0.5p 17n 15n 0.5p
+linearize
+wrdata out.dat v(out_p) v(out_n)
+wrdata port.dat v(rf_in) v(rf_src)
+wrdata quad.dat @q.xdut.xcore.xquad.xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb2.qnpn13g2[ie]
+wrdata supply.dat i(vcc)
+.endc
+.end

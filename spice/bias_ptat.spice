@@ -1,0 +1,77 @@
+.subckt bias_ptat ib_rf ib_lo ib_if vqb vcc vss
+
+* core mirror
+xmp1 pgate pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit, long channel for a steady ratio
+xmp2 ngate pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit
+
+* gate-coupled pair
+xmn3 ngate ngate base1 vss sg13_hv_nmos w=10u l=4u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit, moderate inversion
+xmn4 pgate ngate top2 vss sg13_hv_nmos w=10u l=4u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; matches xmn3
+
+* delta-vbe pair
+* self-heating is off in every hbt of this cell. none dissipates more than 0.1 mW (under 0.3 K),
+* and the thermal node returned nan in the zero-current operating point at -40 c.
+xq1 base1 base1 vss vss npn13G2 Nx=2 selft=0 ; 20 uA per nx
+xq2a base2 base2 vss vss npn13G2 Nx=8 selft=0 ; with xq2b, area ratio 8 to xq1
+xq2b base2 base2 vss vss npn13G2 Nx=8 selft=0
+xr1 top2 base2 vss rppd w=2e-6 l=10.37e-6 ; 1.37 kohm, delta-vbe of 55 mV at 40 uA
+
+* start-up
+xmsense sense pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA once the core runs
+xrsense sense vss vss rhigh w=0.5e-6 l=150e-6 ; about 480 kohm, 7 uA standing current
+xmstart ngate sense vcc vcc sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; lifts ngate within 0.1 us
+
+* ptat sinks
+xqrf colrf base1 vss vss npn13G2 Nx=5 selft=0 ; 100 uA at the density of xq1
+xqif colif base1 vss vss npn13G2 Nx=5 selft=0 ; 100 uA at the density of xq1
+xqlo collo base1 vss vss npn13G2 Nx=1 selft=0 ; 20 uA ptat part of ib_lo
+xmcrf ib_rf ngate colrf vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; short, small gate load, collector near 1 V
+xmcif ib_if ngate colif vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; as xmcrf
+xmclo ib_lo ngate collo vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; as xmcrf, carries all of ib_lo
+
+* vbe branch of ib_lo
+xmctat ctatd ngate ctat vss sg13_hv_nmos w=10u l=4u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u ; density of xmn3, source at vbe of q1
+xrctat ctat vss vss rppd w=1e-6 l=35.8e-6 ; 9.3 kohm, 80 uA at 27 c
+xmpc1 ctatd ctatd vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit
+xmpc2 ctatb ctatd vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit
+* the vbe current goes out through an hbt mirror, so ib_lo has the headroom of the ptat sinks
+xqctat ctatb ctatb vss vss npn13G2 Nx=4 selft=0 ; 20 uA per nx
+xqlo2 collo ctatb vss vss npn13G2 Nx=4 selft=0 ; 80 uA, matches xqctat
+
+* v2 regulator
+xmdrive drive pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA ptat into xqsense
+xqsense drive tap vss vss npn13G2 Nx=4 selft=0 ; 5 uA per nx, where k vbe best fits the vqb temperature slope
+xrtop v2 tap vss rppd w=1e-6 l=147.7e-6 ; k = 3.06 with xrbot
+xrbot tap vss vss rppd w=1e-6 l=71.7e-6 ; 18.6 kohm, 40 uA sense current
+* the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
+* which saturates xqsense at 3.6 V and 125 c.
+xmshunt vss drive v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
+xccomp drive vss cap_cmim w=26e-6 l=26e-6 ; 1 pF, dominant pole of the v2 loop
+
+* vqb divider
+xrvcc vcc vqb vss rppd w=4e-6 l=7.49e-6 ; 500 ohm, source impedance near 250 ohm
+xrv2 vqb v2 vss rppd w=4e-6 l=7.89e-6 ; 526 ohm, vcc slope of 0.5 under a 10 kohm base load
+xcvqb vqb vss cap_cmim w=80e-6 l=80e-6 ; 10 pF decoupling
+
+* wire-load estimates
+cw_ib_rf ib_rf vss 2f
+cw_ib_lo ib_lo vss 2f
+cw_ib_if ib_if vss 2f
+cw_vqb vqb vss 2f
+cw_vcc vcc vss 2f
+cw_pgate pgate vss 2f
+cw_ngate ngate vss 2f
+cw_base1 base1 vss 2f
+cw_top2 top2 vss 2f
+cw_base2 base2 vss 2f
+cw_sense sense vss 2f
+cw_colrf colrf vss 2f
+cw_colif colif vss 2f
+cw_collo collo vss 2f
+cw_ctat ctat vss 2f
+cw_ctatd ctatd vss 2f
+cw_ctatb ctatb vss 2f
+cw_drive drive vss 2f
+cw_tap tap vss 2f
+cw_v2 v2 vss 2f
+.ends bias_ptat

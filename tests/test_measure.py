@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from hagmix import figures
+from hagmix.measure import MeasureError, imbalance, read_raw, read_waveforms, tone, worst
+from hagmix.netlist import hbts, read_deck
+
+STEP = 0.5e-12
+WINDOW = (15e-9, 17e-9)
+
+
+def grid(start=14e-9, stop=17e-9):
+    return np.arange(round(start / STEP), round(stop / STEP) + 1) * STEP
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_tone_amplitude_and_phase():
+    time = grid()
+    for phase in (40.0, -40.0, 170.0):
+        signal = 0.37 * np.cos(2 * math.pi * 77.5e9 * (time - WINDOW[0]) + math.radians(phase))
+        signal += 0.2 * np.cos(2 * math.pi * 77.0e9 * (time - WINDOW[0]))
+        found = tone(time, signal, 77.5e9, *WINDOW, also=(77.0e9,))
+        assert abs(found) == pytest.approx(0.37, rel=1e-6)
+        assert math.degrees(np.angle(found)) == pytest.approx(phase, abs=1e-4)
+        assert abs(tone(time, signal, 77.5e9, *WINDOW)) == pytest.approx(0.37, rel=1e-3)
+
+
+def test_tone_phase_is_taken_at_the_window_start():
+    time = grid()
+    signal = np.sin(2 * math.pi * 0.5e9 * (time - WINDOW[0]))
+    assert math.degrees(np.angle(tone(time, signal, 0.5e9, *WINDOW))) == pytest.approx(-90.0, abs=1e-4)
+
+
+def test_tone_on_a_ramp():
+    time = grid()
+    ramp = 0.84e-3 * (time - WINDOW[0]) / 2e-9 + 0.3
+    signal = 1e-3 * np.cos(2 * math.pi * 0.5e9 * (time - WINDOW[0])) + ramp
+    assert abs(tone(time, signal, 0.5e9, *WINDOW)) == pytest.approx(1e-3, rel=1e-4)
+    inside = (time >= WINDOW[0]) & (time < WINDOW[1])
+    plain = 2 * np.mean(signal[inside] * np.exp(-2j * math.pi * 0.5e9 * (time[inside] - WINDOW[0])))
+    assert abs(abs(plain) - 1e-3) > 1e-5 * 3
+
+
+def test_tone_refuses_a_fractional_period_or_a_short_record():
+    time = grid()
+    with pytest.raises(MeasureError):
+        tone(time, np.zeros_like(time), 0.7e9, *WINDOW)
+    with pytest.raises(MeasureError):
+        tone(time, np.zeros_like(time), 0.5e9, WINDOW[1], WINDOW[0])
+    with pytest.raises(MeasureError):
+        tone(time[time < 16e-9], np.zeros(np.sum(time < 16e-9)), 0.5e9, *WINDOW)
+
+
+def test_imbalance_sign_and_order():
+    current_a, current_b = 1.1 * np.exp(1j * math.radians(-172.0)), 1.0
+    amplitude, phase = imbalance(current_a, current_b)
+    assert amplitude == pytest.approx(20 * math.log10(1.1))
+    assert phase == pytest.approx(8.0)
+    amplitude, phase = imbalance(current_b, current_a)
+    assert amplitude == pytest.approx(-20 * math.log10(1.1))
+    assert phase == pytest.approx(-8.0)
+
+
+def test_worst_in_both_orders():
+    assert worst([0.2, -0.7]) == -0.7
+    assert worst([-0.7, 0.2]) == -0.7
+    assert worst([3.0, 5.0], key=lambda value: value) == 5.0
+    assert worst([5.0, 3.0], key=lambda value: value) == 5.0
+    with pytest.raises(MeasureError):
+        worst([1.0, math.nan])
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError, match="no such waveform file"):
+        read_waveforms(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(out_p)\n0 1\n1e-12 oops\n2e-12 3\n")
+    with pytest.raises(MeasureError, match="unreadable row"):
+        read_waveforms(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("time v(out_p) v(out_n)\n0 1\n1e-12 2\n2e-12 3\n")
+    with pytest.raises(MeasureError):
+        read_waveforms(short)
+    raw = tmp_path / "vce.raw"
+    raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 16)
+    with pytest.raises(MeasureError, match="announced"):
+        read_raw(raw)
+
+
+def mixer_files(folder, gain_db=8.0, missing=()):
+    time = grid()
+    source = 0.02
+    if_peak = math.sqrt(10 ** ((gain_db + 10 * math.log10(source ** 2 / 400 / 1e-3)) / 10) * 1e-3 * 200)
+    phase = 2 * math.pi * (time - WINDOW[0])
+    files = {
+        "out.dat": {"time": time, "v(out_p)": 1.9 + if_peak / 2 * np.cos(0.5e9 * phase), "v(out_n)": 1.9 - if_peak / 2 * np.cos(0.5e9 * phase)},
+        "port.dat": {"time": time, "v(rf_in)": source / 2 * np.cos(77.5e9 * phase) + 1e-3 * np.cos(77.0e9 * phase),
+                     "v(rf_src)": source * np.cos(77.5e9 * phase)},
+        "quad.dat": {"time": time, **{f"@q.xdut.xcore.xquad.{name}.qnpn13g2[ie]": sign * 1e-3 * np.cos(77.5e9 * phase) / 2
+                                      for name, sign in (("xqa1", 1), ("xqa2", 1), ("xqb1", -1), ("xqb2", -1))}},
+        "supply.dat": {"time": time, "i(vcc)": np.full_like(time, -0.04)},
+    }
+    for name, columns in files.items():
+        if name not in missing:
+            write(folder / name, columns)
+
+
+def test_mixer_figures(tmp_path):
+    mixer_files(tmp_path, gain_db=8.0)
+    found = figures.mixer(tmp_path, 3.3)
+    assert found["gain_db"] == pytest.approx(8.0, abs=1e-4)
+    assert found["imbalance_db"] == pytest.approx(0.0, abs=1e-6)
+    assert found["imbalance_deg"] == pytest.approx(0.0, abs=1e-4)
+    assert found["isolation_db"] == pytest.approx(-10 * math.log10(1e-6 / 100 / 1e-3), abs=1e-4)
+    assert found["power_mw"] == pytest.approx(132.0, rel=1e-6)
+
+
+def test_a_missing_probe_voids_only_its_figures(tmp_path, capsys):
+    mixer_files(tmp_path, missing=("quad.dat",))
+    found = figures.mixer(tmp_path, 3.3)
+    assert isinstance(found["imbalance_db"], MeasureError)
+    assert isinstance(found["imbalance_deg"], MeasureError)
+    assert found["gain_db"] == pytest.approx(8.0, abs=1e-4)
+    assert figures.report(found) == 0
+    printed = capsys.readouterr().out
+    assert "imbalance_db =" not in printed and "gain_db = 8" in printed
+    assert figures.report({"gain_db": MeasureError("gone")}) == 1
+
+
+def test_hbts_of_a_two_level_netlist():
+    found = hbts(read_deck("tests/cases/two_level.sp"))
+    assert found == [("xdut.xa.xq1", "vcc", "xdut.xa.e"), ("xdut.xq2", "xdut.mid", "0")]
