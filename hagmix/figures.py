@@ -97,3 +97,70 @@ def report(found):
         else:
             print(f"{name} = {value:.6g}")
     return 1 if failed and failed == len(found) else 0
+
+
+BOLTZMANN = 1.380649e-23
+LO_PEAK_DIFFERENTIAL = 0.6
+UNSWITCHED_WINDOW = 0.1
+RF_STAGE_PARTS = (".xrf.", ".xport.")
+
+
+def read_noise(path):
+    """{contribution: output noise density in V/sqrt(Hz)} of one 'print all' of a noise1 plot."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such noise file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        name, _, value = line.rpartition(" = ")
+        try:
+            found[name.strip().lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line '{line}'") from None
+    if "onoise_spectrum" not in found:
+        raise MeasureError(f"{path}: no onoise_spectrum")
+    return found
+
+
+def device_totals(found):
+    """The per-device totals among the contributions: names that no other contribution extends."""
+    names = [name for name in found if name.startswith("onoise_") and name != "onoise_spectrum"]
+    parents = {name for name in names for other in names if other != name and other.startswith(name) and other[len(name)] in "_ "}
+    totals = {name[len("onoise_"):]: found[name] for name in names if name in parents or not any(
+        name.startswith(other) and name[len(other)] in "_ " for other in names if other != name)}
+    return totals
+
+
+def _split(found, source="rrf"):
+    totals = device_totals(found)
+    if source not in totals:
+        raise MeasureError(f"no noise contribution from the source resistor {source}")
+    rf_stage = sum(value ** 2 for name, value in totals.items() if any(part in f".{name}." for part in RF_STAGE_PARTS))
+    return totals[source] ** 2, rf_stage, found["onoise_spectrum"] ** 2
+
+
+def noise(folder, celsius):
+    """SSB noise figure estimate: twice the switched rf-band noise factor (signal and image band) plus
+    the if-band noise of the quad, loads and buffer, weighted by the time the lo leaves each pair
+    unswitched, referred to the input through the conversion gain (2/pi) of the switched quad."""
+    try:
+        source, rf_stage, _ = _split(read_noise(folder / "noise_rf.txt"))
+        factor_rf = (source + rf_stage) / source
+        words = dict(line.split() for line in (folder / "transfer.txt").read_text().splitlines() if line.strip())
+        transfer = {key: float(words[key]) for key in ("h_rf", "z_rf", "z_if")}
+        if min(transfer.values()) <= 0:
+            raise MeasureError("a transfer is zero")
+        gain = 2 / math.pi * transfer["h_rf"] / transfer["z_rf"] * transfer["z_if"]
+        if_band = []
+        for name in ("switched", "balanced"):
+            source_if, rf_if, total = _split(read_noise(folder / f"noise_if_{name}.txt"))
+            if_band.append(total - source_if - rf_if)
+        unswitched = 2 / math.pi * math.asin(UNSWITCHED_WINDOW / LO_PEAK_DIFFERENTIAL)
+        output = (1 - unswitched) * if_band[0] + unswitched * if_band[1]
+        reference = gain ** 2 * 4 * BOLTZMANN * (celsius + 273.15) * SOURCE_OHMS
+        factor = 2 * factor_rf + output / reference
+        return {"nf_ssb_db": 10 * math.log10(factor), "nf_rf_band_db": 10 * math.log10(factor_rf),
+                "nf_if_share_pct": 100 * (output / reference) / factor}
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        return {"nf_ssb_db": MeasureError(str(error))}

@@ -3,32 +3,32 @@
 .subckt rf_stage rf a b ib vcc vss
 
 * input and split node x
-xrin rf x vss rppd w=10e-6 l=0.85e-6
-* 29 ohm port resistor, x sits near 21 ohm
+xrin rf x vss rppd w=10e-6 l=0.6e-6
+* 22.6 ohm port resistor, x sits near 30 ohm
 
 * common-base branch to a
 xq1 a vb e1 vss npn13G2 Nx=4
-* 3 mA, 0.75 mA per emitter, near peak ft
-xre1 x e1 vss rppd w=10e-6 l=0.91e-6
-* 30.5 ohm, 4 vt at 3 mA less the trim that equalises the two branch currents
-xcbal e1 vss cap_cmim w=5.8e-6 l=5.8e-6
-* 50 fF, delays q1 by the lag that cmu4 gives the mirror branch
+* 3 mA, 0.75 mA per emitter, ft near 270 ghz at 27 c
+xre1 x e1 vss rppd w=10e-6 l=1.48e-6
+* 45.5 ohm, the 52 ohm of q3 and q4 less the trim that centres the branch balance over the corners
+xcbal e1 vss cap_cmim w=6e-6 l=6e-6
+* 54 fF, delays q1 by the lag that cmu4 gives the mirror branch
 
 * mirror branch to b
 xq3 x x e3 vss npn13G2 Nx=4
-xre3 e3 vss vss rppd w=10e-6 l=1.06e-6
+xre3 e3 vss vss rppd w=10e-6 l=1.73e-6
 xq4 c4 x e4 vss npn13G2 Nx=4
-xre4 e4 vss vss rppd w=10e-6 l=1.06e-6
-* equal resistors on q1, q3 and q4 give both currents one g(f)
+xre4 e4 vss vss rppd w=10e-6 l=1.73e-6
+* 52 ohm, 6 vt: nx times the branch impedance stays above 200 ohm against the 10 % area mismatch
 xq6 b b c4 vss npn13G2 Nx=4
 * diode keeps q4 a vbe further from avalanche
 
 * q1 base from a replica stack at quarter density
 xqr1 vb vb er1 vss npn13G2 Nx=1
-xrr1 er1 xr vss rppd w=4e-6 l=1.85e-6
+xrr1 er1 xr vss rppd w=4e-6 l=2.93e-6
 xqr3 xr xr er3 vss npn13G2 Nx=1
-xrr3 er3 vss vss rppd w=4e-6 l=1.85e-6
-* 138 ohm, four times the signal resistors at a quarter of the current
+xrr3 er3 vss vss rppd w=4e-6 l=2.93e-6
+* 208 ohm, four times the signal resistors at a quarter of the current
 xcvb vb vss cap_cmim w=30e-6 l=30e-6
 * 1.35 pF, 1.5 ohm at 77 ghz keeps q1 common-base
 
