@@ -49,8 +49,8 @@ xmshunt vss drive v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=20
 xccomp drive vss cap_cmim w=26e-6 l=26e-6 ; 1 pF, dominant pole of the v2 loop
 
 * vqb divider
-xrvcc vcc vqb vss rppd w=4e-6 l=7.49e-6 ; 500 ohm, source impedance near 250 ohm
-xrv2 vqb v2 vss rppd w=4e-6 l=7.89e-6 ; 526 ohm, vcc slope of 0.5 under a 10 kohm base load
+xrvcc vcc vqb vss rppd w=4e-6 l=8.41e-6 ; 564 ohm, source impedance near 250 ohm
+xrv2 vqb v2 vss rppd w=4e-6 l=6.84e-6 ; 462 ohm, vcc slope of 0.45 keeps q4 under 1.5 V at 3.6 V and -40 c
 xcvqb vqb vss cap_cmim w=80e-6 l=80e-6 ; 10 pF decoupling
 
 * wire-load estimates

@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the first cut, with its cause and
+the fix now in the design. Figures are from schematic runs at the corner named.
+
+RF stage starved in the AC bench
+--------------------------------
+The first AC run of the RF stage read 21 dB of branch imbalance at tt. The RF
+source was connected to the port with no DC block, so X (at VBE plus the
+emitter drop) discharged into the 50 ohm source and Q3 and Q4 lost most of
+their current. The port now has a 600 fF MIM DC block ahead of the series
+inductor, at the top level and in every bench.
+
+Trapezoidal integration stopped on the quad
+-------------------------------------------
+The mixer transient stopped with "timestep too small" on a quad HBT after
+0.27 ns with trapezoidal integration, at reltol 1e-4 and at 1e-3. Gear
+integration runs. At reltol 1e-4 it took 73,654 time points and 127 s at tt,
+over the 90 s budget, so reltol is 1e-3. Every step is then set by the 0.5 ps
+limit (34,010 points, 70 s), and the grid is uniform for the DFT. The gain
+moved 0.08 dB and the imbalance 0.3 dB and 4 degrees between the two
+settings, which is the numerical uncertainty of those figures.
+
+Amplitude imbalance spread at 4 VT
+----------------------------------
+With 34.5 ohm (4 VT) emitter resistors and Nx = 4, ten mismatch samples at tt
+gave a mean plus three sigma of 1.67 dB against the 1 dB limit of the
+specification. The area mismatch scales each device's own emitter and base
+resistance, and the mean was 0.6 dB off centre. The resistors are now 52 ohm
+(6 VT) and Q1's is trimmed to centre the balance over the corners.
+
+Balancing capacitor from X to a
+-------------------------------
+The plan's capacitor from X to a adds to the Cmu lag of the mirror branch
+instead of cancelling it. At tt the phase error grew from 22.4 degrees with
+no capacitor to 28.6 degrees with 4 fF and 35.2 degrees with 8 fF. The delay
+is now a 54 fF MIM from Q1's emitter to ground, which brings the error under
+2 degrees at every corner in the AC run.
+
+IF follower gain short at Nx = 8
+--------------------------------
+At Nx = 8 and 5 mA the IF follower gain was 0.82 at 10 MHz and 0.83 at
+500 MHz, against 0.85. The knee current of Nx = 8 lowers gm by about 18 % at
+5 mA, and self-heating raises the output impedance below 30 MHz. The
+followers are Nx = 16 (0.86 to 0.87 at tt).
+
+LO tail current not flat
+------------------------
+The balun's HV NMOS tail used 15 um fingers against a 2 um reference, and
+the ratio drifted with the drain voltage (5.5 mA at tt, 4.9 mA at slow_cold).
+The reference and every sink are now built from identical 2 um fingers at
+L = 1 um, giving 5.83 to 6.11 mA over the corners.
+
+LO common mode from the tail
+----------------------------
+With the tail sink behind a 100 pH inductor, its drain capacitance let the
+emitter node move and the common mode at the quad bases was only 11 dB below
+the differential drive. An 800 pH tail inductor raises it to 21 to 23 dB.
+
+Uneven balun outputs
+--------------------
+Driving one base only made the q1 side about 0.6 dB larger and 7 to 9 degrees
+later, from its Miller capacitance and feedthrough. The q2-side load has more
+resistance and inductance (60 ohm and 165 pH against 50 ohm and 150 pH).
+
+Slow start of the bias core
+---------------------------
+The held-at-zero start-up case read 17.5 % at tt. About 3000 um2 of NMOS gate
+on ``ngate`` and a weak start-up device made the core settle slowly. Shorter
+cascodes and a stronger start-up device settle it in about 0.3 us.
+
+Bias operating point failed at fast_cold
+----------------------------------------
+The operating point returned NaN at fast_cold because the HBT thermal node
+received NaN at the zero-current state at -40 C. Self-heating is off in the
+bias cell's HBTs, which dissipate under 0.1 mW each.
+
+vqb sense transistor saturated
+------------------------------
+The vqb sense HBT saturated (VCE 0.11 V) at 3.6 V and 125 C, because the
+back bias of the shunt PMOS, with its well on vcc, added about 0.5 V to its
+VSG. The well is tied to the shunt's source.
+
+Start-up fault caught for the wrong reason
+------------------------------------------
+With the start-up device cut, the first fault runs read 100 % at the cold
+corners because the reference copy, released by ``.nodeset``, also fell into
+its zero state. The reference copy is now released from conducting values
+clamped by ``.ic``.
