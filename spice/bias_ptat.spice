@@ -21,10 +21,21 @@ xmsense sense pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6
 xrsense sense vss vss rhigh w=0.5e-6 l=150e-6 ; about 480 kohm, 7 uA standing current
 xmstart ngate sense vcc vcc sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; lifts ngate within 0.1 us
 
+* degenerated copy of the core current
+* the output mirrors carry 0.2 V of emitter drop, which cuts the 14 % sigma of the
+* hbt area mismatch to about 2 %. the if-node current is the difference of ib_rf and
+* ib_if copies, so an undegenerated mirror moved the if nodes by 0.2 V sigma.
+xmpref refb pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 40 uA, two units
+xqref refb refb eref vss npn13G2 Nx=2 selft=0 ; 20 uA per nx, as xq1
+xreref eref vss vss rppd w=2e-6 l=38.2e-6 ; 5 kohm, 0.2 V at 40 uA
+
 * ptat sinks
-xqrf colrf base1 vss vss npn13G2 Nx=5 selft=0 ; 100 uA at the density of xq1
-xqif colif base1 vss vss npn13G2 Nx=5 selft=0 ; 100 uA at the density of xq1
-xqlo collo base1 vss vss npn13G2 Nx=1 selft=0 ; 20 uA ptat part of ib_lo
+xqrf colrf refb erf vss npn13G2 Nx=5 selft=0 ; 100 uA at the density of xqref
+xrerf erf vss vss rppd w=2e-6 l=15.1e-6 ; 2 kohm, 0.2 V
+xqif colif refb eif vss npn13G2 Nx=5 selft=0 ; 100 uA at the density of xqref
+xreif eif vss vss rppd w=2e-6 l=15.1e-6 ; 2 kohm
+xqlo collo refb elo vss npn13G2 Nx=1 selft=0 ; 20 uA ptat part of ib_lo
+xrelo elo vss vss rppd w=2e-6 l=76.6e-6 ; 10 kohm
 xmcrf ib_rf ngate colrf vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; short, small gate load, collector near 1 V
 xmcif ib_if ngate colif vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; as xmcrf
 xmclo ib_lo ngate collo vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; as xmcrf, carries all of ib_lo
@@ -35,8 +46,10 @@ xrctat ctat vss vss rppd w=1e-6 l=35.8e-6 ; 9.3 kohm, 80 uA at 27 c
 xmpc1 ctatd ctatd vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit
 xmpc2 ctatb ctatd vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=4 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit
 * the vbe current goes out through an hbt mirror, so ib_lo has the headroom of the ptat sinks
-xqctat ctatb ctatb vss vss npn13G2 Nx=4 selft=0 ; 20 uA per nx
-xqlo2 collo ctatb vss vss npn13G2 Nx=4 selft=0 ; 80 uA, matches xqctat
+xqctat ctatb ctatb ectat vss npn13G2 Nx=4 selft=0 ; 20 uA per nx
+xrectat ectat vss vss rppd w=2e-6 l=18.96e-6 ; 2.5 kohm, 0.2 V
+xqlo2 collo ctatb elo2 vss npn13G2 Nx=4 selft=0 ; 80 uA, matches xqctat
+xrelo2 elo2 vss vss rppd w=2e-6 l=18.96e-6 ; 2.5 kohm
 
 * v2 regulator
 xmdrive drive pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA ptat into xqsense
@@ -74,4 +87,11 @@ cw_ctatb ctatb vss 2f
 cw_drive drive vss 2f
 cw_tap tap vss 2f
 cw_v2 v2 vss 2f
+cw_refb refb vss 2f
+cw_eref eref vss 2f
+cw_erf erf vss 2f
+cw_eif eif vss 2f
+cw_elo elo vss 2f
+cw_ectat ectat vss 2f
+cw_elo2 elo2 vss 2f
 .ends bias_ptat

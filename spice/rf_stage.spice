@@ -33,11 +33,13 @@ xcvb vb vss cap_cmim w=30e-6 l=30e-6
 * 1.35 pF, 1.5 ohm at 77 ghz keeps q1 common-base
 
 * pmos reference and sources from ib
-xmref ib ib vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 ng=2 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-xmrep vb ib vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 ng=2 m=7.5 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
+* 20 um by 1 um units hold the copies to about 2 % sigma, since the quad current
+* is the replica copy less the bleed copy
+xmref ib ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xmrep vb ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 m=7.5 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
 * 0.75 mA into the replica
-xmbla bla ib vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 ng=2 m=12 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-xmblb blb ib vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 ng=2 m=12 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
+xmbla bla ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 m=12 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xmblb blb ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 m=12 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
 * 1.2 mA bleeds, the quad keeps 1.8 mA a side
 xrbla bla a vss rppd w=1e-6 l=0.9e-6
 xrblb blb b vss rppd w=1e-6 l=0.9e-6
