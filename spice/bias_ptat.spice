@@ -54,8 +54,12 @@ xrelo2 elo2 vss vss rppd w=2e-6 l=18.96e-6 ; 2.5 kohm
 * v2 regulator
 xmdrive drive pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA ptat into xqsense
 xqsense drive tap vss vss npn13G2 Nx=4 selft=0 ; 5 uA per nx, where k vbe best fits the vqb temperature slope
-xrtop v2 tap vss rppd w=1e-6 l=147.7e-6 ; k = 3.06 with xrbot
-xrbot tap vss vss rppd w=1e-6 l=71.7e-6 ; 18.6 kohm, 40 uA sense current
+xrtop v2 tap vss rppd w=1e-6 l=147.7e-6 ; 38.5 kohm, 2.46 vbe with xrbot plus the ptat drop
+xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
+* a ptat current drawn from the tap adds its drop on xrtop to v2, which flattens the
+* temperature slope of vqb: q1 keeps more vce at 125 c and q4 less at -40 c
+xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 11 uA ptat
+xreinj einj vss vss rppd w=1e-6 l=74.7e-6 ; 19.5 kohm
 * the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
 * which saturates xqsense at 3.6 V and 125 c.
 xmshunt vss drive v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
@@ -94,4 +98,5 @@ cw_eif eif vss 2f
 cw_elo elo vss 2f
 cw_ectat ectat vss 2f
 cw_elo2 elo2 vss 2f
+cw_einj einj vss 2f
 .ends bias_ptat

@@ -9,8 +9,8 @@ xrin rf x vss rppd w=10e-6 l=0.6e-6
 * common-base branch to a
 xq1 a vb e1 vss npn13G2 Nx=4
 * 3 mA, 0.75 mA per emitter, ft near 270 ghz at 27 c
-xre1 x e1 vss rppd w=10e-6 l=1.48e-6
-* 45.5 ohm, the 52 ohm of q3 and q4 less the trim that centres the branch balance over the corners
+xre1 x e1 vss rppd w=10e-6 l=1.44e-6
+* 44.4 ohm, the 52 ohm of q3 and q4 less the trim that centres the branch balance over the corners
 xcbal e1 vss cap_cmim w=6e-6 l=6e-6
 * 54 fF, delays q1 by the lag that cmu4 gives the mirror branch
 
