@@ -21,8 +21,10 @@ this project. No limit of the specification was eased.
        even split of the stack, Q1 and Q4 reach 1.53 V at 3.6 V and 125 C, and
        1.68 V with a PTAT balun tail.
      - high
-     - Q1 and Q4 run at a low DC VCE (vqb follows vcc at half its change), the
-       quad takes the rest, and the balun tail is flat over temperature.
+     - Q1 and Q4 run at a low DC VCE, the quad takes the rest, and the balun
+       tail is flat over temperature. vqb follows vcc at 0.45 of its change
+       with a flattened temperature slope, since Q4 reached 1.565 V at
+       fast_cold with a slope of 0.5.
      - ``vce`` bench at 3.6 V, +3 dBm LO and -15 dBm RF at every corner, with
        every HBT's peak printed beside ``vce_max``.
    * - DR2
@@ -57,7 +59,8 @@ this project. No limit of the specification was eased.
      - high
      - Nx = 4 at 6 VT (52 ohm), so Nx times the branch impedance is about
        250 ohm. A first cut at 4 VT read 1.67 dB (mean plus three sigma of ten
-       samples at tt) and was raised.
+       samples at tt) and was raised. The amplitude row is still missed at
+       -1.45 dB (slow_hot), because the mean moves by 1.2 dB over the corners.
      - ``imbalance_amplitude_mismatch`` and ``imbalance_phase_mismatch``, ten
        samples at every corner.
    * - DR6
@@ -102,7 +105,7 @@ this project. No limit of the specification was eased.
        4 fF and 35.2 degrees with 8 fF.
      - high
      - The X-to-a capacitor is dropped. A 54 fF MIM from Q1's emitter to ground
-       delays Q1's branch instead, and Q1's resistor is trimmed to 45.5 ohm to
+       delays Q1's branch instead, and Q1's resistor is trimmed to 44.4 ohm to
        restore the amplitude balance.
      - ``rf_ac`` (with and without the capacitor) and ``mixer``.
    * - 2R2

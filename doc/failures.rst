@@ -88,3 +88,24 @@ With the start-up device cut, the first fault runs read 100 % at the cold
 corners because the reference copy, released by ``.nodeset``, also fell into
 its zero state. The reference copy is now released from conducting values
 clamped by ``.ic``.
+
+Q4 over 1.5 V at fast_cold
+--------------------------
+The first vce run read 1.565 V on Q4 at fast_cold, 3.6 V and +3 dBm LO, with
+Q1 at 1.446 V. Q4 sits higher than Q1 by Q1's resistor drop, and fast_cold
+has the largest LO lift of a and b. A resistor above Q4 to match Q1's drop
+was tried and dropped: it let Q4's collector swing, and its Cmu and
+substrate capacitance took 20 degrees off the mirror branch (6 degrees with a
+600 fF bypass, still worse than without it). The vqb divider was given a
+supply slope of 0.45 instead of 0.5, and a PTAT current from the tap of the
+vqb VBE multiplier flattened its temperature slope. Q4 now peaks at 1.45 V.
+
+IF nodes moved by bias mismatch
+-------------------------------
+With mismatch at slow_hot, single samples gave 2.8 dB of gain and -4.1 dB of
+amplitude imbalance, and their IF nodes spread from 1.94 to 2.65 V. The IF
+load current is the quad current (from ib_rf) less the IF-node source (from
+ib_if), and the bias cell's HBT output mirrors had no degeneration, so each
+reference moved with a 14 % sigma and low samples saturated the quad. The
+output mirrors now run from a degenerated copy of the core current with
+0.2 V of emitter drop, which brought the IF spread to 0.1 V sigma.

@@ -4,7 +4,8 @@ import math
 
 import numpy as np
 
-from hagmix.measure import MeasureError, available_dbm, column, imbalance, power_dbm, read_waveforms, tone
+from hagmix.measure import MeasureError, available_dbm, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
+from hagmix.netlist import hbts, read_deck
 
 LO_HZ = 77.0e9
 RF_HZ = 77.5e9
@@ -164,3 +165,20 @@ def noise(folder, celsius):
                 "nf_if_share_pct": 100 * (output / reference) / factor}
     except (MeasureError, OSError, ValueError, KeyError) as error:
         return {"nf_ssb_db": MeasureError(str(error))}
+
+
+def _node(waves, node, device):
+    if node in ("0", "gnd"):
+        return 0.0
+    for name in (f"v({node})", node):
+        if name in waves:
+            return waves[name]
+    raise MeasureError(f"{device}: no waveform for node {node}")
+
+
+def vce_peaks(folder):
+    """Peak collector-emitter voltage of every HBT of the simulated deck, and the worst of them."""
+    waves = read_raw(folder / "vce.raw")
+    peaks = {path: float(np.max(_node(waves, collector, path) - _node(waves, emitter, path)))
+             for path, collector, emitter in hbts(read_deck(folder / "run.sp"))}
+    return peaks, worst(peaks.values(), key=lambda value: value)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -137,3 +138,36 @@ def test_a_missing_probe_voids_only_its_figures(tmp_path, capsys):
 def test_hbts_of_a_two_level_netlist():
     found = hbts(read_deck("tests/cases/two_level.sp"))
     assert found == [("xdut.xa.xq1", "vcc", "xdut.xa.e"), ("xdut.xq2", "xdut.mid", "0")]
+
+
+def write_raw(path, columns):
+    names = list(columns)
+    header = "Title: test\nPlotname: Transient Analysis\nFlags: real\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {len(columns[names[0]])}\nVariables:\n"
+    header += "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n"
+    path.write_bytes(header.encode() + np.column_stack([columns[name] for name in names]).astype("<f8").tobytes())
+
+
+@pytest.mark.parametrize("order", [(1.2, 1.45), (1.45, 1.2)])
+def test_vce_peaks_pick_the_highest_device(tmp_path, order):
+    (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
+    time = np.linspace(0, 1e-9, 50)
+    inner, outer = order
+    write_raw(tmp_path / "vce.raw", {
+        "time": time,
+        "v(vcc)": np.full_like(time, 3.3),
+        "v(xdut.xa.e)": 3.3 - inner + 0.05 - 0.05 * np.sin(2e10 * time),
+        "v(xdut.mid)": outer + 0.05 * np.sin(2e10 * time),
+    })
+    peaks, highest = figures.vce_peaks(tmp_path)
+    assert peaks["xdut.xa.xq1"] == pytest.approx(inner, abs=2e-3)
+    assert peaks["xdut.xq2"] == pytest.approx(outer + 0.05, abs=2e-3)
+    assert highest == pytest.approx(max(inner, outer + 0.05), abs=2e-3)
+
+
+def test_vce_peaks_fail_on_a_missing_node(tmp_path):
+    (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
+    time = np.linspace(0, 1e-9, 50)
+    write_raw(tmp_path / "vce.raw", {"time": time, "v(vcc)": np.full_like(time, 3.3)})
+    with pytest.raises(MeasureError, match="no waveform"):
+        figures.vce_peaks(tmp_path)

@@ -29,7 +29,34 @@ rf_in -[DC block]-[L]--| rf_stage ==a, b==> quad       |==if_p, if_n==> if_buffe
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run `signoff run signoff/hagmix.toml`
+of 2026-12-19 on this design, simulated from the schematic (no layout is
+extracted yet) at the corners tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
+slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). Mismatch rows
+use ten fixed-seed samples at each corner. The noise figure is an estimate
+from .noise with the quad held switched and balanced, weighted by LO duty.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Conversion gain at tt | at least 6 dB | 9.63 dB | tt | met |
+| Conversion gain | at least 6 dB | 7.96 dB | slow_hot | met |
+| Gain drop at -15 dBm RF | at most 1 dB | 0.25 dB | slow_cold | met |
+| Amplitude imbalance | within 1 dB | 0.72 dB | fast_cold | met |
+| Phase imbalance | within 10 degrees | 0.77 degrees | fast_cold | met |
+| Amplitude imbalance with mismatch (3 sigma) | within 1 dB | -1.45 dB | slow_hot | missed |
+| Phase imbalance with mismatch (3 sigma) | within 10 degrees | -9.87 degrees | slow_hot | met |
+| LO-to-RF isolation | at least 30 dB | 51.3 dB | slow_hot | met |
+| Peak VCE of every HBT, 3.6 V, +3 dBm LO | at most 1.5 V | 1.452 V | fast_cold | met |
+| Bias error 1 us after start-up | at most 5 % | 1.06 % | fast_cold | met |
+| Bias ripple, last 5 us | at most 1 % | under 1e-8 % | every corner | met |
+| Power | at most 200 mW | 125.2 mW | tt | met |
+| RF port reflection at 77.5 GHz (project row) | at most -10 dB | -23.2 dB | fast_cold | met |
+| SSB noise figure estimate (stretch) | at most 18 dB | 20.2 dB | slow_hot | missed (17.9 at tt) |
+| Model rows (gain agreement, IF flatness, input P1dB) | | | | no model yet |
+
+A single full-circuit transient (17 ns at a 0.5 ps step limit, 34,010 time
+points) took 70 s on one thread at tt in a timing run of the mixer bench.
+The whole sign-off run took 15 minutes on 8 cores.
 
 ## Ports
 
@@ -81,5 +108,5 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts of
 the specification not built yet, are listed in `signoff/pending`, which CI
 prints.
 
-The design review of the plan is in `doc/design_review.rst`, and the
-failures met while designing are in `doc/failures.rst`.
+The doc folder holds the design review of the plan, the failures met while
+designing with their causes and fixes, and the attempts on rows not met yet.
