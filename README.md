@@ -54,9 +54,11 @@ from .noise with the quad held switched and balanced, weighted by LO duty.
 | SSB noise figure estimate (stretch) | at most 18 dB | 20.2 dB | slow_hot | missed (17.9 at tt) |
 | Model rows (gain agreement, IF flatness, input P1dB) | | | | no model yet |
 
-A single full-circuit transient (17 ns at a 0.5 ps step limit, 34,010 time
-points) took 70 s on one thread at tt in a timing run of the mixer bench.
-The whole sign-off run took 15 minutes on 8 cores.
+A single full-circuit transient (17 ns at a 0.5 ps step limit, about 34,010
+time points) took 58 s at tt, 67 s at slow_hot, 87 s at slow_cold and 96 s at
+fast_cold on one thread, in timing runs of the mixer bench with ngspice's
+rusage, two runs at a time (fast_cold also alone, 96 s). The fast_cold run is over the 90 s budget and is
+listed as open. The whole sign-off run took 15 minutes on 8 cores.
 
 ## Ports
 
