@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design in three independent passes (ordinary
-operation, limits and mode changes, budgets) by hand calculation, and a second
-reading of the plan added two cases. Every finding below has a test or a run in
+Before design, the plan was read against the specification in three
+independent passes (ordinary operation, limits and mode changes, budgets) by
+hand calculation, and a second reading of the plan added two cases (2R1 and
+2R2). Every finding below has a test or a run in
 this project. No limit of the specification was eased.
 
 .. list-table::
