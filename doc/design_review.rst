@@ -134,3 +134,16 @@ Each quad pair carries 1.8 mA at 27 C rather than 1.5 mA, and the bleeds
 The bias reference's HBTs run without self-heating (``selft=0``). Each
 dissipates under 0.1 mW, and the thermal node of the kit's model returned NaN
 at the zero-current operating point at -40 C.
+
+The balancing capacitor is a 54 fF MIM from Q1's emitter to ground instead of
+the plan's capacitor from X to a (2R1), and Q1's resistor is trimmed to
+44.4 ohm against 52 ohm on Q3 and Q4 to restore the amplitude balance.
+
+vqb follows vcc at 0.45 of its change instead of half, and its temperature
+slope is flatter than two VBE, so that Q4 stays under 1.5 V at fast_cold and
+Q1 keeps about 0.5 V of DC VCE at slow_hot.
+
+The bias cell's output mirrors run from a degenerated copy of the core current
+with 0.2 V of emitter drop. The IF-node DC level is the difference of the
+ib_rf and ib_if copies across the load, and undegenerated HBT mirrors moved
+it by 0.2 V sigma.
