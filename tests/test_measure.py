@@ -171,3 +171,14 @@ def test_vce_peaks_fail_on_a_missing_node(tmp_path):
     write_raw(tmp_path / "vce.raw", {"time": time, "v(vcc)": np.full_like(time, 3.3)})
     with pytest.raises(MeasureError, match="no waveform"):
         figures.vce_peaks(tmp_path)
+
+
+def test_post_prints_the_mixer_figures(tmp_path, monkeypatch, capsys):
+    from hagmix import post
+    mixer_files(tmp_path, gain_db=7.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main("mixer") == 0
+    printed = capsys.readouterr().out
+    assert "gain_db = 7" in printed and "power_mw = 132" in printed
+    assert post.main("nobench") == 1

@@ -51,7 +51,7 @@ from .noise with the quad held switched and balanced, weighted by LO duty.
 | Bias ripple, last 5 us | at most 1 % | under 1e-8 % | every corner | met |
 | Power | at most 200 mW | 125.2 mW | tt | met |
 | RF port reflection at 77.5 GHz (project row) | at most -10 dB | -23.2 dB | fast_cold | met |
-| SSB noise figure estimate (stretch) | at most 18 dB | 20.2 dB | slow_hot | missed (17.9 at tt) |
+| SSB noise figure estimate (stretch) | at most 18 dB | 20.2 dB | slow_hot | missed (18.8 at tt, 17.9 at fast_cold) |
 | Model rows (gain agreement, IF flatness, input P1dB) | | | | no model yet |
 
 A single full-circuit transient (17 ns at a 0.5 ps step limit, about 34,010
@@ -101,8 +101,9 @@ make test      # the measurement tests, then the whole sign-off run
 ```
 
 `make test` is the test command that CI runs (`.ci/run`). The benches are
-plain ngspice decks in `benches/`, and the figures that their post scripts
-print are computed by `hagmix/measure.py` and `hagmix/figures.py`.
+plain ngspice decks in `benches/`. Their post step (`python3 -m hagmix.post
+BENCH`) reads the waveforms that a run wrote and prints its figures, each
+computed on its own by the `hagmix` package.
 
 The sign-off command `signoff` is a tool that the project needs on the PATH,
 with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the
