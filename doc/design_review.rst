@@ -4,7 +4,10 @@ Design review
 Before design, the plan was read against the specification in three
 independent passes (ordinary operation, limits and mode changes, budgets) by
 hand calculation, and a second reading of the plan added two cases (2R1 and
-2R2). Every finding below has a test or a run in
+2R2). Figures quoted below come from ngspice runs of the schematic through
+``signoff sim``: the sign-off run for the amplitude row, the mixer bench for
+the 4 VT attempt, the vce bench for the fast_cold VCE, and AC runs of the
+rf_ac bench's circuit for the X-to-a capacitor. Every finding below has a test or a run in
 this project. No limit of the specification was eased.
 
 .. list-table::

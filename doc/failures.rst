@@ -2,11 +2,16 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the first cut, with its cause and
-the fix now in the design. Figures are from schematic runs at the corner named.
+the fix now in the design. Every figure is from an ngspice run of the
+schematic through ``signoff sim``, at the corner named. Where an entry names a
+bench (mixer, vce, startup, rf_ac), the run is that project bench. The other
+figures come from block testbenches of the cell alone (the IF buffer, the LO
+balun and the bias cell), which were not kept in the repository.
 
 RF stage starved in the AC bench
 --------------------------------
-The first AC run of the RF stage read 21 dB of branch imbalance at tt. The RF
+The first AC run of the RF stage (a block testbench of the RF stage and quad
+that later became the rf_ac bench) read 21 dB of branch imbalance at tt. The RF
 source was connected to the port with no DC block, so X (at VBE plus the
 emitter drop) discharged into the 50 ohm source and Q3 and Q4 lost most of
 their current. The port now has a 600 fF MIM DC block ahead of the series
@@ -14,7 +19,7 @@ inductor, at the top level and in every bench.
 
 Trapezoidal integration stopped on the quad
 -------------------------------------------
-The mixer transient stopped with "timestep too small" on a quad HBT after
+The mixer bench's transient stopped with "timestep too small" on a quad HBT after
 0.27 ns with trapezoidal integration, at reltol 1e-4 and at 1e-3. Gear
 integration runs. At reltol 1e-4 it took 73,654 time points and 127 s at tt,
 over the 90 s budget, so reltol is 1e-3. Every step is then set by the 0.5 ps
@@ -24,8 +29,8 @@ settings, which is the numerical uncertainty of those figures.
 
 Amplitude imbalance spread at 4 VT
 ----------------------------------
-With 34.5 ohm (4 VT) emitter resistors and Nx = 4, ten mismatch samples at tt
-gave a mean plus three sigma of 1.67 dB against the 1 dB limit of the
+With 34.5 ohm (4 VT) emitter resistors and Nx = 4, ten mismatch samples of
+the mixer bench at tt gave a mean plus three sigma of 1.67 dB against the 1 dB limit of the
 specification. The area mismatch scales each device's own emitter and base
 resistance, and the mean was 0.6 dB off centre. The resistors are now 52 ohm
 (6 VT) and Q1's is trimmed to centre the balance over the corners.
@@ -33,7 +38,7 @@ resistance, and the mean was 0.6 dB off centre. The resistors are now 52 ohm
 Balancing capacitor from X to a
 -------------------------------
 The plan's capacitor from X to a adds to the Cmu lag of the mirror branch
-instead of cancelling it. At tt the phase error grew from 22.4 degrees with
+instead of cancelling it. In AC runs of the rf_ac bench's circuit at tt the phase error grew from 22.4 degrees with
 no capacitor to 28.6 degrees with 4 fF and 35.2 degrees with 8 fF. The delay
 is now a 54 fF MIM from Q1's emitter to ground, which brings the error under
 2 degrees at every corner in the AC run.
@@ -66,7 +71,7 @@ resistance and inductance (60 ohm and 165 pH against 50 ohm and 150 pH).
 
 Slow start of the bias core
 ---------------------------
-The held-at-zero start-up case read 17.5 % at tt. About 3000 um2 of NMOS gate
+The held-at-zero case of the startup bench read 17.5 % at tt. About 3000 um2 of NMOS gate
 on ``ngate`` and a weak start-up device made the core settle slowly. Shorter
 cascodes and a stronger start-up device settle it in about 0.3 us.
 
@@ -102,10 +107,18 @@ vqb VBE multiplier flattened its temperature slope. Q4 now peaks at 1.45 V.
 
 IF nodes moved by bias mismatch
 -------------------------------
-With mismatch at slow_hot, single samples gave 2.8 dB of gain and -4.1 dB of
-amplitude imbalance, and their IF nodes spread from 1.94 to 2.65 V. The IF
+With mismatch at slow_hot, single samples of the mixer bench gave 2.8 dB of gain and -4.1 dB of
+amplitude imbalance, and an operating point of the same samples (a block testbench of the whole
+macro) put their IF nodes between 1.94 and 2.65 V. The IF
 load current is the quad current (from ib_rf) less the IF-node source (from
 ib_if), and the bias cell's HBT output mirrors had no degeneration, so each
 reference moved with a 14 % sigma and low samples saturated the quad. The
 output mirrors now run from a degenerated copy of the core current with
 0.2 V of emitter drop, which brought the IF spread to 0.1 V sigma.
+
+Inductor model missing from the balun schematic
+-----------------------------------------------
+The first mixer run stopped before simulating, because signoff read the
+lo_balun schematic on its own and found no ``.subckt inductor_q15``, although
+the model was given in ``spice.include``. The inductor file is now also listed
+among the schematic files of every cell, so the model is found in both places.
