@@ -62,8 +62,10 @@ xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 11 uA ptat
 xreinj einj vss vss rppd w=1e-6 l=74.7e-6 ; 19.5 kohm
 * the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
 * which saturates xqsense at 3.6 V and 125 c.
-xmshunt vss drive v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
+xmshunt vss shunt_gate v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
 xccomp drive vss cap_cmim w=26e-6 l=26e-6 ; 1 pF, dominant pole of the v2 loop
+* the loop-gain bench splits the loop across this link
+xrlink drive shunt_gate vss rsil w=1e-6 l=0.5e-6 ; 12 ohm
 
 * vqb divider
 xrvcc vcc vqb vss rppd w=4e-6 l=8.41e-6 ; 564 ohm, source impedance near 250 ohm
@@ -89,6 +91,7 @@ cw_ctat ctat vss 2f
 cw_ctatd ctatd vss 2f
 cw_ctatb ctatb vss 2f
 cw_drive drive vss 2f
+cw_shunt_gate shunt_gate vss 2f
 cw_tap tap vss 2f
 cw_v2 v2 vss 2f
 cw_refb refb vss 2f

@@ -16,17 +16,20 @@ xq_n col in_n out_n vss npn13G2 Nx=16
 xr_col vcc col vss rppd w=20e-6 l=1.4e-6
 
 * reference and turn-around mirror
-* 100 uA at about 0.3 V overdrive
-xm_ref ib ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+* 100 uA in two 4 um fingers at minimum length, the unit of the if-node sources
+* junction areas of a two-finger unit with its drain shared between the fingers
+xm_ref ib ib vcc vcc sg13_hv_pmos w=8e-6 l=0.4e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
 * 1:1 with xm_ref
-xm_turn gate ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xm_turn gate ib vcc vcc sg13_hv_pmos w=8e-6 l=0.4e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
 * 100 uA in two 4 um fingers, the unit of the sinks
 xm_diode gate gate vss vss sg13_hv_nmos w=8e-6 l=1e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=16.6e-6 pd=16.6e-6
 
 * quad current sources at the inputs
 * 11 x xm_ref: 1.1 mA a side, the quad current that the 640 ohm loads do not carry
-xm_feed_p in_p ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 m=11 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
-xm_feed_n in_n ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 m=11 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+* short units, because their drains load the if node: 33 fF a side, against 111 fF
+* for 20 um by 1 um units at the same vdsat
+xm_feed_p in_p ib vcc vcc sg13_hv_pmos w=8e-6 l=0.4e-6 ng=2 m=11 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
+xm_feed_n in_n ib vcc vcc sg13_hv_pmos w=8e-6 l=0.4e-6 ng=2 m=11 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
 
 * follower sinks
 * 50 x xm_diode: 5 mA at 27 C, ptat with ib, so re stays near 5 ohm at every temperature

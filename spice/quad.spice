@@ -18,9 +18,6 @@ xrbn vqb lo_n vss rppd w=1e-6 l=3.58e-6
 xrlp vcc if_p vss rppd w=2e-6 l=4.65e-6
 xrln vcc if_n vss rppd w=2e-6 l=4.65e-6
 * 640 ohm, 0.45 v drop at 0.7 mA
-xcfp if_p vss cap_cmim w=4.5e-6 l=4.5e-6
-xcfn if_n vss cap_cmim w=4.5e-6 l=4.5e-6
-* 30 fF, lo and rf leak filter, pole near 8 ghz
 
 * wire-load estimates
 cw_a a vss 2f
