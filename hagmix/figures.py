@@ -11,6 +11,7 @@ LO_HZ = 77.0e9
 RF_HZ = 77.5e9
 IF_HZ = 0.5e9
 WINDOW = (15e-9, 17e-9)
+RF_AC_WINDOW = (0.4e-9, 1.2e-9)
 KNOWN = (LO_HZ, RF_HZ, IF_HZ, 2 * LO_HZ, LO_HZ + RF_HZ)
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 100.0
@@ -21,6 +22,24 @@ QUAD_B = ("xqb1", "xqb2")
 
 def _quad_current(waves, devices):
     return sum(column(waves, f"@q.xdut.xcore.xquad.{device}.qnpn13g2[ie]") for device in devices)
+
+
+def branch_balance(folder, window, also=KNOWN):
+    """Amplitude and phase imbalance of the RF currents into the quad's two pairs."""
+    waves = read_waveforms(folder / "quad.dat")
+    time = column(waves, "time")
+    current_a = tone(time, _quad_current(waves, QUAD_A), RF_HZ, *window, also=also)
+    current_b = tone(time, _quad_current(waves, QUAD_B), RF_HZ, *window, also=also)
+    return imbalance(current_a, current_b)
+
+
+def rf_ac(folder):
+    """Branch balance with the LO off, from the short transient of the rf_ac bench."""
+    try:
+        amplitude, phase = branch_balance(folder, RF_AC_WINDOW, also=())
+        return {"rf_branch_db": amplitude, "rf_branch_deg": phase}
+    except (MeasureError, OSError, ValueError) as error:
+        return {"rf_branch_db": MeasureError(str(error)), "rf_branch_deg": MeasureError(str(error))}
 
 
 def gain_db(folder, suffix=""):
@@ -45,14 +64,7 @@ def mixer(folder, vdd):
 
     attempt("gain_db", lambda: gain_db(folder))
 
-    def balance():
-        waves = read_waveforms(folder / "quad.dat")
-        time = column(waves, "time")
-        current_a = tone(time, _quad_current(waves, QUAD_A), RF_HZ, *WINDOW, also=KNOWN)
-        current_b = tone(time, _quad_current(waves, QUAD_B), RF_HZ, *WINDOW, also=KNOWN)
-        return imbalance(current_a, current_b)
-
-    attempt("imbalance", balance)
+    attempt("imbalance", lambda: branch_balance(folder, WINDOW))
     if isinstance(found["imbalance"], tuple):
         found["imbalance_db"], found["imbalance_deg"] = found.pop("imbalance")
     else:

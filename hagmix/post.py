@@ -25,6 +25,7 @@ def main(bench):
         "compression": lambda: figures.compression(folder),
         "noise": lambda: figures.noise(folder, number("SIGNOFF_TEMP")),
         "vce": lambda: vce(folder),
+        "rf_ac": lambda: figures.rf_ac(folder),
     }
     if bench not in benches:
         print(f"note: no figures are defined for a bench named {bench}")

@@ -182,3 +182,24 @@ def test_post_prints_the_mixer_figures(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "gain_db = 7" in printed and "power_mw = 132" in printed
     assert post.main("nobench") == 1
+
+
+@pytest.mark.parametrize("ratio_db, lag_deg", [(0.6, 7.0), (-0.6, -7.0)])
+def test_rf_ac_branch_balance(tmp_path, ratio_db, lag_deg):
+    time = grid(0.0, 1.2e-9)
+    phase = 2 * math.pi * 77.5e9 * (time - figures.RF_AC_WINDOW[0])
+    size_a = 1e-3 * 10 ** (ratio_db / 20) / 2
+    columns = {"time": time}
+    for name in ("xqa1", "xqa2"):
+        columns[f"@q.xdut.xcore.xquad.{name}.qnpn13g2[ie]"] = -1.8e-3 + size_a * np.cos(phase + math.radians(lag_deg))
+    for name in ("xqb1", "xqb2"):
+        columns[f"@q.xdut.xcore.xquad.{name}.qnpn13g2[ie]"] = -1.8e-3 - 0.5e-3 * np.cos(phase)
+    write(tmp_path / "quad.dat", columns)
+    found = figures.rf_ac(tmp_path)
+    assert found["rf_branch_db"] == pytest.approx(ratio_db, abs=1e-6)
+    assert found["rf_branch_deg"] == pytest.approx(lag_deg, abs=1e-4)
+
+
+def test_rf_ac_without_its_record(tmp_path):
+    found = figures.rf_ac(tmp_path)
+    assert isinstance(found["rf_branch_db"], MeasureError) and isinstance(found["rf_branch_deg"], MeasureError)
