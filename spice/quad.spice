@@ -19,11 +19,4 @@ xrlp vcc if_p vss rppd w=2e-6 l=4.65e-6
 xrln vcc if_n vss rppd w=2e-6 l=4.65e-6
 * 640 ohm, 0.45 v drop at 0.7 mA
 
-* wire-load estimates
-cw_a a vss 2f
-cw_b b vss 2f
-cw_lo_p lo_p vss 2f
-cw_lo_n lo_n vss 2f
-cw_if_p if_p vss 2f
-cw_if_n if_n vss 2f
 .ends quad

@@ -80,16 +80,4 @@ xrbla bla a vss rppd w=1e-6 l=0.9e-6
 xrblb blb b vss rppd w=1e-6 l=0.9e-6
 * 300 ohm hides the pmos drain capacitance from a and b
 
-* wire-load estimates
-cw_x x vss 2f
-cw_c4 c4 vss 2f
-cw_vb vb vss 2f
-cw_er1 er1 vss 2f
-cw_xr xr vss 2f
-cw_er3 er3 vss 2f
-cw_bla bla vss 2f
-cw_blb blb vss 2f
-cw_a a vss 2f
-cw_b b vss 2f
-cw_rf rf vss 2f
 .ends rf_stage
