@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test signoff mixer char clean
+.PHONY: all venv test signoff mixer mismatch50 char clean
 
 all: venv
 
@@ -18,15 +18,41 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-test: venv
+test: extract
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hagmix.toml
+	signoff run signoff/core.toml
 
-mixer: venv
-	signoff sim signoff/hagmix.toml mixer --corner $(CORNER)
+# the nominal bench only: it fails when the simulation did not run, never on a missed row,
+# which is the sign-off run's to judge
+mixer: extract
+	@mkdir -p build
+	@signoff sim signoff/hagmix.toml mixer --corner $(CORNER) --samples 0 | tee build/mixer-$(CORNER).log
+	@grep -q '^mixer $(CORNER): gain_db=' build/mixer-$(CORNER).log || { echo "mixer: the bench did not run at $(CORNER)"; exit 1; }
+	@grep '^row .*, missed' build/mixer-$(CORNER).log | sed 's/^row /missed: /' || true
+
+# 50 mismatch samples of the mixer at the two corners where the balance drifts most,
+# recorded in doc/mismatch50.rst (about 20 minutes on 8 cores)
+mismatch50: extract
+	-signoff sim signoff/hagmix.toml mixer --corner slow_hot --samples 50 --out build/mismatch50/slow_hot
+	-signoff sim signoff/hagmix.toml mixer --corner fast_cold --samples 50 --out build/mismatch50/fast_cold
+	$(PYTHON) -m hagmix.sampling doc/mismatch50.rst build/mismatch50/slow_hot build/mismatch50/fast_cold
 
 char: venv
 	$(PYTHON) char/npn13g2_table.py
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-png extract
+
+layout: venv
+	$(PYTHON) layout/core.py
+
+# magic's extraction through the sign-off command, then one device for each multi-finger MOS
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core.merged.spice
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/core.gds doc/core_layout.png

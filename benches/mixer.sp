@@ -17,15 +17,15 @@ xdut rf_in lo_in out_p out_n vcc 0 hagmix
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rf_in) v(rf_src) v(lo_src) i(vcc)
-save @q.xdut.xcore.xquad.xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqa2.qnpn13g2[ie]
-save @q.xdut.xcore.xquad.xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb2.qnpn13g2[ie]
+save @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie]
+save @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 
 * lo starts from the lo-off operating point, so 15 ns let the hbt self-heating settle
 tran 0.5p 17n 15n 0.5p
 linearize
 wrdata out.dat v(out_p) v(out_n)
 wrdata port.dat v(rf_in) v(rf_src)
-wrdata quad.dat @q.xdut.xcore.xquad.xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb2.qnpn13g2[ie]
+wrdata quad.dat @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 wrdata supply.dat i(vcc)
 .endc
 .end

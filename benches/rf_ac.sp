@@ -18,10 +18,10 @@ echo "rf_s11_db = $&s11"
 
 * ngspice gives hbt terminal currents in transient only, so the branch balance comes from
 * a -30 dBm tone read at the quad emitters, whose names survive extraction of the core
-save @q.xdut.xcore.xquad.xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqa2.qnpn13g2[ie]
-save @q.xdut.xcore.xquad.xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb2.qnpn13g2[ie]
+save @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie]
+save @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 tran 0.5p 1.2n 0 0.5p
 linearize
-wrdata quad.dat @q.xdut.xcore.xquad.xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad.xqb2.qnpn13g2[ie]
+wrdata quad.dat @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 .endc
 .end

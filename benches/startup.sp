@@ -1,92 +1,103 @@
-bias_ptat start-up testbench
+hagmix bias start-up with every block as the reference's load
+.include ../spice/hagmix.spice
 
-* block reference devices and quad bases
-.subckt startup_load vcc lrf llo lif vqb
-xmrf lrf lrf vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u ; reference device of rf_stage
-xmlo llo llo vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u ; reference device of lo_balun
-xmif lif lif vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u ; reference device of if_buffer
-xrb1 vqb bases 0 rppd w=1e-6 l=3.66e-6 ; 1 kohm base resistor
-xrb2 vqb bases 0 rppd w=1e-6 l=3.66e-6 ; 1 kohm base resistor
-xrb3 vqb bases 0 rppd w=1e-6 l=3.66e-6 ; 1 kohm base resistor
-xrb4 vqb bases 0 rppd w=1e-6 l=3.66e-6 ; 1 kohm base resistor
-* base node held at 1.8 V through 10 kohm
-rhold bases hold 10k
-chold bases 0 1p
-vhold hold 0 1.8
-.ends startup_load
+* each case is a run of its own on one macro, chosen by these parameters. with the three
+* cases as three macros of one circuit, the operating point failed or a macro released
+* from zero settled 2.3 % away from its copy.
+.param ramp=1 copy=0
 
-* case a: supply ramps from 0 V to vdd in 10 us
-vsupa vcca 0 pwl(0 0 10u {vdd})
-xa ib_rf_a ib_lo_a ib_if_a vqb_a vcca 0 bias_ptat
-vpa_rf lrf_a ib_rf_a 0
-vpa_lo llo_a ib_lo_a 0
-vpa_if lif_a ib_if_a 0
-xloada vcca lrf_a llo_a lif_a vqb_a startup_load
+vsup vcc 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+xdut rf_in lo_in out_p out_n vcc 0 hagmix
 
-* case b: supply at vdd from the start, core released from its zero-current state
-vsupb vccb 0 {vdd}
-xb ib_rf_b ib_lo_b ib_if_b vqb_b vccb 0 bias_ptat
-vpb_rf lrf_b ib_rf_b 0
-vpb_lo llo_b ib_lo_b 0
-vpb_if lif_b ib_if_b 0
-xloadb vccb lrf_b llo_b lif_b vqb_b startup_load
-* the pmos gate line of the core sits at vdd when no current flows
-.ic v(xb.ngate)=0 v(xb.base1)=0 v(xb.top2)=0 v(xb.base2)=0 v(xb.pgate)={vdd}
+* idle ports
+rrf rf_in 0 50
+rlo lo_in 0 50
+rload out_p out_n 100
 
-* final currents from a copy released from a conducting state, with no help from its start-up circuit
-vsupf vccf 0 {vdd}
-xf ib_rf_f ib_lo_f ib_if_f vqb_f vccf 0 bias_ptat
-vpf_rf lrf_f ib_rf_f 0
-vpf_lo llo_f ib_lo_f 0
-vpf_if lif_f ib_if_f 0
-xloadf vccf lrf_f llo_f lif_f vqb_f startup_load
-.ic v(xf.ngate)=1.95 v(xf.pgate)={vdd-1.3}
+* core gate lines held through the operating point and released at t = 0, bases only guessed
+.ic v(xdut.xbias.ngate)={1.95*copy} v(xdut.xbias.pgate)={(1-ramp)*(vdd-1.3*copy)}
+.nodeset v(xdut.xbias.base1)={0.75*copy} v(xdut.xbias.top2)={0.75*copy} v(xdut.xbias.base2)={0.7*copy}
 
 btemp tsense 0 v=temper
 
+* at slow_hot the rf stage stops at 20 ns with timestep too small unless reltol is tightened
+.option reltol=1e-4
+
 .control
-save v(vcca) v(vqb_a) v(tsense) i(vpa_rf) i(vpa_lo) i(vpa_if) i(vpb_rf) i(vpb_lo) i(vpb_if) i(vpf_rf) i(vpf_lo) i(vpf_if)
 option noinit
-tran 10n 20u 0 10n
+
+* the bias currents are read at the drains of the output devices of bias_ptat, which stays
+* a schematic. reset drops the save list, so it is given again before each run.
 
 * every figure reads as a failure unless its measure succeeds
+let final = 0
+let held = 0
+let temperature = 0
+
+* final currents from a copy released from a conducting state, with no help from its start-up circuit
+alterparam ramp=0
+alterparam copy=1
+reset
+save v(vcc) v(xdut.vqb) v(tsense)
+save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
+tran 10n 20u 0 10n
+let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
+let current_lo = @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide]
+let current_if = @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
 foreach out rf lo if
-  let final_$out = 0
+  meas tran final avg current_$out from=19u to=20u
+  set final_$out = "$&final"
+end
+meas tran temperature find v(tsense) at=19.5u
+set tcelsius = "$&temperature"
+
+* case b: supply at vdd from the start, core released from its zero-current state
+* the pmos gate line of the core sits at vdd when no current flows
+alterparam copy=0
+reset
+save v(vcc) v(xdut.vqb) v(tsense)
+save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
+tran 10n 20u 0 10n
+let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
+let current_lo = @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide]
+let current_if = @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
+foreach out rf lo if
+  meas tran held find current_$out at=1u
+  set held_$out = "$&held"
+end
+
+* case a: supply ramps from 0 V to vdd in 10 us, the held gate lines at 0 V as every node
+alterparam ramp=1
+reset
+save v(vcc) v(xdut.vqb) v(tsense)
+save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
+tran 10n 20u 0 10n
+let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
+let current_lo = @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide]
+let current_if = @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
+foreach out rf lo if
   let ramp_$out = 0
-  let held_$out = 0
   let pp_$out = 1
 end
 let vfinal = 0
-let tcelsius = 0
 let vqb_final = 0
-
-* sample times
-meas tran vfinal find v(vcca) at=19.5u
-meas tran tcelsius find v(tsense) at=19.5u
+meas tran vfinal find v(vcc) at=19.5u
 let tsample = 10u*3.0/vfinal + 1u
-let design_rf = 100u*(tcelsius + 273.15)/300.15
+foreach out rf lo if
+  meas tran ramp_$out find current_$out at=$&tsample
+  meas tran pp_$out pp current_$out from=15u to=20u
+end
+meas tran vqb_final find v(xdut.vqb) at=19.5u
+
+let final_rf = $final_rf
+let final_lo = $final_lo
+let final_if = $final_if
+let held_rf = $held_rf
+let held_lo = $held_lo
+let held_if = $held_if
+let design_rf = 100u*($tcelsius + 273.15)/300.15
 let design_lo = 100u
 let design_if = design_rf
-
-* final currents
-meas tran final_rf avg i(vpf_rf) from=19u to=20u
-meas tran final_lo avg i(vpf_lo) from=19u to=20u
-meas tran final_if avg i(vpf_if) from=19u to=20u
-
-* case a, 1 us after the supply passes 3.0 V
-meas tran ramp_rf find i(vpa_rf) at=$&tsample
-meas tran ramp_lo find i(vpa_lo) at=$&tsample
-meas tran ramp_if find i(vpa_if) at=$&tsample
-
-* case b, 1 us after release
-meas tran held_rf find i(vpb_rf) at=1u
-meas tran held_lo find i(vpb_lo) at=1u
-meas tran held_if find i(vpb_if) at=1u
-
-* ripple over the last 5 us of case a
-meas tran pp_rf pp i(vpa_rf) from=15u to=20u
-meas tran pp_lo pp i(vpa_lo) from=15u to=20u
-meas tran pp_if pp i(vpa_if) from=15u to=20u
 
 * a final current more than 20 % off its design value counts as 100 % error
 let ripple = 0
@@ -119,7 +130,6 @@ if error_b gt error
   let error = error_b
 end
 
-meas tran vqb_final find v(vqb_a) at=19.5u
 let ua_rf = final_rf/1u
 let ua_lo = final_lo/1u
 let ua_if = final_if/1u

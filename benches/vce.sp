@@ -11,7 +11,13 @@ xdut rf_in lo_in out_p out_n vcc 0 hagmix
 
 .control
 set filetype=binary
-tran 0.5p 17n 15n 0.5p
-write vce.raw all
+* every node from t = 0, so the lo turn-on from the lo-off operating point is covered
+* the inner nodes of the devices are left out, they would triple the raw file
+save nointernals
+* a 0.5 ps step reads the turn-on crest of q4 about 10 mV low and 0.2 ps about 3 mV low,
+* so the step is 0.2 ps and the output is interpolated onto a 0.5 ps grid
+option interp
+tran 0.5p 17n 0 0.2p
+write vce.raw
 .endc
 .end

@@ -21,7 +21,8 @@ QUAD_B = ("xqb1", "xqb2")
 
 
 def _quad_current(waves, devices):
-    return sum(column(waves, f"@q.xdut.xcore.xquad.{device}.qnpn13g2[ie]") for device in devices)
+    """Quad emitter currents under the names that the extracted core gives its devices."""
+    return sum(column(waves, f"@q.xdut.xcore.xquad_{device}.qnpn13g2[ie]") for device in devices)
 
 
 def branch_balance(folder, window, also=KNOWN):
@@ -188,9 +189,26 @@ def _node(waves, node, device):
     raise MeasureError(f"{device}: no waveform for node {node}")
 
 
+def crest(time, values):
+    """Highest value of a sampled waveform. A parabola through the highest sample and its two
+    neighbours gives back the part of a crest that falls between samples (at 26 samples a period
+    of 77 GHz, up to 0.7 % of the swing)."""
+    values = np.broadcast_to(values, np.shape(time))
+    index = int(np.argmax(values))
+    if index == 0 or index == len(values) - 1:
+        return float(values[index])
+    span = time[index + 1] - time[index - 1]
+    curve, slope, top = np.polyfit((time[index - 1:index + 2] - time[index]) / span, values[index - 1:index + 2], 2)
+    if curve >= 0:
+        return float(values[index])
+    return float(top - slope ** 2 / (4 * curve))
+
+
 def vce_peaks(folder):
-    """Peak collector-emitter voltage of every HBT of the simulated deck, and the worst of them."""
+    """Peak collector-emitter voltage of every HBT of the simulated deck over the whole record,
+    and the worst of them."""
     waves = read_raw(folder / "vce.raw")
-    peaks = {path: float(np.max(_node(waves, collector, path) - _node(waves, emitter, path)))
+    time = column(waves, "time")
+    peaks = {path: crest(time, _node(waves, collector, path) - _node(waves, emitter, path))
              for path, collector, emitter in hbts(read_deck(folder / "run.sp"))}
     return peaks, worst(peaks.values(), key=lambda value: value)

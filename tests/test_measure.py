@@ -104,7 +104,7 @@ def mixer_files(folder, gain_db=8.0, missing=()):
         "out.dat": {"time": time, "v(out_p)": 1.9 + if_peak / 2 * np.cos(0.5e9 * phase), "v(out_n)": 1.9 - if_peak / 2 * np.cos(0.5e9 * phase)},
         "port.dat": {"time": time, "v(rf_in)": source / 2 * np.cos(77.5e9 * phase) + 1e-3 * np.cos(77.0e9 * phase),
                      "v(rf_src)": source * np.cos(77.5e9 * phase)},
-        "quad.dat": {"time": time, **{f"@q.xdut.xcore.xquad.{name}.qnpn13g2[ie]": sign * 1e-3 * np.cos(77.5e9 * phase) / 2
+        "quad.dat": {"time": time, **{f"@q.xdut.xcore.xquad_{name}.qnpn13g2[ie]": sign * 1e-3 * np.cos(77.5e9 * phase) / 2
                                       for name, sign in (("xqa1", 1), ("xqa2", 1), ("xqb1", -1), ("xqb2", -1))}},
         "supply.dat": {"time": time, "i(vcc)": np.full_like(time, -0.04)},
     }
@@ -173,6 +173,36 @@ def test_vce_peaks_fail_on_a_missing_node(tmp_path):
         figures.vce_peaks(tmp_path)
 
 
+def test_crest_between_samples():
+    time = np.arange(0, 200) * STEP
+    swing = 0.5 * np.cos(2 * math.pi * 77.0e9 * time - 2 * math.pi * 77.0e9 * 1.25e-12) + 1.1
+    assert 1.6 - swing.max() > 1e-3
+    assert figures.crest(time, swing) == pytest.approx(1.6, abs=5e-5)
+
+
+def test_crest_at_the_record_ends_and_on_a_plateau():
+    time = np.arange(0, 20) * STEP
+    assert figures.crest(time, np.linspace(1.0, 1.4, 20)) == pytest.approx(1.4)
+    assert figures.crest(time, np.linspace(1.4, 1.0, 20)) == pytest.approx(1.4)
+    assert figures.crest(time, np.full(20, 1.3)) == pytest.approx(1.3)
+    assert figures.crest(time, 0.0) == 0.0
+
+
+def test_vce_peaks_include_the_start_of_the_record(tmp_path):
+    (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
+    time = np.arange(0, 400) * STEP
+    turn_on = 0.1 * np.exp(-time / 20e-12)
+    write_raw(tmp_path / "vce.raw", {
+        "time": time,
+        "v(vcc)": np.full_like(time, 3.3),
+        "v(xdut.xa.e)": np.full_like(time, 2.1),
+        "v(xdut.mid)": 1.3 + turn_on,
+    })
+    peaks, highest = figures.vce_peaks(tmp_path)
+    assert peaks["xdut.xq2"] == pytest.approx(1.4)
+    assert highest == pytest.approx(1.4)
+
+
 def test_post_prints_the_mixer_figures(tmp_path, monkeypatch, capsys):
     from hagmix import post
     mixer_files(tmp_path, gain_db=7.0)
@@ -191,9 +221,9 @@ def test_rf_ac_branch_balance(tmp_path, ratio_db, lag_deg):
     size_a = 1e-3 * 10 ** (ratio_db / 20) / 2
     columns = {"time": time}
     for name in ("xqa1", "xqa2"):
-        columns[f"@q.xdut.xcore.xquad.{name}.qnpn13g2[ie]"] = -1.8e-3 + size_a * np.cos(phase + math.radians(lag_deg))
+        columns[f"@q.xdut.xcore.xquad_{name}.qnpn13g2[ie]"] = -1.8e-3 + size_a * np.cos(phase + math.radians(lag_deg))
     for name in ("xqb1", "xqb2"):
-        columns[f"@q.xdut.xcore.xquad.{name}.qnpn13g2[ie]"] = -1.8e-3 - 0.5e-3 * np.cos(phase)
+        columns[f"@q.xdut.xcore.xquad_{name}.qnpn13g2[ie]"] = -1.8e-3 - 0.5e-3 * np.cos(phase)
     write(tmp_path / "quad.dat", columns)
     found = figures.rf_ac(tmp_path)
     assert found["rf_branch_db"] == pytest.approx(ratio_db, abs=1e-6)
@@ -203,3 +233,32 @@ def test_rf_ac_branch_balance(tmp_path, ratio_db, lag_deg):
 def test_rf_ac_without_its_record(tmp_path):
     found = figures.rf_ac(tmp_path)
     assert isinstance(found["rf_branch_db"], MeasureError) and isinstance(found["rf_branch_deg"], MeasureError)
+
+
+def sample_runs(folder, values):
+    for index, (amplitude, phase) in enumerate(values, start=1):
+        run = folder / "spec" / "mixer" / f"slow_hot_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"gain_db = 8\nimbalance_db = {amplitude}\nimbalance_deg = {phase}\npower_mw = 100\n")
+
+
+def test_sampling_statistics(tmp_path):
+    from hagmix import sampling
+    sample_runs(tmp_path, [(0.1, 2.0), (0.3, -2.0), (0.2, 0.0)])
+    found = sampling.samples(tmp_path)
+    mean, sigma = sampling.statistics(found["slow_hot"]["imbalance_db"])
+    assert mean == pytest.approx(0.2) and sigma == pytest.approx(0.1)
+    mean, sigma = sampling.statistics(found["slow_hot"]["imbalance_deg"])
+    assert mean == pytest.approx(0.0) and sigma == pytest.approx(2.0)
+
+
+def test_sampling_fails_on_a_missing_or_garbled_run(tmp_path):
+    from hagmix import sampling
+    with pytest.raises(MeasureError):
+        sampling.samples(tmp_path)
+    sample_runs(tmp_path, [(0.1, 2.0), (0.3, -2.0)])
+    (tmp_path / "spec" / "mixer" / "slow_hot_sample_2" / "post.log").write_text("imbalance_db = nan\n")
+    with pytest.raises(MeasureError):
+        sampling.samples(tmp_path)
+    with pytest.raises(MeasureError):
+        sampling.statistics([0.1])
