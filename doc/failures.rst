@@ -122,3 +122,77 @@ The first mixer run stopped before simulating, because signoff read the
 lo_balun schematic on its own and found no ``.subckt inductor_q15``, although
 the model was given in ``spice.include``. The inductor file is now also listed
 among the schematic files of every cell, so the model is found in both places.
+
+Closing the corners and drawing the core
+========================================
+
+The entries below were met while closing the rows on mismatch and drawing the
+core. Where an entry names a bench, the run is that project bench through
+``signoff sim`` at the corner named. Entries on the drawn core name the
+extraction they used.
+
+Branch currents read as DC values in AC
+---------------------------------------
+The rf_ac bench read the branch balance from the quad emitter currents in an
+AC analysis, and gave exactly 180 degrees. ngspice returns the operating-point
+value of an HBT's terminal current in AC, with or without ``savecurrents``.
+The bench now takes the balance from a 1.2 ns transient with a -30 dBm tone
+and the LO off, read at the quad emitters, whose names survive extraction.
+
+Unit split moved the phase
+--------------------------
+Building Q1, Q3, Q4 and Q6 from four Nx = 1 units each moved the mixer's
+phase imbalance from 0.8 to 5.3 degrees at slow_hot (mixer bench, schematic).
+Four unit collectors carry about a third more substrate capacitance than one
+Nx = 4 device, at c4 and at b, so the mirror branch lagged more. The branch
+delay was re-trimmed.
+
+Branch delay on Q1 alone drifted the amplitude
+----------------------------------------------
+With the whole branch delay as a capacitor on Q1's emitter units, the rf_ac
+bench read the amplitude balance from -0.35 dB (slow_hot) to +0.56 dB
+(fast_cold). Without the capacitor the spread was 0.25 dB, and the capacitor
+took 0.19 dB of Q1's current at fast_cold and 0.86 dB at slow_hot, because
+Q1's emitter impedance rises as fT falls. The lag of the mirror branch has a
+part that follows fT and a part that does not. The capacitor on Q1 now covers
+the first (8 fF a unit), and 3 fF on each Q4 emitter leads the mirror branch
+by the second, which brought the spread to 0.57 dB on the schematic.
+
+LVS refused the wire-load estimates
+-----------------------------------
+The first LVS of the drawn core failed because the schematic still held the
+``cw_*`` wire-load capacitors, which are ideal elements and cannot be drawn.
+They were removed from rf_stage and quad once the layout existed.
+
+Identical units lost their names
+--------------------------------
+The sign-off command names an inner net only where the match is unique, so
+the interchangeable Q1, Q3 and Q4 units came out of the first extraction with
+unnamed emitter nets and no instance names. Each unit's emitter strap now
+carries a label with its schematic node (``xrf/e1a`` and so on), which brings
+the names back. The four Q6 diodes share all their nets and stay unnamed,
+which no bench needs.
+
+Off-grid trims and an open plate
+--------------------------------
+Trim tests of the layout script put shapes off the 5 nm grid, and a smaller
+MIM's top plate fell below its Top Metal1 strap, leaving the plate open. Sizes
+are snapped to 5 nm (MIM sides to 10 nm, because the PCell centres its cuts),
+and the strap covers the whole top plate. Two abutting substrate ties left a
+0.11 um Metal1 gap (M1.b) and are now joined on Metal2.
+
+Extracted PMOS fingers slowed the mixer threefold
+-------------------------------------------------
+Magic writes every gate stripe as its own transistor, so the core's bias PMOS
+came out as 130 PSP instances and one mixer transient at tt took 328 s against
+118 s with the fingers merged (same figures to 0.05 dB). ``make extract`` now
+merges parallel fingers into one multi-finger device
+(``layout/merge_fingers.py``) and drops the shorted dummies, and both
+configurations simulate that netlist.
+
+Probe names on the extracted core
+---------------------------------
+The extracted core is flat, so the quad devices become ``xquad_xqa1`` and so
+on inside the core, and the schematic's probe ``@q.xdut.xcore.xquad.xqa1...``
+voided every balance figure. The mixer and rf_ac benches probe the extracted
+names. They no longer run with ``--schematic``.

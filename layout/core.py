@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+from collections import defaultdict
 from pathlib import Path
 
 import gdstk
@@ -26,46 +27,64 @@ VIAS = {
     "m5": ("tv1", 0.42, 0.42, 0.1, 0.42),
 }
 
-# unit rows: net, bottom edge and width of each track, from the HBT's origin
-PITCH, ROW_PITCH = 8.0, 25.0
-TOP_TRACKS = [("vss", 5.0, 0.3), ("b", 6.1, 0.6), ("vss", 7.5, 0.3), ("a", 8.6, 0.6),
-              ("vss", 10.0, 0.3), ("c4", 11.1, 0.6), ("vss", 12.5, 0.3), ("x", 13.6, 0.6)]
-BOTTOM_TRACKS = [("vb", -8.4, 0.8), ("vss", -9.8, 0.8)]
-REPLICA_TOP = [("vb", 5.0, 0.6), ("xr", 6.4, 0.6)]
-REPLICA_BOTTOM = [("vb", -8.4, 0.8), ("xr", -9.8, 0.8), ("vss", -11.2, 0.8)]
-
-# Q1 (xq1), Q3, Q4 and Q6 in two rows, each kind centred on the array's middle
+# unit array: two rows facing each other, the lower one mirrored and offset by half a pitch, so that the
+# emitter resistors of both rows interleave in one band with the split node x along its middle
+PITCH = 6.64
+ROW_Y = (0.0, -10.97)
 ROWS = [
-    ["dummy", "xq1a", "xq3a", "xq4a", "xq6a", "xq6b", "xq4b", "xq3b", "xq1b", "dummy"],
-    ["dummy", "xq6c", "xq4c", "xq3c", "xq1c", "xq1d", "xq3d", "xq4d", "xq6d", "dummy"],
+    ["dummy", "xq3a", "xq4a", "xq4b", "xq1a", "xq1b", "xq3b", "dummy"],
+    ["dummy", "xq3c", "xq1c", "xq1d", "xq4c", "xq4d", "xq3d", "dummy"],
 ]
-REPLICA = ["dummy", "xqr1", "xqr3", "dummy"]
 # collector, base and the far end of the emitter resistor
 UNITS = {
-    "xq1": ("a", "vb", "x"), "xq3": ("x", "x", "vss"), "xq4": ("c4", "x", "vss"), "xq6": ("b", "b", "vss"),
+    "xq1": ("a", "vb", "x"), "xq3": ("x", "x", "vss"), "xq4": ("c4", "x", "vss"),
     "xqr1": ("vb", "vb", "xr"), "xqr3": ("xr", "xr", "vss"), "dummy": ("vss", "vss", "vss"),
 }
-# room for trims of the RF stage's resistor lengths and capacitor sides (about +25 %)
-RESISTOR_SLOT, CAPACITOR_SLOT, PORT_RESISTOR_SLOT, VB_CAPACITOR_SLOT = 2.25, 3.8, 0.75, 37.5
+# side of each Q1's base stack, away from the a and c4 crossings
+VB_SIDE = {"xq1a": 1, "xq1b": 1, "xq1c": -1, "xq1d": 1}
 
-# west side, array ends, trunks and quad
-EDGE_WEST = -16.0
-PTAP_WEST, PTAP_EAST = -5.6, 76.2
-X_VERTICAL, VB_VERTICAL, IB_VERTICAL = (-10.0, -9.0), (-7.4, -6.6), (-11.2, -10.4)
-VERTICALS = {"c4": (78.4, 79.4), "a": (80.9, 81.9), "b": (83.4, 84.4)}
-TRUNKS = {"a": (0.0, 1.0), "c4": (-4.0, -3.0), "b": (-8.0, -7.0)}
-TRUNK_WEST = 78.4
-BLEED_X = 87.0
-BLEED_VERTICALS = {"bla": (87.1, 87.9), "blb": (89.0, 89.8)}
-QUAD_X, QUAD_PITCH = 96.5, 11.0
-LO_UPPER, LO_LOWER = (-3.2, -2.4), (-4.6, -3.8)
-BIAS_X = QUAD_X + 18.5
-VQB_VERTICAL = (QUAD_X + 20.5, QUAD_X + 21.3)
-EDGE_EAST = QUAD_X + 23.5
-LOAD_Y = 5.4
+# unit geometry, in a unit's own frame with the band on its negative side
+RESISTOR_TOP, RESISTOR_SLOT = -4.36, 2.25
+CAPACITOR_BOTTOM, CAPACITOR_SLOT = -2.9, 2.9
+STRAP, RISER, BASE_STACK, TIE = (0.15, 0.85), (-1.6, -1.3), (1.3, 1.6), (1.2, 1.44)
+# collector vias sit on the side facing the unit's partner in the row, so that no track passes over an emitter
+COLLECTOR_VIA = (1.1, 1.75)
+TRACK, JOG = (1.01, 1.25), (2.4, 2.64)
+ISLAND = (0.15, -4.43, 0.85, -3.73)
+CHAIN = (-3.5, -2.9)
 
-# PMOS bank: origin x, instance, parts it is split into
-PMOS_Y, PMOS_ROW_PITCH = 17.4, 11.8
+# band, substrate ties at the rows' ends, port resistor at the band's west end
+SPINE, SPINE_WEST = (-5.585, -5.385), 2.8
+TIES = ((-4.9, 50.6), (-1.6, 53.9))
+RF_X, RF_WEST, PORT_RESISTOR_SLOT = -5.43, -6.6, 0.75
+
+# a crosses the band and jogs over the upper row to its hop; c4 crosses past the upper row and jogs on Metal5 to Q6
+THROUGH = {"a": 21.6, "c4": 31.3}
+C4_JOG = (4.55, 4.85)
+A_BLEED, BLEED_SLOT = 20.0, 1.125
+VB_RAIL = (-19.9, -19.5)
+
+# switching quad over the upper row: pair a mirrored below, pair b above, bases facing the LO channel;
+# Q6 sits at the west end of both rows
+QUAD_X, QUAD_PITCH = 4.5 * PITCH - 5.0, 8.15
+QUAD_Y = (7.56, 13.32)
+Q6_PITCH = 5.8
+Q6 = [QUAD_X - Q6_PITCH, QUAD_X - 2 * Q6_PITCH]
+Q6_B = 10.44
+HOP = {"a": 4.5 * PITCH, "c4": QUAD_X - 1.5 * Q6_PITCH}
+LO_LOW, LO_HIGH = (9.25, 9.65), (11.23, 11.63)
+TWIST = 30.5
+IF_STRAP = {"west": (-2.1, -1.5), "east": (3.35, 3.95)}
+BIAS_X = 39.2
+LOAD_Y = 18.13
+VCC_BAR = (24.6, 25.0)
+IF_TOP = 26.0
+
+# south: bias replica, PMOS bank with the vb capacitor over it
+REPLICA_Y = -24.3
+REPLICA = ["dummy", "xqr1", "xqr3", "dummy"]
+REPLICA_VSS = (-32.3, -31.9)
+PMOS_X, PMOS_Y, PMOS_ROW_PITCH = -12.0, -66.0, 11.8
 PMOS_ROWS = [
     [(0.0, "xmbla", 4), (18.86, "xmblb", 4), (37.72, "xmblb", 4), (56.58, "xmbla", 4)],
     [(0.0, "xmblb", 4), (18.86, "xmbla", 4), (37.72, "xmbla", 4), (56.58, "xmblb", 4)],
@@ -73,13 +92,11 @@ PMOS_ROWS = [
 ]
 DRAINS = {"xmbla": "bla", "xmblb": "blb", "xmrep": "vb", "xmref": "ib"}
 PMOS_TRACKS = [{"bla": 6.4, "blb": 7.8}, {"bla": 6.4, "blb": 7.8}, {"vb": 6.4, "ib": 7.8}]
-VCC_VERTICAL = (74.2, 75.2)
-VCC_BUS = (PMOS_Y - 2.4, PMOS_Y - 1.6)
-EDGE_NORTH = PMOS_Y + 2 * PMOS_ROW_PITCH + 8.6
-
-# south: replica row and the vb capacitor below the quad
-REPLICA_Y = -43.0
-CVB_X, CVB_TOP = 80.0, -15.0
+IB_VERTICAL, VB_VERTICAL = (-13.8, -13.0), (-8.6, -7.8)
+VCC_VERTICAL, BLB_VERTICAL = (62.2, 63.2), (64.6, 65.4)
+BLA_VERTICAL = (A_BLEED - 0.3, A_BLEED + 0.3)
+CVB_X, CVB_TOP, VB_CAPACITOR_SLOT = 20.0, -36.0, 37.5
+EDGE_WEST, EDGE_EAST = -14.3, 66.2
 
 
 # schematic sizes
@@ -218,105 +235,14 @@ def label(metal, text, x, y):
     core.add(gdstk.Label(text, (x, y), layer=LAYERS[metal][0], texttype=25))
 
 
-def track(tracks, net, uy):
-    for name, y, width in tracks:
-        if name == net:
-            return uy + y, uy + y + width
-    return None
+def frame(x, y, mirror):
+    """Maps boxes from a device's own frame to the core's, mirrored about its x axis if asked."""
+    sign = -1 if mirror else 1
 
-
-# unit cell
-
-def unit(name, ux, uy, top, bottom):
-    """One HBT with its emitter resistor below, wired up to the row's tracks."""
-    kind = name if name in UNITS else name[:-1]
-    collector, base, far = UNITS[kind]
-    place(npn(1), ux, uy)
-
-    # emitter resistor: top contact fixed under the HBT, body grown downward with its length
-    resistor = None if kind in ("xq6", "dummy") else name.replace("xqr", "xrr").replace("xq", "xre")
-    length = microns(resistor or "xre3a", "l")
-    assert length <= RESISTOR_SLOT, f"{resistor} is longer than its slot"
-    low, high = place(rppd(resistor or "xre3a"), ux - 1.25, uy - 4.36 - length)
-
-    # emitter strap, labelled with the schematic's node so that the unit keeps its name after extraction
-    if kind == "xq6":
-        via("m2", "m4", ux - 0.45, uy - 0.4, ux + 0.45, uy + 0.4)
-        y0, y1 = track(top, "c4", uy)
-        rect("m4", ux - 0.45, uy - 0.4, ux + 0.45, y1)
-        via("m3", "m4", ux - 0.45, y0, ux + 0.45, y1)
-    else:
-        rect("m2", ux - 0.45, high[1], ux + 0.45, uy - 0.785)
-        if kind != "dummy":
-            label("m2", "xrf/" + NODES[name][2], ux, uy - 3.0)
-    contact_cuts(high, ux - 0.4, ux + 0.4)
-
-    # collector up
-    if kind != "dummy":
-        rect("m1", ux - 0.5, uy + 1.01, ux + 0.5, uy + 4.7)
-        via("m1", "m2", ux - 0.5, uy + 4.0, ux + 0.5, uy + 4.7)
-        y0, y1 = track(top, collector, uy)
-        rect("m2", ux - 0.5, uy + 4.0, ux + 0.5, y1)
-        via("m2", "m3", ux - 0.5, y0, ux + 0.5, y1)
-
-    # a diode's base joins its collector on the east side; other bases go out west to their track
-    if base == collector:
-        rect("m1", ux + 0.925, uy + 1.01, ux + 2.55, uy + 1.25)
-        rect("m1", ux + 2.15, uy - 1.26, ux + 2.55, uy + 1.25)
-        rect("m1", ux + 0.975, uy - 1.26, ux + 2.55, uy - 1.02)
-    if base != collector or kind == "dummy":
-        rect("m1", ux - 2.55, uy - 1.26, ux - 0.975, uy - 1.02)
-        cuts("m1", ux - 2.45, uy - 1.235, ux - 2.25, uy - 1.045)
-        below = track(bottom, base, uy)
-        y0, y1 = below or track(top, base, uy)
-        rect("m2", ux - 2.55, y0 if below else uy - 1.26, ux - 2.15, uy - 1.02 if below else y1)
-        via("m2", "m3", ux - 2.55, y0, ux - 2.15, y1)
-
-    # far end of the resistor: down to its track, or up on Metal4 beside the HBT
-    below = track(bottom, far, uy)
-    if kind == "xq6":
-        rect("m2", ux - 0.45, low[1], ux + 0.45, high[3])
-    if below:
-        contact_cuts(low, ux - 0.4, ux + 0.4)
-        rect("m2", ux - 0.45, below[0], ux + 0.45, low[3])
-        via("m2", "m3", ux - 0.45, below[0], ux + 0.45, below[1])
-    else:
-        y0, y1 = track(top, far, uy)
-        via("m1", "m4", ux - 1.2, low[1], ux - 0.6, low[3])
-        rect("m4", ux - 1.2, low[1], ux - 0.6, y1)
-        via("m3", "m4", ux - 1.2, y0, ux - 0.6, y1)
-
-    if kind == "dummy":
-        rect("m2", ux - 2.55, high[1], ux + 0.45, high[3])
-    if kind != "dummy" and NODES[name][2] in EMITTER_CAPACITORS:
-        emitter_capacitor(EMITTER_CAPACITORS[NODES[name][2]], ux, uy, bottom)
-
-
-def emitter_capacitor(name, ux, uy, bottom):
-    """A unit's emitter capacitor over its resistor: Metal5 plate to vss, top plate from the emitter strap."""
-    width, length = microns(name, "w"), microns(name, "l")
-    assert max(width, length) <= CAPACITOR_SLOT, f"{name} is larger than its slot"
-    cell = cmim(name)
-    place(cell, ux - width / 2, uy - 3.3 - length)
-    via("m2", "m5", ux - 0.35, uy - 2.15, ux + 0.35, uy - 1.45)
-    cuts("m5", ux - 0.25, uy - 2.05, ux + 0.25, uy - 1.55)
-    # the strap's Top Metal1 covers the PCell's top plate whole, so that no notch is left at any trim
-    x0, y0, x1, _ = boxes(cell, "tm1")[0]
-    rect("tm1", min(ux - 0.82, ux - width / 2 + x0), uy - 3.3 - length + y0, max(ux + 0.82, ux - width / 2 + x1), uy - 0.98)
-    plate = uy - 3.9 - length
-    via("m4", "m5", ux + 1.0, plate, ux + 1.7, plate + 0.7)
-    y0, y1 = track(bottom, "vss", uy)
-    rect("m4", ux + 1.0, y0, ux + 1.7, plate + 0.7)
-    via("m3", "m4", ux + 1.0, y0, ux + 1.7, y1)
-
-
-def row(names, uy, top, bottom, ends):
-    """A row of units and its tracks; ends gives a track's reach where it goes past the row."""
-    for column, name in enumerate(names):
-        unit(name, column * PITCH, uy, top, bottom)
-    for net, y, width in top + bottom:
-        west, east = ends.get(net, (-PITCH / 2, (len(names) - 0.5) * PITCH))
-        rect("m3", west, uy + y, east, uy + y + width)
+    def box(x0, y0, x1, y1):
+        ya, yb = y + sign * y0, y + sign * y1
+        return x + x0, min(ya, yb), x + x1, max(ya, yb)
+    return box
 
 
 def ptap_strip(x, y0, y1):
@@ -327,148 +253,342 @@ def ptap_strip(x, y0, y1):
     return x0, x1
 
 
+# unit cell
+
+def emitter_resistor(name, ux, uy, mirror):
+    """The near contact stays under the HBT and the body grows toward the band's middle; returns near, far."""
+    length = microns(name, "l")
+    assert length <= RESISTOR_SLOT, f"{name} is longer than its slot"
+    offset = -RESISTOR_TOP + length
+    pins = place(rppd(name), ux - 1.25, uy + offset if mirror else uy - offset, mirror=mirror)
+    return sorted(pins, key=lambda pin: abs((pin[1] + pin[3]) / 2 - uy))
+
+
+def tie(box):
+    """Collector to base on the east side."""
+    rect("m1", *box(0.925, 1.01, TIE[1], 1.25))
+    rect("m1", *box(TIE[0], -1.26, TIE[1], 1.25))
+    rect("m1", *box(0.975, -1.26, TIE[1], -1.02))
+
+
+def emitter_capacitor(name, ux, uy, mirror, box):
+    """MIM over the HBT's half toward the band: Metal5 plate on the row's vss chain, top plate from an island on the strap."""
+    width, length = microns(name, "w"), microns(name, "l")
+    assert max(width, length) <= CAPACITOR_SLOT, f"{name} is larger than its slot"
+    cell = cmim(name)
+    place(cell, ux - width / 2, uy - CAPACITOR_BOTTOM - length if mirror else uy + CAPACITOR_BOTTOM)
+    via("m2", "m5", *box(*ISLAND))
+    cuts("m5", *box(ISLAND[0] + 0.1, ISLAND[1] + 0.1, ISLAND[2] - 0.1, ISLAND[3] - 0.1))
+    # the Top Metal1 covers the PCell's top plate whole, so that no notch is left at any trim
+    x0, y0, x1, y1 = boxes(cell, "tm1")[0]
+    top = CAPACITOR_BOTTOM + max(y1, length - y0)
+    rect("tm1", *box(min(-0.32, x0 - width / 2), ISLAND[1] - 0.28, max(1.32, x1 - width / 2), top))
+
+
+def unit(name, ux, uy, mirror, reach, resistor=True, side=1):
+    """One HBT with its emitter resistor and capacitor; reach collects how far each net's track must go."""
+    kind = name if name in UNITS else name[:-1]
+    collector, base, far = UNITS[kind]
+    box = frame(ux, uy, mirror)
+    place(npn(1), ux, uy, mirror=mirror)
+
+    # emitter strap, labelled with the schematic's node so that the unit keeps its name after extraction
+    if resistor:
+        near, far_pin = emitter_resistor(name.replace("xq", "xre") if kind != "dummy" else "xre3a", ux, uy, mirror)
+        rect("m2", *box(STRAP[0], RESISTOR_TOP + 0.13, STRAP[1], -0.785))
+        contact_cuts(near, ux + STRAP[0] + 0.05, ux + STRAP[1] - 0.05)
+    if kind != "dummy":
+        label("m2", "xrf/" + NODES[name][2], *box(0.5, -2.5, 0.5, -2.5)[:2])
+        if NODES[name][2] in EMITTER_CAPACITORS:
+            emitter_capacitor(EMITTER_CAPACITORS[NODES[name][2]], ux, uy, mirror, box)
+
+    # dummies: every terminal on the chain
+    if kind == "dummy":
+        rect("m2", *box(-0.45, CHAIN[0], 0.45, -0.785))
+        cuts("m1", *box(-0.4, -1.235, 0.4, -1.045))
+        via("m2", "m5", *box(-0.45, CHAIN[0], 0.45, CHAIN[1]))
+
+    # collector out to its side and up to its track over the row
+    if collector in ("a", "c4"):
+        x0, x1 = sorted((side * COLLECTOR_VIA[0], side * COLLECTOR_VIA[1]))
+        rect("m1", *box(min(x0, -0.925), TRACK[0], max(x1, 0.925), TRACK[1]))
+        via("m1", "m3", *box(x0, TRACK[0], x1, TRACK[1]))
+        reach[collector] += [ux + x0, ux + x1]
+    elif collector == base:
+        tie(box)
+
+    # base: x drops to the spine, vb goes up to Metal4 and away from the band
+    if base == "x":
+        rect("m1", *box(RISER[0], -1.26, -0.975, -1.02))
+        cuts("m1", *box(RISER[0] + 0.05, -1.235, RISER[1] - 0.05, -1.045))
+        start = box(0, -0.995, 0, -0.995)[1]
+        rect("m2", ux + RISER[0], start, ux + RISER[1], SPINE[1] if mirror else SPINE[0])
+        reach["x"].append(ux + RISER[1])
+    elif base == "vb":
+        x0, x1 = sorted((VB_SIDE[name] * BASE_STACK[0], VB_SIDE[name] * BASE_STACK[1]))
+        rect("m1", *box(min(x0, -0.975), -1.26, max(x1, 0.975), -1.02))
+        stack = box(x0, -1.5, x1, -0.99)
+        via("m1", "m4", *stack)
+        centre = ux + (x0 + x1) / 2
+        rect("m4", centre - 0.1, VB_RAIL[0], centre + 0.1, stack[3])
+        reach["vb"].append(centre)
+
+    # far end: x onto the spine, vss up to Metal5 and over to the other row's chain
+    if resistor and far == "x":
+        contact_cuts(far_pin, ux - 0.3, ux + 0.3)
+        rect("m2", ux - 0.35, min(far_pin[1], SPINE[0]), ux + 0.35, max(far_pin[3], SPINE[1]))
+        reach["x"].append(ux + 0.35)
+    elif resistor:
+        # the stack is kept to the contact row's middle, so that it clears the spine at the shortest trim
+        middle = (far_pin[1] + far_pin[3]) / 2
+        via("m1", "m5", ux - 0.4, middle - 0.1, ux + 0.4, middle + 0.1)
+        other = frame(0, ROW_Y[0] if mirror else ROW_Y[1], not mirror)(0, CHAIN[0], 0, CHAIN[1])
+        rect("m5", ux - 0.35, min(far_pin[1], other[3]), ux + 0.35, max(far_pin[3], other[1]))
+
+
 # blocks
 
 def array():
-    rows = [0.0, -ROW_PITCH]
-    ptap_ends = (PTAP_WEST, PTAP_EAST + 0.78)
-    ends = {"x": (X_VERTICAL[0], (len(ROWS[0]) - 0.5) * PITCH), "vb": (VB_VERTICAL[0], (len(ROWS[0]) - 0.5) * PITCH),
-            "vss": ptap_ends} | {net: (-PITCH / 2, max(x1 for _, x1 in VERTICALS.values())) for net in VERTICALS}
-    for names, uy in zip(ROWS, rows):
-        row(names, uy, TOP_TRACKS, BOTTOM_TRACKS, ends)
+    reach = defaultdict(list)
+    tracks = {}
+    for row, names in enumerate(ROWS):
+        mirror = row == 1
+        kinds = [name[:-1] for name in names]
+        for column, name in enumerate(names):
+            ux = column * PITCH + (PITCH / 2 if mirror else 0)
+            first = kinds.index(kinds[column]) == column
+            # the port resistor takes the band's west end in place of the west dummies' resistors
+            unit(name, ux, ROW_Y[row], mirror, reach, resistor=column > 0, side=1 if first else -1)
 
-    # substrate ties on vss at both ends, the shields and the vss tracks tied to them
-    for x in (PTAP_WEST, PTAP_EAST):
-        x0, x1 = ptap_strip(x, rows[-1] + BOTTOM_TRACKS[-1][1], rows[0] + TOP_TRACKS[-1][1] + TOP_TRACKS[-1][2])
-        for uy in rows:
-            for net, y, width in TOP_TRACKS + BOTTOM_TRACKS:
-                if net == "vss":
-                    via("m2", "m3", x0, uy + y, x1, uy + y + width)
-    label("m2", "vss", (x0 + x1) / 2, -ROW_PITCH / 2)
+        # collector tracks, out to the band crossings, the quad hops and the a bleed
+        box = frame(0, ROW_Y[row], mirror)
+        for net in ("a", "c4"):
+            extra = {(0, "a"): [HOP["a"]], (0, "c4"): [HOP["c4"]],
+                     (1, "a"): [THROUGH["a"], A_BLEED], (1, "c4"): [THROUGH["c4"]]}[row, net]
+            xs = reach.pop(net) + [x + offset for x in extra for offset in (-0.15, 0.15)]
+            tracks[row, net] = box(min(xs), TRACK[0], max(xs), TRACK[1])
+            rect("m3", *tracks[row, net])
+    label("m3", "a", HOP["a"] + 1.0, sum(TRACK) / 2)
 
-    # x and vb gathered on the west side
-    for net, (x0, x1) in (("x", X_VERTICAL), ("vb", VB_VERTICAL)):
-        spans = [track(TOP_TRACKS + BOTTOM_TRACKS, net, uy) for uy in rows]
-        for y0, y1 in spans:
-            via("m3", "m4", x0, y0, x1, y1)
-        if net == "x":
-            rect("m4", x0, spans[-1][0], x1, spans[0][1])
+    # c4 crosses from the lower row's track to above the upper row, then jogs west to the Q6 hop
+    x = THROUGH["c4"]
+    via("m3", "m4", x - 0.15, tracks[1, "c4"][1], x + 0.15, tracks[1, "c4"][3])
+    rect("m4", x - 0.1, tracks[1, "c4"][1], x + 0.1, C4_JOG[1])
+    for end in (x, HOP["c4"]):
+        via("m4", "m5", end - 0.15, C4_JOG[0], end + 0.15, C4_JOG[1])
+    rect("m5", HOP["c4"] - 0.15, C4_JOG[0], x + 0.15, C4_JOG[1])
 
-    # a, b and c4: one vertical each, then trunks of one length and width to the quad
-    for net, (x0, x1) in VERTICALS.items():
-        spans = [track(TOP_TRACKS, net, uy) for uy in rows]
-        rect("m4", x0, spans[-1][0], x1, spans[0][1])
-        for y0, y1 in spans + [TRUNKS[net]]:
-            via("m3", "m4", x0, y0, x1, y1)
-        rect("m3", TRUNK_WEST, TRUNKS[net][0], QUAD_X - 0.925, TRUNKS[net][1])
+    # a crosses up to the upper row's collector side and jogs east to its hop
+    x = THROUGH["a"]
+    via("m3", "m4", x - 0.15, tracks[1, "a"][1], x + 0.15, tracks[1, "a"][3])
+    rect("m4", x - 0.1, tracks[1, "a"][1], x + 0.1, JOG[1])
+    rect("m4", x - 0.1, JOG[0], HOP["a"] + 0.1, JOG[1])
+
+    # split node spine, from the port resistor's contact to the last riser
+    rect("m2", SPINE_WEST, SPINE[0], max(reach["x"]), SPINE[1])
+
+    # vb rail south of the array
+    rect("m3", VB_VERTICAL[0], VB_RAIL[0], max(reach["vb"]) + 0.15, VB_RAIL[1])
+    for x in reach["vb"]:
+        via("m3", "m4", x - 0.15, VB_RAIL[0], x + 0.15, VB_RAIL[1])
+
+    # substrate ties at both ends of both rows, on the chains
+    for row, (west, east) in enumerate(TIES):
+        mirror = row == 1
+        box = frame(0, ROW_Y[row], mirror)
+        span = box(0, -3.2, 0, 3.6)
+        chain = box(0, CHAIN[0], 0, CHAIN[1])
+        for x in (west, east):
+            x0, x1 = ptap_strip(x, span[1], span[3])
+            via("m2", "m5", x0, max(chain[1], span[1]), x1, min(chain[3], span[3]))
+        rect("m5", west, chain[1], east + 0.78, chain[3])
+    label("m2", "vss", TIES[0][0] + 0.39, 2.0)
+
+    # the rows' ties joined east of the band, the replica's tie west of it
+    (north_west, north_east), (south_west, south_east) = TIES
+    rect("m2", north_east, -8.9, north_east + 0.78, -3.2)
+    rect("m2", north_east, -8.9, south_east + 0.78, -8.3)
+    rect("m2", north_west, REPLICA_Y + 3.6, north_west + 0.78, -14.0)
+    rect("m2", north_west, -14.57, south_west + 0.78, -14.0)
 
 
 def rf_input():
-    """Port resistor turned to run east-west; its east contact stays put as its length changes."""
-    assert microns("xrin", "l") <= PORT_RESISTOR_SLOT, "xrin is longer than its slot"
-    west, east = sorted(place(rppd("xrin"), -11.8, -17.5, rotation=90))
-    y0, y1 = east[1] + 0.5, east[3] - 0.5
-    via("m1", "m3", east[0], y0, east[2], y1)
-    rect("m3", east[0], y0, X_VERTICAL[1], y1)
-    via("m3", "m4", X_VERTICAL[0], y0, X_VERTICAL[1], y1)
-    via("m1", "m3", west[0], y0, west[2], y1)
-    rect("m3", EDGE_WEST, y0, west[2], y1)
-    label("m3", "rf", EDGE_WEST + 0.5, (y0 + y1) / 2)
-
-
-def bleeds():
-    """Bleed resistors beside the a and b trunks, mirrored about the quad's centre line."""
-    for name, net, drain, mirror in (("xrbla", "a", "bla", False), ("xrblb", "b", "blb", True)):
-        trunk = TRUNKS[net]
-        edge = trunk[0] if mirror else trunk[1]
-        pins = place(rppd(name), BLEED_X, edge - 1.4 if mirror else edge + 1.4, mirror=mirror)
-        near, far = sorted(pins, key=lambda box: abs(box[1] - edge))
-        x0, x1 = BLEED_X, BLEED_X + microns(name, "w")
-        contact_cuts(near, x0 + 0.1, x1 - 0.1)
-        rect("m2", x0, min(near[1], trunk[0]), x1, max(near[3], trunk[1]))
-        via("m2", "m3", x0, trunk[0], x1, trunk[1])
-        contact_cuts(far, x0 + 0.1, x1 - 0.1)
-        v0, v1 = BLEED_VERTICALS[drain]
-        rect("m2", x0, far[1], v1, far[3])
-        via("m2", "m4", v0, far[1] - 0.5 if mirror else far[1], v1, far[3] if mirror else far[3] + 0.5)
-        rect("m4", v0, far[1] - 0.5 if mirror else far[1], v1, PMOS_Y + PMOS_ROW_PITCH + PMOS_TRACKS[1][drain] + 0.8)
+    """Port resistor at the band's west end, its x contact under the spine's end."""
+    length = microns("xrin", "l")
+    assert length <= PORT_RESISTOR_SLOT, "xrin is longer than its slot"
+    y0 = (SPINE[0] + SPINE[1]) / 2 - length - 0.28
+    rf, x = sorted(place(rppd("xrin"), RF_X, y0))
+    contact_cuts(x, SPINE_WEST, x[2] - 0.3)
+    contact_cuts(rf, rf[0] + 0.1, rf[0] + 1.6)
+    rect("m2", RF_WEST, rf[1], rf[0] + 1.7, rf[3])
+    label("m2", "rf", RF_WEST + 0.3, (rf[1] + rf[3]) / 2)
 
 
 def quad():
-    """Switching quad: pair a on top, pair b mirrored below it, bases facing the LO channel."""
-    top_y, bottom_y = sum(TRUNKS["a"]) / 2, sum(TRUNKS["b"]) / 2
+    """Switching quad and Q6, with the LO channel between the rows and the IF straps outside the columns."""
     west, east = QUAD_X, QUAD_X + QUAD_PITCH
-    places = {"xqa1": (west, top_y, False), "xqa2": (east, top_y, False),
-              "xqb2": (west, bottom_y, True), "xqb1": (east, bottom_y, True)}
+    lower, upper = QUAD_Y
+    places = {"xqa1": (west, lower, True), "xqa2": (east, lower, True),
+              "xqb2": (west, upper, False), "xqb1": (east, upper, False)}
     for name, (x, y, mirror) in places.items():
-        metal = place(npn(int(SIZES[name]["nx"])), x, y, mirror=mirror)
-        base, collector = (metal[-1], metal[0]) if mirror else (metal[0], metal[-1])
-        pad = boxes(npn(int(SIZES[name]["nx"])), "m2")[0]
-        trunk = TRUNKS["b" if mirror else "a"]
-        cuts("m2", x + pad[0] + 0.05, trunk[0] + 0.05, x + pad[2] - 0.05, trunk[1] - 0.05)
+        box = frame(x, y, mirror)
+        place(npn(int(SIZES[name]["nx"])), x, y, mirror=mirror)
 
-        # base into the LO track beside it
-        centre = (base[0] + base[2]) / 2
-        lo = LO_LOWER if mirror else LO_UPPER
-        cuts("m1", centre - 0.35, base[1] + 0.025, centre + 0.35, base[3] - 0.025)
-        rect("m2", centre - 0.4, base[1] + 0.02 if mirror else lo[0], centre + 0.4, lo[1] if mirror else base[3] - 0.02)
-        via("m2", "m3", centre - 0.4, lo[0], centre + 0.4, lo[1])
+        # base into its LO track, collector onto the IF strap
+        track = LO_LOW if mirror else LO_HIGH
+        base = box(2.05, -1.26, 2.65, -1.02)
+        cuts("m1", base[0] + 0.1, base[1] + 0.025, base[2] - 0.1, base[3] - 0.025)
+        rect("m2", base[0], min(base[1], track[0]), base[2], max(base[3], track[1]))
+        via("m2", "m3", base[0], track[0], base[2], track[1])
+        # collector out to the column's outer side, where the IF strap runs clear of the emitter pads
+        strap = IF_STRAP["west" if x == west else "east"]
+        rect("m1", *box(min(strap[0], -0.925), 1.02, max(strap[1], 2.775), 1.46))
+        via("m1", "m4", *box(strap[0], 1.02, strap[1], 1.46))
 
-        # collector up to the IF strap
-        via("m1", "m4", x + 0.325, collector[1], x + 1.525, collector[3])
+    # emitter bars of the pairs
+    rect("m2", west + 2.775, lower - 0.3, east - 0.925, lower + 0.3)
+    rect("m2", west - 0.925, upper - 0.3, east - 0.925, upper + 0.3)
+    label("m2", "b", (west + east) / 2 + 0.9, upper)
 
-    # a and b run on over their pair's emitters
-    for net in ("a", "b"):
-        rect("m3", QUAD_X - 0.925, TRUNKS[net][0], east + 2.775, TRUNKS[net][1])
-    label("m3", "a", QUAD_X - 2.0, sum(TRUNKS["a"]) / 2)
-    label("m3", "b", QUAD_X - 2.0, sum(TRUNKS["b"]) / 2)
+    # a and c4 rise from the upper row's tracks
+    x = HOP["a"]
+    via("m3", "m4", x - 0.15, TRACK[0], x + 0.15, TRACK[1])
+    rect("m4", x - 0.1, TRACK[0], x + 0.1, lower + 0.3)
+    via("m2", "m4", x - 0.3, lower - 0.3, x + 0.3, lower + 0.3)
+    x = HOP["c4"]
+    via("m3", "m4", x - 0.15, TRACK[0], x + 0.15, TRACK[1])
+    rect("m4", x - 0.1, TRACK[0], x + 0.1, upper + 0.3)
 
-    # LO channel: the tracks swap places between the columns, so every base meets its own track
-    twist = west + 5.7
-    rect("m3", west + 0.525, LO_UPPER[0], twist + 0.8, LO_UPPER[1])      # lo_p, west column
-    rect("m3", twist, LO_LOWER[0], twist + 0.8, LO_UPPER[1])
-    rect("m3", twist, LO_LOWER[0], EDGE_EAST, LO_LOWER[1])                # lo_p, east column
-    rect("m3", west + 0.525, LO_LOWER[0], twist - 0.8, LO_LOWER[1])      # lo_n, west column
-    via("m3", "m4", twist - 1.6, LO_LOWER[0], twist - 0.8, LO_LOWER[1])
-    rect("m4", twist - 1.6, LO_LOWER[0], twist - 0.8, LO_UPPER[1])
-    rect("m4", twist - 1.6, LO_UPPER[0], twist + 2.4, LO_UPPER[1])
-    via("m3", "m4", twist + 1.6, LO_UPPER[0], twist + 2.4, LO_UPPER[1])
-    rect("m3", twist + 1.6, LO_UPPER[0], EDGE_EAST, LO_UPPER[1])          # lo_n, east column
-    label("m3", "lo_p", EDGE_EAST - 0.4, sum(LO_LOWER) / 2)
-    label("m3", "lo_n", EDGE_EAST - 0.4, sum(LO_UPPER) / 2)
+    # Q6 diodes, a pair at the west end of each row: emitters on c4, bases and collectors on b, which joins pair b
+    for name, x, y, mirror in (("xq6a", Q6[0], lower, True), ("xq6b", Q6[1], lower, True),
+                               ("xq6c", Q6[0], upper, False), ("xq6d", Q6[1], upper, False)):
+        box = frame(x, y, mirror)
+        place(npn(1), x, y, mirror=mirror)
+        tie(box)
+    for y in (lower, upper):
+        rect("m2", min(Q6) - 0.925, y - 0.1, max(Q6) + 0.925, y + 0.1)
+        via("m2", "m4", HOP["c4"] - 0.3, y - 0.3, HOP["c4"] + 0.3, y + 0.1)
+    # b: each column's bases joined across the gap, the columns joined on Metal3
+    for x in Q6:
+        low, high = frame(x, lower, True)(-0.3, -1.26, 0.3, -1.04), frame(x, upper, False)(-0.3, -1.26, 0.3, -1.04)
+        cuts("m1", low[0] + 0.05, low[1] + 0.025, low[2] - 0.05, low[3] - 0.025)
+        cuts("m1", high[0] + 0.05, high[1] + 0.025, high[2] - 0.05, high[3] - 0.025)
+        rect("m2", low[0], low[1], low[2], high[3])
+        via("m2", "m3", low[0], Q6_B - 0.15, low[2], Q6_B + 0.15)
+    rect("m3", min(Q6) - 0.3, Q6_B - 0.15, max(Q6) + 0.3, Q6_B + 0.15)
+    tie_top = frame(Q6[0], upper, False)(TIE[0], -1.26, TIE[1], 1.25)
+    cuts("m1", tie_top[0] + 0.025, upper - 0.2, tie_top[2] - 0.025, upper + 0.2)
+    rect("m2", tie_top[0], upper - 0.15, west - 0.925, upper + 0.15)
 
-    # base bias resistors, mirrored about the channel, joined to vqb east of them
+    # LO channel: the tracks swap between the columns, so each base meets its own track
+    start = west + 2.05
+    rect("m3", start, LO_LOW[0], TWIST + 0.3, LO_LOW[1])                  # lo_p, west column
+    rect("m3", TWIST - 0.3, LO_LOW[0], TWIST + 0.3, LO_HIGH[1])
+    rect("m3", TWIST - 0.3, LO_HIGH[0], EDGE_EAST, LO_HIGH[1])            # lo_p, east column
+    rect("m3", start, LO_HIGH[0], TWIST - 1.0, LO_HIGH[1])                # lo_n, west column
+    via("m3", "m4", TWIST - 1.6, LO_HIGH[0], TWIST - 1.0, LO_HIGH[1])
+    rect("m4", TWIST - 1.6, LO_LOW[0], TWIST - 1.0, LO_HIGH[1])
+    rect("m4", TWIST - 1.6, LO_LOW[0], TWIST + 1.6, LO_LOW[1])
+    via("m3", "m4", TWIST + 1.0, LO_LOW[0], TWIST + 1.6, LO_LOW[1])
+    rect("m3", TWIST + 1.0, LO_LOW[0], EDGE_EAST, LO_LOW[1])              # lo_n, east column
+    label("m3", "lo_p", EDGE_EAST - 0.4, sum(LO_HIGH) / 2)
+    label("m3", "lo_n", EDGE_EAST - 0.4, sum(LO_LOW) / 2)
+
+    # base bias resistors along the tracks, their far ends joined on vqb
     ends = []
-    for name, lo, mirror in (("xrbn", LO_UPPER, False), ("xrbp", LO_LOWER, True)):
-        edge = lo[0] if mirror else lo[1]
-        near, far = sorted(place(rppd(name), BIAS_X, edge - 0.9 if mirror else edge + 0.9, mirror=mirror),
-                           key=lambda box: abs(box[1] - edge))
-        x0, x1 = BIAS_X, BIAS_X + microns(name, "w")
-        contact_cuts(near, x0 + 0.1, x1 - 0.1)
-        rect("m2", x0, min(near[1], lo[0]), x1, max(near[3], lo[1]))
-        via("m2", "m3", x0, lo[0], x1, lo[1])
-        contact_cuts(far, x0 + 0.1, x1 - 0.1)
-        rect("m2", x0, far[1], VQB_VERTICAL[1], far[3])
-        ends.append(far[1] - 0.5 if mirror else far[3] + 0.5)
-        via("m2", "m4", VQB_VERTICAL[0], min(far[1], ends[-1]), VQB_VERTICAL[1], max(far[3], ends[-1]))
-    rect("m4", VQB_VERTICAL[0], min(ends), VQB_VERTICAL[1], max(ends))
-    label("m4", "vqb", sum(VQB_VERTICAL) / 2, max(ends) - 0.3)
+    for name, track, y in (("xrbp", LO_HIGH, LO_HIGH[1] + 1.57), ("xrbn", LO_LOW, LO_LOW[0] - 0.55)):
+        near, far = sorted(place(rppd(name), BIAS_X, y, rotation=270))
+        cuts("m1", near[0] + 0.055, near[1] + 0.1, near[2] - 0.055, near[3] - 0.1)
+        rect("m2", near[0] - 0.05, min(near[1], track[0]), near[2] + 0.05, max(near[3], track[1]))
+        via("m2", "m3", near[0] - 0.05, track[0], near[2] + 0.05, track[1])
+        via("m1", "m4", far[0], far[1], far[2], far[3])
+        ends.append(far)
+    rect("m4", ends[0][0], ends[1][1], ends[0][2], ends[0][3])
+    label("m4", "vqb", (ends[0][0] + ends[0][2]) / 2, ends[0][3] - 0.3)
 
-    # IF straps from the collectors to the north edge, with the loads on them
-    for name, x, net in (("xrlp", west, "if_p"), ("xrln", east, "if_n")):
-        x0, x1 = x + 0.325, x + 1.525
-        rect("m4", x0, bottom_y - 1.46, x1, EDGE_NORTH)
+    # IF straps outside the columns, with the loads between them
+    for name, x, net, side in (("xrlp", west, "if_p", "west"), ("xrln", east, "if_n", "east")):
+        x0, x1 = (x + offset for offset in IF_STRAP[side])
+        rect("m4", x0, lower - 1.46, x1, IF_TOP)
+        label("m4", net, (x0 + x1) / 2, IF_TOP - 0.3)
         width = microns(name, "w")
-        low, high = place(rppd(name), (x0 + x1 - width) / 2, LOAD_Y)
-        via("m1", "m4", x0, low[1], x1, low[3])
+        left = x1 + 0.6 if side == "west" else x0 - 0.6 - width
+        low, high = place(rppd(name), left, LOAD_Y)
+        via("m1", "m3", low[0], low[1], low[2], low[3])
+        rect("m3", min(low[0], x0), low[1], max(low[2], x1), low[3])
+        via("m3", "m4", x0, low[1], x1, low[3])
         via("m1", "m3", high[0], high[1], high[2], high[3])
-        rect("m3", high[0], high[1], high[2], VCC_BUS[1])
-        label("m4", net, (x0 + x1) / 2, EDGE_NORTH - 0.4)
-    rect("m3", VCC_VERTICAL[0], VCC_BUS[0], east + 2.0, VCC_BUS[1])
+        rect("m3", high[0], high[1], high[2], VCC_BAR[1])
+    rect("m3", west - 2.5, VCC_BAR[0], VCC_VERTICAL[1], VCC_BAR[1])
 
-    # substrate tie west of the quad, fed from the array's east tie
-    x0, x1 = ptap_strip(QUAD_X - 5.0, TRUNKS["b"][0] - 1.5, TRUNKS["a"][1] + 1.5)
-    rect("m2", PTAP_EAST, -6.0, x1, -5.2)
+    # b bleed above the upper Q6 pair, fed from b's link to pair b
+    x = tie_top[2] + 0.8
+    near, far = sorted(place(rppd("xrblb"), x - 0.5, LOAD_Y))
+    rect("m2", x - 0.2, upper - 0.15, x + 0.2, near[3])
+    contact_cuts(near, x - 0.15, x + 0.15)
+    via("m1", "m5", far[0] + 0.1, far[1], far[2] - 0.1, far[3])
+    rect("m5", far[0] + 0.1, far[1], BLB_VERTICAL[1], far[3])
+
+    # substrate tie west of Q6, joined to the array's west tie
+    x0, x1 = ptap_strip(min(Q6) - 5.1, lower - 3.2, lower + 3.2)
+    rect("m2", TIES[0][0], 3.0, x1, lower - 2.7)
+
+
+def a_bleed():
+    """a bleed below the lower row, hung from its a track."""
+    x = A_BLEED
+    length = microns("xrbla", "l")
+    assert length <= BLEED_SLOT, "xrbla is longer than its slot"
+    y0 = ROW_Y[1] - 3.78 - 0.42 - 0.61 - length
+    low, high = place(rppd("xrbla"), x - 0.5, y0)
+    track = frame(x, ROW_Y[1], True)(-0.15, TRACK[0], 0.15, TRACK[1])
+    via("m3", "m4", *track)
+    rect("m4", x - 0.1, high[1], x + 0.1, track[3])
+    via("m1", "m4", high[0] + 0.1, high[1], high[2] - 0.1, high[3])
+    via("m1", "m4", low[0] + 0.1, low[1], low[2] - 0.1, low[3])
+    return low[1]
+
+
+def replica():
+    """Bias replica: Q1 and Q3 units in a row of their own, between dummies."""
+    uy = REPLICA_Y
+    far_ends = {}
+    for column, name in enumerate(REPLICA):
+        ux = column * PITCH
+        box = frame(ux, uy, False)
+        kind = name if name in UNITS else "dummy"
+        place(npn(1), ux, uy)
+        near, far = emitter_resistor({"xqr1": "xrr1", "xqr3": "xrr3"}.get(name, "xrr3"), ux, uy, False)
+        rect("m2", *box(STRAP[0], RESISTOR_TOP + 0.13, STRAP[1], -0.785))
+        contact_cuts(near, ux + STRAP[0] + 0.05, ux + STRAP[1] - 0.05)
+        tie(box)
+        if kind != "dummy":
+            label("m2", "xrf/" + NODES[name][2], ux + 0.5, uy - 2.5)
+        else:
+            rect("m2", *box(-0.45, -1.285, 0.45, -0.785))
+            cuts("m1", *box(-0.4, -1.235, 0.4, -1.045))
+            via("m2", "m3", *box(-0.45, -1.285, 0.45, -0.985))
+            rect("m3", ux - 0.45, REPLICA_VSS[0], ux + 0.45, uy - 0.985)
+        far_ends[name] = far
+
+        if name == "xqr1":
+            via("m1", "m2", *box(-0.3, 1.01, 0.3, 1.25))
+            rect("m2", ux - 0.3, uy + 1.01, ux + 0.3, VB_RAIL[1])
+            via("m2", "m3", ux - 0.3, VB_RAIL[0], ux + 0.3, VB_RAIL[1])
+        if name == "xqr3":
+            rect("m1", *box(RISER[0], -1.26, -0.975, -1.02))
+            cuts("m1", *box(RISER[0] + 0.05, -1.235, RISER[1] - 0.05, -1.045))
+            xr = far_ends["xqr1"]
+            rect("m2", ux + RISER[0], xr[1], ux + RISER[1], uy - 0.995)
+            contact_cuts(xr, xr[0] + 1.0, xr[2] - 0.2)
+            rect("m2", xr[0] + 0.9, xr[1], ux + RISER[1], xr[3])
+        if name != "xqr1":
+            via("m1", "m3", far[0] + 0.8, far[1], far[2] - 0.8, far[3])
+            rect("m3", far[0] + 0.8, REPLICA_VSS[0], far[2] - 0.8, far[3])
+    rect("m3", TIES[0][0], REPLICA_VSS[0], CVB_X + 2.6, REPLICA_VSS[1])
+    x0, x1 = ptap_strip(TIES[0][0], uy - 3.2, uy + 3.6)
+    rect("m2", x0, REPLICA_VSS[0], x1, uy - 3.2)
+    via("m2", "m3", x0, REPLICA_VSS[0], x1, REPLICA_VSS[1])
 
 
 def pmos_bank():
@@ -476,8 +596,9 @@ def pmos_bank():
     rows = []
     for index, parts in enumerate(PMOS_ROWS):
         y0 = PMOS_Y + index * PMOS_ROW_PITCH
-        first, last = parts[0][0], None
-        for x, name, pieces in parts:
+        first, last = PMOS_X + parts[0][0], None
+        for offset, name, pieces in parts:
+            x = PMOS_X + offset
             fingers = int(SIZES[name]["ng"]) // pieces
             place(device("pmosHV", w=um(microns(name, "w") / pieces), l=um(microns(name, "l")), ng=fingers), x, y0)
             width = fingers * 1.38 + 0.3
@@ -508,7 +629,7 @@ def pmos_bank():
         rows.append(y0)
 
         # gate bar to ib, vcc bus over the sources and the well tie, well and thick oxide over the row
-        rect("m1", IB_VERTICAL[0], y0 + 5.6, last, y0 + 5.85)
+        rect("m1", min(first, IB_VERTICAL[0]), y0 + 5.6, last, y0 + 5.85)
         via("m1", "m4", IB_VERTICAL[0], y0 + 5.55, IB_VERTICAL[1], y0 + 5.9)
         rect("m3", first, y0 - 2.4, VCC_VERTICAL[1], y0 + 0.65)
         via("m3", "m4", VCC_VERTICAL[0], y0 - 2.4, VCC_VERTICAL[1], y0 + 0.65)
@@ -519,13 +640,16 @@ def pmos_bank():
         rect("tgo", first - 0.62, y0 - 0.62, last + 0.62, y0 + 6.4)
         for net, y in PMOS_TRACKS[index].items():
             x0 = {"vb": VB_VERTICAL[0], "ib": IB_VERTICAL[0]}.get(net, first)
-            x1 = BLEED_VERTICALS[net][1] if net in BLEED_VERTICALS else last
+            x1 = BLB_VERTICAL[1] if net == "blb" else last
             rect("m3", x0, y0 + y, x1, y0 + y + 0.8)
-            if net in BLEED_VERTICALS:
-                via("m3", "m4", BLEED_VERTICALS[net][0], y0 + y, x1, y0 + y + 0.8)
+            if net == "blb":
+                via("m3", "m4", BLB_VERTICAL[0], y0 + y, x1, y0 + y + 0.8)
+            if net == "bla":
+                via("m3", "m4", *BLA_VERTICAL[:1], y0 + y, BLA_VERTICAL[1], y0 + y + 0.8)
 
-    rect("m4", VCC_VERTICAL[0], rows[0] - 2.4, VCC_VERTICAL[1], rows[-1] + 0.65)
-    label("m3", "vcc", VCC_VERTICAL[0] - 1.0, rows[0] - 1.0)
+    rect("m4", VCC_VERTICAL[0], rows[0] - 2.4, VCC_VERTICAL[1], VCC_BAR[1])
+    via("m3", "m4", VCC_VERTICAL[0], VCC_BAR[0], VCC_VERTICAL[1], VCC_BAR[1])
+    label("m4", "vcc", sum(VCC_VERTICAL) / 2, VCC_BAR[0] - 0.5)
     ib = rows[-1] + PMOS_TRACKS[-1]["ib"]
     rect("m4", IB_VERTICAL[0], rows[0] + 5.55, IB_VERTICAL[1], ib + 0.8)
     via("m3", "m5", IB_VERTICAL[0], ib, IB_VERTICAL[1], ib + 0.8)
@@ -533,51 +657,44 @@ def pmos_bank():
     label("m5", "ib", EDGE_WEST + 0.4, ib + 0.4)
     vb = rows[-1] + PMOS_TRACKS[-1]["vb"]
     via("m3", "m4", VB_VERTICAL[0], vb, VB_VERTICAL[1], vb + 0.8)
-    return vb + 0.8
+    rect("m4", VB_VERTICAL[0], vb, VB_VERTICAL[1], VB_RAIL[1])
+    via("m3", "m4", VB_VERTICAL[0], VB_RAIL[0], VB_VERTICAL[1], VB_RAIL[1])
+    return rows
 
 
-def south(vb_top):
-    """Bias replica row, and the vb capacitor below the quad."""
-    uy = REPLICA_Y
-    reach = {"vb": (VB_VERTICAL[0], 3.5 * PITCH), "vss": (PTAP_WEST, 3.5 * PITCH), "xr": (-PITCH / 2, 29.0)}
-    row(REPLICA, uy, REPLICA_TOP, REPLICA_BOTTOM, reach)
-    # the two ties stay apart on Metal1 and join on Metal2
-    joint = -ROW_PITCH + BOTTOM_TRACKS[-1][1]
-    x0, x1 = ptap_strip(PTAP_WEST, uy + REPLICA_BOTTOM[-1][1], joint - 0.4)
-    rect("m2", x0, joint - 0.4, x1, joint)
-    y0, y1 = track(REPLICA_BOTTOM, "vss", uy)
-    via("m2", "m3", x0, y0, x1, y1)
-    spans = [track(REPLICA_BOTTOM, "xr", uy), track(REPLICA_TOP, "xr", uy)]
-    rect("m4", 28.2, spans[0][0], 29.0, spans[1][1])
-    for y0, y1 in spans:
-        via("m3", "m4", 28.2, y0, 29.0, y1)
-    x0, x1 = VB_VERTICAL
-    spans = [track(REPLICA_BOTTOM, "vb", uy), track(REPLICA_TOP, "vb", uy)]
-    rect("m4", x0, spans[0][0], x1, vb_top)
-    for y0, y1 in spans:
-        via("m3", "m4", x0, y0, x1, y1)
+def bleed_lines(bla_bottom):
+    """bla down from its bleed to the bank's bla tracks, blb down the east side."""
+    rect("m4", BLA_VERTICAL[0], PMOS_Y + PMOS_TRACKS[0]["bla"], BLA_VERTICAL[1], bla_bottom + 0.3)
+    blb = LOAD_Y + microns("xrblb", "l") + 0.43
+    rect("m4", BLB_VERTICAL[0], PMOS_Y + PMOS_TRACKS[0]["blb"], BLB_VERTICAL[1], PMOS_Y + PMOS_ROW_PITCH + 8.6)
+    rect("m5", BLB_VERTICAL[0], PMOS_Y + PMOS_ROW_PITCH + 7.8, BLB_VERTICAL[1], blb)
+    via("m4", "m5", BLB_VERTICAL[0], PMOS_Y + PMOS_ROW_PITCH + 7.8, BLB_VERTICAL[1], PMOS_Y + PMOS_ROW_PITCH + 8.6)
 
-    # vb capacitor: top plate from the replica's vb track, Metal5 plate to the array's east tie
+
+def vb_capacitor():
+    """vb capacitor over the PMOS bank: top plate up to the vb rail, Metal5 plate to the replica's vss bar."""
     width, length = microns("xcvb", "w"), microns("xcvb", "l")
     assert max(width, length) <= VB_CAPACITOR_SLOT, "xcvb is larger than its slot"
     place(cmim("xcvb"), CVB_X, CVB_TOP - length)
-    y0, y1 = spans[1]
-    rect("m3", 3.5 * PITCH, y0, 77.3, y1)
-    via("m3", "m5", 76.5, y0 - 0.1, 77.3, y1 + 0.1)
-    cuts("m5", 76.6, y0, 77.2, y1)
-    rect("tm1", 76.08, (y0 + y1) / 2 - 0.82, CVB_X + width / 2, max((y0 + y1) / 2 + 0.82, CVB_TOP - length / 2))
-    via("m2", "m4", PTAP_EAST, -27.0, PTAP_EAST + 0.78, -26.2)
-    rect("m4", PTAP_EAST, -27.0, CVB_X + 1.3, -26.2)
-    via("m4", "m5", CVB_X + 0.5, -27.0, CVB_X + 1.3, -26.2)
+    x = CVB_X + 10.0
+    rect("tm1", x, CVB_TOP - length / 2, x + 1.64, VB_RAIL[1] + 0.6)
+    via("m3", "m5", x + 0.2, VB_RAIL[0] - 0.2, x + 1.44, VB_RAIL[1] + 0.2)
+    cuts("m5", x + 0.3, VB_RAIL[0] - 0.1, x + 1.34, VB_RAIL[1] + 0.1)
+    rect("m3", VB_VERTICAL[0], VB_RAIL[0], x + 1.44, VB_RAIL[1])
+    rect("m5", CVB_X + 1.8, CVB_TOP + 0.5, CVB_X + 2.6, REPLICA_VSS[1])
+    via("m3", "m5", CVB_X + 1.8, REPLICA_VSS[0], CVB_X + 2.6, REPLICA_VSS[1])
 
 
 def main():
     CELLS.mkdir(parents=True, exist_ok=True)
     array()
     rf_input()
-    bleeds()
     quad()
-    south(pmos_bank())
+    bla_bottom = a_bleed()
+    replica()
+    pmos_bank()
+    bleed_lines(bla_bottom)
+    vb_capacitor()
     library.write_gds(str(OUTPUT))
 
 

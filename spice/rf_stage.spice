@@ -16,16 +16,16 @@ xq1b a vb e1b vss npn13G2 Nx=1
 xq1c a vb e1c vss npn13G2 Nx=1
 xq1d a vb e1d vss npn13G2 Nx=1
 * 0.75 mA a unit, ft near 270 ghz at 27 c
-xre1a x e1a vss rppd w=2.5e-6 l=1.615e-6
-xre1b x e1b vss rppd w=2.5e-6 l=1.615e-6
-xre1c x e1c vss rppd w=2.5e-6 l=1.615e-6
-xre1d x e1d vss rppd w=2.5e-6 l=1.615e-6
-* 196 ohm a unit, the 208 ohm of q3 and q4 less the trim that centres the branch balance
-xcb1a e1a vss cap_cmim w=2.31e-6 l=2.31e-6
-xcb1b e1b vss cap_cmim w=2.31e-6 l=2.31e-6
-xcb1c e1c vss cap_cmim w=2.31e-6 l=2.31e-6
-xcb1d e1d vss cap_cmim w=2.31e-6 l=2.31e-6
-* 8 fF a unit delays q1 by the part of the mirror branch lag that grows as ft falls
+xre1a x e1a vss rppd w=2.5e-6 l=1.5865e-6
+xre1b x e1b vss rppd w=2.5e-6 l=1.5865e-6
+xre1c x e1c vss rppd w=2.5e-6 l=1.5865e-6
+xre1d x e1d vss rppd w=2.5e-6 l=1.5865e-6
+* 193 ohm a unit, the 208 ohm of q3 and q4 less the trim that centres the branch balance
+xcb1a e1a vss cap_cmim w=2e-6 l=2e-6
+xcb1b e1b vss cap_cmim w=2e-6 l=2e-6
+xcb1c e1c vss cap_cmim w=2e-6 l=2e-6
+xcb1d e1d vss cap_cmim w=2e-6 l=2e-6
+* 6 fF a unit delays q1 by the part of the mirror branch lag that grows as ft falls
 
 * mirror branch to b
 xq3a x x e3a vss npn13G2 Nx=1
@@ -45,10 +45,10 @@ xre4b e4b vss vss rppd w=2.5e-6 l=1.73e-6
 xre4c e4c vss vss rppd w=2.5e-6 l=1.73e-6
 xre4d e4d vss vss rppd w=2.5e-6 l=1.73e-6
 * 208 ohm a unit, 6 vt
-xce4a e4a vss cap_cmim w=1.414e-6 l=1.414e-6
-xce4b e4b vss cap_cmim w=1.414e-6 l=1.414e-6
-xce4c e4c vss cap_cmim w=1.414e-6 l=1.414e-6
-xce4d e4d vss cap_cmim w=1.414e-6 l=1.414e-6
+xce4a e4a vss cap_cmim w=1.415e-6 l=1.415e-6
+xce4b e4b vss cap_cmim w=1.415e-6 l=1.415e-6
+xce4c e4c vss cap_cmim w=1.415e-6 l=1.415e-6
+xce4d e4d vss cap_cmim w=1.415e-6 l=1.415e-6
 * 3 fF a unit leads q4 by the part of the lag that stays put over the corners. the delay on
 * q1 alone took 0.2 dB more of q1's current at fast_cold and 0.9 dB at slow_hot
 xq6a b b c4 vss npn13G2 Nx=1
