@@ -20,8 +20,10 @@ rload out_p out_n 100
 
 btemp tsense 0 v=temper
 
-* at slow_hot the rf stage stops at 20 ns with timestep too small unless reltol is tightened
-.option reltol=1e-4
+* at slow_hot the rf stage stops at 20 ns with timestep too small unless reltol is tightened.
+* with ss transistors and bcs passives at -40 c the held case finds no operating point
+* without rshunt, whose 1e12 ohm leaks picoamperes, far below what could start the core.
+.option reltol=1e-4 rshunt=1e12
 
 .control
 option noinit
