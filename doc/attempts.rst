@@ -73,3 +73,73 @@ stage at slow_hot gained 0.44 dB of amplitude balance and 3.8 degrees between
 3.0 V takes part of it. The balancing capacitor takes about 0.3 dB more from
 Q1's branch at slow_hot than at tt, because Q1's emitter impedance rises
 with the lower fT.
+
+Attempt 4: unit HBTs
+--------------------
+Q1, Q3, Q4 and Q6 were each built from four Nx = 1 units, every unit of Q1,
+Q3 and Q4 with its own emitter resistor (four times the branch value) and
+every Q1 unit with a quarter of the delay capacitor. On the schematic the
+rf_ac bench (LO off, 30 samples) read an amplitude sigma of 0.22 dB at
+slow_hot and 0.14 dB at fast_cold, against 0.32 and 0.22 dB for the first
+cut. The mixer at slow_hot (ten samples) read -0.85 to 0.63 dB, which meets the
+amplitude row there, but the phase mean moved to 5.3 degrees and the phase
+row was missed at 10.8 degrees.
+
+Analysis: runs of the rf_ac bench at slow_hot with 50 samples, each with the
+kit's mismatch switched off (``mm_ok=0``) for one group of devices, put the
+remaining sigma at about 0.15 to 0.19 dB from the Q1, Q3 and Q4 units, 0.10 to
+0.13 dB from the quad, about 0.1 dB from the replica pair that biases Q1's
+bases, and 0.05 dB from every MOS device and resistor together. Q3 and the
+replica act only through the DC split of current between Q1 and Q4, so a
+quarter of the spread comes from bias rather than from the RF devices.
+Halving the bleeds (more quad current) did not change the sigma (0.218 dB).
+A resistor in each Q1 base, meant to give branch a the inductive emitter
+impedance that the mirror branch has, took up to 1.9 dB of branch a at
+slow_hot and moved the phase by less than 6 degrees, and was dropped.
+
+Attempt 5: branch delay split between Q1 and Q4
+-----------------------------------------------
+The amplitude drift came mostly from the delay capacitor on Q1's emitters,
+which took 0.19 dB of branch a at fast_cold and 0.86 dB at slow_hot (rf_ac,
+schematic). The delay is now split: 8 fF on each Q1 emitter for the part of
+the mirror branch lag that follows fT, and 3 fF on each Q4 emitter, which
+leads the mirror branch by the part that does not. On the schematic the
+mixer's nominal amplitude then spanned -0.29 dB (slow_hot) to 0.27 dB
+(fast_cold), and ten samples gave mean plus or minus three sigma of -0.76 to
+0.23 dB at slow_hot (sigma 0.16 dB) and -0.06 to 0.37 dB at fast_cold (sigma
+0.07 dB), with the phase inside 10 degrees at both.
+
+Attempt 6: re-trim on the extracted core
+----------------------------------------
+The first drawn core put about 40 fF of wiring on a, b and c4 and 58 fF on x,
+and the mixer read 4.1 dB of gain and +3.3 dB of imbalance at tt. The core was
+redrawn compactly (a 8.0 fF, b 8.3 fF, c4 9.0 fF, x 16.2 fF), and on that
+extraction the delay was re-trimmed to 6 fF on each Q1 emitter and 3 fF on
+each Q4 emitter, with Q1's unit resistors at 193 ohm. The nominal mixer then
+read -0.31 dB (slow_hot), 0.17 dB (tt), 0.24 dB (slow_cold) and 0.27 dB
+(fast_cold), and the phase -2.4 to 0.9 degrees. With ten samples at slow_hot
+the amplitude read -1.16 to 0.41 dB (mean -0.37 dB, sigma 0.26 dB), so the row
+is still missed there. The extracted node capacitance raises the share of the
+quad and of the DC split in the spread, and the sigma grew from 0.16 to
+0.26 dB against the schematic.
+
+Attempt 7: more IF-node source current
+--------------------------------------
+At slow_hot the quad runs closest to saturation at the LO crest, because the
+IF load drop there is 0.75 V against 0.45 V at slow_cold. Raising the IF-node
+sources from 11 to 13 units (to lift the IF nodes) cut the mixer gain at
+slow_hot from 7.48 to 6.18 dB on the extracted core, because the sources
+left saturation at slow_cold and their output resistance loaded the IF nodes
+(the if_ac bench read 875 ohm against 940 ohm at 10 MHz). It was dropped.
+
+Where the row stands
+--------------------
+The row is met at fast_cold and missed at slow_hot on the extracted core. Its
+best figure is given in ``signoff/pending`` from the sign-off run. The same
+ten samples at slow_hot with the supply at 3.3 V instead of 3.0 V read a
+sigma of 0.22 dB (against 0.26 dB) and -0.93 to 0.36 dB, which meets the row,
+so part of the spread at slow_hot comes from the headroom of Q1 and the quad
+at the LO crest. Reaching the plan's sigma of 0.14 dB there needs more units
+(eight a device, with a new layout of the array) or more headroom for Q1 and
+the quad at 3.0 V and 125 C without losing the IF-node sources' saturation.
+Neither was done.

@@ -150,3 +150,200 @@ The bias cell's output mirrors run from a degenerated copy of the core current
 with 0.2 V of emitter drop. The IF-node DC level is the difference of the
 ib_rf and ib_if copies across the load, and undegenerated HBT mirrors moved
 it by 0.2 V sigma.
+
+Review of the first cut
+-----------------------
+
+The first cut as built was run apart from the project's benches and read by
+hand. The findings below carry the IDs of that review. Figures in the fix
+column come from ``signoff sim`` runs of the project benches, on the extracted
+core (``make extract``) unless they say schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - Amplitude imbalance with mismatch reached -1.45 dB (slow_hot) and
+       1.36 dB (fast_cold). Each Nx = 4 device drew one 10 % area factor, and
+       the mean drifted from -0.46 to +0.73 dB over the corners.
+     - high
+     - Q1, Q3 and Q4 are four Nx = 1 units each, every unit with its own
+       emitter resistor, and Q6 is four units. The branch delay is split
+       between 6 fF on each Q1 emitter, which follows fT, and 3 fF on each Q4
+       emitter, which leads the mirror branch by the part of the lag that
+       stays put. Q1's unit resistors are trimmed on the extraction (193 ohm
+       against 208 ohm). See Attempts on unmet rows for the figures.
+     - ``imbalance_amplitude_mismatch`` and ``imbalance_phase_mismatch`` on
+       the extracted core, and ``make mismatch50``.
+   * - FC2
+     - With the quad held switched, the IF transimpedance fell 0.59 dB (tt)
+       and 0.84 dB (slow_hot) from 10 to 500 MHz, a pole near 1.1 GHz.
+     - medium
+     - The 30 fF filter capacitors are gone and the IF-node PMOS sources are
+       8 um by 0.4 um two-finger units (33 fF of drain capacitance a side
+       against 111 fF). The pole sits at 2.3 GHz or more and RL is unchanged.
+     - Project row ``if_flatness`` (``if_ac`` bench), at most 0.4 dB at every
+       corner.
+   * - FC3
+     - Q4 peaked at 1.480 V during LO turn-on at fast_cold, and the vce bench
+       read only the steady window.
+     - medium
+     - The vce bench records every node from t = 0 at a 0.2 ps step and fits
+       each peak between samples.
+     - ``vce_peak``.
+   * - FC4
+     - The start-up bench loaded bias_ptat with PMOS diodes half the size of
+       the blocks' reference devices.
+     - medium
+     - The bench starts the whole macro (every block as load, LO and RF idle)
+       in three runs: the conducting copy, the held-at-zero case and the
+       supply ramp. Currents are read at bias_ptat's output devices.
+     - ``bias_startup``, ``bias_loop_stability`` and the start-up fault.
+   * - FC5
+     - Nothing showed the stability of the vqb shunt regulator.
+     - medium
+     - A 12 ohm rsil link separates the shunt gate from the compensation node,
+       and the bench measures the loop across it by double injection with the
+       whole macro as load. The margin is 77 degrees or more with no change of
+       compensation.
+     - Project row ``vqb_loop_phase_margin`` (``vqb_loop`` bench), at least
+       45 degrees at every corner.
+   * - FC6
+     - The replica source in rf_stage had m = 7.5.
+     - low
+     - Every PMOS of the core is one multi-finger device of 5 um fingers
+       (4, 30, 48 and 48 fingers).
+     - LVS of the drawn core.
+   * - FC7
+     - The README claimed conversion from 76 to 81 GHz, which no run covered.
+     - low
+     - The README states what was run (RF at 77.5 GHz, LO at 77.0 GHz). The
+       band sweep waits for the datasheet.
+     - The README's results table, which names its run.
+
+Review of plan revision 2
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR1
+     - A sigma of 0.18 dB left no room for the sampling error of ten samples.
+     - high
+     - Unit devices and a centred mean. The design does not reach the plan's
+       0.14 dB sigma at slow_hot (see Attempts on unmet rows).
+     - ``make mismatch50`` and the mismatch rows.
+   * - PR2
+     - Spread collectors of Q1 load node a more than b.
+     - high
+     - The core is drawn compactly with the quad over the Q1 collectors and
+       Q6 beside pair b. The extraction gives a 8.0 fF, b 8.3 fF and c4
+       9.0 fF, and the delay and resistors were re-trimmed on it.
+     - ``imbalance_phase`` and ``imbalance_phase_mismatch`` on the extracted
+       core.
+   * - PR3
+     - A 2.5 GHz IF pole would cost the gain or the PMOS headroom.
+     - medium
+     - The pole is 2.3 GHz or more with RL at 640 ohm, and the sources stay in
+       saturation at every corner.
+     - ``if_flatness``.
+   * - PR4
+     - Model gain agreement could be true by construction.
+     - high
+     - Not covered yet, because the model is not built.
+     - None yet (``model_gain_agreement`` is pending).
+   * - PR5
+     - The planned model fault could not move its row.
+     - medium
+     - Not covered yet, because the model is not built. The pending list now
+       names the planned fault of the plan (IF follower sinks a decade
+       narrow).
+     - None yet.
+
+Crossed corners
+---------------
+
+Each block's bench was run once, outside CI, at four corners that cross the
+locked ones: fast_hot_low (ff transistors, HBTs and passives bcs, 125 C,
+3.0 V), slow_cold_high (ss and wcs, -40 C, 3.6 V), fast_wcs_hot (ff
+transistors and bcs HBTs with wcs resistors and capacitors, 125 C, 3.0 V) and
+slow_bcs_cold (ss transistors and wcs HBTs with bcs resistors and capacitors,
+-40 C, 3.6 V). The runs were ``signoff sim`` of the project benches on a copy
+of ``signoff/hagmix.toml`` with these four corners added, on the extracted
+core of the sign-off run (vce at 3.6 V as its row asks). The locked corners
+are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (block)
+     - fast_hot_low
+     - slow_cold_high
+     - fast_wcs_hot
+     - slow_bcs_cold
+   * - mixer: gain, amplitude, phase (whole chain)
+     - 8.69 dB, 0.60 dB, -1.1 deg
+     - 8.51 dB, 0.12 dB, -2.9 deg
+     - 9.93 dB, -0.09 dB, -8.5 deg
+     - 7.64 dB, 0.58 dB, 4.6 deg
+   * - compression: gain drop at -15 dBm (core, if_buffer)
+     - 0.71 dB
+     - 0.18 dB
+     - 1.02 dB, missed
+     - 0.12 dB
+   * - vce: peak at 3.6 V, +3 dBm LO (every block)
+     - 1.397 V
+     - 1.402 V
+     - 1.384 V
+     - 1.446 V
+   * - rf_ac: S11, amplitude, phase with the LO off (rf_stage)
+     - -18.4 dB, -0.23 dB, -1.7 deg
+     - -19.1 dB, -0.45 dB, -0.8 deg
+     - -19.5 dB, -0.60 dB, -8.2 deg
+     - -18.5 dB, -0.06 dB, 5.7 deg
+   * - if_ac: flatness (quad loads, if_buffer)
+     - 0.22 dB
+     - 0.20 dB
+     - 0.24 dB
+     - 0.14 dB
+   * - vqb_loop: phase margin (bias_ptat)
+     - 77.1 deg
+     - 78.0 deg
+     - 78.2 deg
+     - 76.7 deg
+   * - startup: bias error, ripple (bias_ptat, whole macro)
+     - 0.0003 %, 7e-9 %
+     - 1.07 %, 1e-9 %
+     - 0.0002 %, 1e-8 %
+     - 1.22 %, 1e-9 %
+
+What failed:
+
+- The start-up bench found no operating point for its held-at-zero case at
+  slow_bcs_cold and read 100 %. It was mended in the bench (``rshunt`` of
+  1e12 ohm), after which it read 1.22 %. The start-up fault still reads 100 %
+  at fast_cold and slow_hot with it.
+- The gain drop at -15 dBm reads 1.02 dB at fast_wcs_hot, over the 1 dB of
+  the specification's compression row. Fast HBTs at 125 C give the most gain
+  (9.9 dB), and wcs load resistors at 3.0 V leave the quad the least headroom
+  at the LO crest, the same shortage that widens the amplitude spread at
+  slow_hot. It is not mended and is listed in ``signoff/pending``.
+- The phase with fast HBTs and wcs capacitors (fast_wcs_hot) reads -8.5
+  degrees, inside 10 degrees but with less margin than at any locked corner,
+  because the delay capacitors sit at their largest while fT is highest.
+
+Three vce runs and three compression runs first stopped at the 30-minute
+limit of a run while the machine was overloaded. They were run again alone,
+and the table gives those runs.

@@ -155,8 +155,9 @@ bench read the amplitude balance from -0.35 dB (slow_hot) to +0.56 dB
 took 0.19 dB of Q1's current at fast_cold and 0.86 dB at slow_hot, because
 Q1's emitter impedance rises as fT falls. The lag of the mirror branch has a
 part that follows fT and a part that does not. The capacitor on Q1 now covers
-the first (8 fF a unit), and 3 fF on each Q4 emitter leads the mirror branch
-by the second, which brought the spread to 0.57 dB on the schematic.
+the first, and 3 fF on each Q4 emitter leads the mirror branch by the second,
+which brought the spread to 0.57 dB on the schematic (8 fF a Q1 unit there,
+6 fF after the re-trim on the extraction).
 
 LVS refused the wire-load estimates
 -----------------------------------
@@ -196,3 +197,66 @@ The extracted core is flat, so the quad devices become ``xquad_xqa1`` and so
 on inside the core, and the schematic's probe ``@q.xdut.xcore.xquad.xqa1...``
 voided every balance figure. The mixer and rf_ac benches probe the extracted
 names. They no longer run with ``--schematic``.
+
+IF path droop
+-------------
+The if_ac bench read 0.5 to 0.95 dB of droop from 10 to 500 MHz on the first
+cut. Each IF node carried the 30 fF filter capacitor and 111 fF of drain
+capacitance from the IF-node sources (11 units of 20 um by 1 um). Removing
+the filter capacitors alone left 0.40 to 0.73 dB, so the sources were rebuilt
+from 8 um by 0.4 um two-finger units with a shared drain (33 fF a side) at the
+same saturation voltage. The spread is now at most 0.27 dB on the schematic.
+
+vqb loop could not be broken from a deck
+----------------------------------------
+ngspice lets a bench reach an inner node but cannot split one, and the shunt
+PMOS gate shared its node with the compensation capacitor. A 12 ohm rsil link
+now separates the compensation node from the shunt gate, and the vqb_loop
+bench measures the loop across it by double injection.
+
+Three macros in one start-up circuit
+------------------------------------
+With the ramp, held and conducting cases as three macros in one deck, the
+operating point failed outright or a macro released from zero settled 2.3 %
+off its copy, depending on unrelated lines such as the save list. The HBT
+self-heating limiter returned NaN in the first Newton step while many HBTs sat
+at zero current. Each case now runs alone on one macro, chosen by
+``alterparam`` and ``reset``, with only the core gate lines held by ``.ic``,
+and the deck runs at reltol 1e-4 because the held case stopped with "timestep
+too small" at slow_hot.
+
+VCE step too coarse
+-------------------
+A 0.5 ps step read Q4's turn-on peak at fast_cold 10 mV low (1.471 V against
+1.481 V at 0.05 ps). The vce bench integrates at 0.2 ps, interpolates onto a
+0.5 ps grid and fits a parabola through each peak. ``save allv`` kept the
+devices' inner nodes (198 MB), so the bench saves node voltages only.
+
+First drawn core too slow for 77 GHz
+------------------------------------
+The first layout ran tracks for a, b, c4 and x along two 80 um rows with
+grounded shields between them. Its extraction carried 58 fF on x and 39 to
+42 fF on a, b and c4, and the mixer read 4.1 dB of gain at tt, +3.3 dB and 18
+degrees of imbalance and -13 dB input match. The same extraction took the IF
+followers to 1.552 V at fast_cold during LO turn-on, because charging a and b
+through the quad pulled both IF nodes down. The core was redrawn with the
+units in two short facing rows, the quad over the Q1 collectors, Q6 beside
+pair b and no shields beside RF wires (x 16.2 fF, a 8.0 fF, b 8.3 fF, c4
+9.0 fF), which brought the gain back to 9.2 dB at tt.
+
+Layout details of the redrawn core
+----------------------------------
+Interleaving the two rows' resistors at 6.3 um pitch broke the salicide-block
+spacing of rppd (0.42 um), so the unit pitch is 6.64 um. The layout script's
+via helper drops a cut that lands within one cut pitch of an earlier one, and
+two vb stacks 0.42 um apart lost their cuts and left a Q1 base open in LVS,
+so stacks of different nets are kept apart. An ib via stack landed on a PMOS
+drain strip after the bank moved under the array, and the vss straps reached
+the ties only through the substrate, which LVS reports. Both were rerouted.
+
+Stale extraction blocked the next one
+-------------------------------------
+With the merged netlist named in the core's own configuration,
+``signoff extract`` checked the old merged file against a changed layout,
+failed, and deleted the new extraction. Only the models configuration names
+the merged netlist now, and ``signoff/core.toml`` signs off on Magic's own.
