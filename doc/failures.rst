@@ -260,3 +260,14 @@ With the merged netlist named in the core's own configuration,
 ``signoff extract`` checked the old merged file against a changed layout,
 failed, and deleted the new extraction. Only the models configuration names
 the merged netlist now, and ``signoff/core.toml`` signs off on Magic's own.
+
+Noise split lost the RF stage on the extraction
+-----------------------------------------------
+The noise estimate finds the RF stage's contributions by device path, and
+the extracted core keeps few device names (its resistors come out as X23 and
+the like), so the first sign-off run on the extraction read an RF-band noise
+factor of 0.13 dB and counted the RF stage as IF-band noise. The post step now
+reads the simulated netlist and takes as RF stage every device of the core
+that touches none of the quad's own nodes (the IF nodes, the LO lines and
+vqb). The post step run again on that sign-off run's noise folders gave 17.6
+to 19.7 dB.

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from hagmix.measure import MeasureError, available_dbm, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
-from hagmix.netlist import hbts, read_deck
+from hagmix.netlist import core_rf_stage, hbts, read_deck
 
 LO_HZ = 77.0e9
 RF_HZ = 77.5e9
@@ -116,7 +116,6 @@ def report(found):
 BOLTZMANN = 1.380649e-23
 LO_PEAK_DIFFERENTIAL = 0.6
 UNSWITCHED_WINDOW = 0.1
-RF_STAGE_PARTS = (".xrf.", ".xport.")
 
 
 def read_noise(path):
@@ -146,11 +145,22 @@ def device_totals(found):
     return totals
 
 
-def _split(found, source="rrf"):
+def _in_rf_stage(name, core_rf):
+    """Whether a noise contribution's device (such as q.xcore.xrf.xq1a.qnpn13g2) is part of the
+    RF stage or of the port network ahead of it."""
+    parts = name.split(".")
+    if "xport" in parts:
+        return True
+    return "xcore" in parts and parts.index("xcore") + 1 < len(parts) and parts[parts.index("xcore") + 1] in core_rf
+
+
+def _split(found, core_rf, source="rrf"):
     totals = device_totals(found)
     if source not in totals:
         raise MeasureError(f"no noise contribution from the source resistor {source}")
-    rf_stage = sum(value ** 2 for name, value in totals.items() if any(part in f".{name}." for part in RF_STAGE_PARTS))
+    rf_stage = sum(value ** 2 for name, value in totals.items() if _in_rf_stage(name, core_rf))
+    if rf_stage <= 0:
+        raise MeasureError("no noise contribution from the RF stage")
     return totals[source] ** 2, rf_stage, found["onoise_spectrum"] ** 2
 
 
@@ -159,7 +169,8 @@ def noise(folder, celsius):
     the if-band noise of the quad, loads and buffer, weighted by the time the lo leaves each pair
     unswitched, referred to the input through the conversion gain (2/pi) of the switched quad."""
     try:
-        source, rf_stage, _ = _split(read_noise(folder / "noise_rf.txt"))
+        core_rf = core_rf_stage(read_deck(folder / "run.sp"))
+        source, rf_stage, _ = _split(read_noise(folder / "noise_rf.txt"), core_rf)
         factor_rf = (source + rf_stage) / source
         words = dict(line.split() for line in (folder / "transfer.txt").read_text().splitlines() if line.strip())
         transfer = {key: float(words[key]) for key in ("h_rf", "z_rf", "z_if")}
@@ -168,7 +179,7 @@ def noise(folder, celsius):
         gain = 2 / math.pi * transfer["h_rf"] / transfer["z_rf"] * transfer["z_if"]
         if_band = []
         for name in ("switched", "balanced"):
-            source_if, rf_if, total = _split(read_noise(folder / f"noise_if_{name}.txt"))
+            source_if, rf_if, total = _split(read_noise(folder / f"noise_if_{name}.txt"), core_rf)
             if_band.append(total - source_if - rf_if)
         unswitched = 2 / math.pi * math.asin(UNSWITCHED_WINDOW / LO_PEAK_DIFFERENTIAL)
         output = (1 - unswitched) * if_band[0] + unswitched * if_band[1]

@@ -83,3 +83,29 @@ def hbts(cards):
     if not found:
         raise MeasureError("the netlist holds no HBT")
     return found
+
+
+QUAD_NODES = {"if_p", "if_n", "lo_p", "lo_n", "vqb"}
+
+
+def core_rf_stage(cards):
+    """Lower-case names of the instances of subcircuit core that belong to the RF stage.
+
+    On the schematic that is the rf_stage instance xrf. On the extracted core, which is flat and
+    keeps few device names, it is every device that touches none of the quad's own nodes."""
+    inside, found, seen = False, set(), False
+    for card in cards:
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == "core"
+            seen = seen or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xrcq":
+            name, nodes, model = _instance(card)
+            if name == "xrf" or (name != "xquad" and not QUAD_NODES & set(nodes)):
+                found.add(name)
+    if not seen:
+        raise MeasureError("the netlist holds no subcircuit core")
+    return found

@@ -262,3 +262,18 @@ def test_sampling_fails_on_a_missing_or_garbled_run(tmp_path):
         sampling.samples(tmp_path)
     with pytest.raises(MeasureError):
         sampling.statistics([0.1])
+
+
+def test_rf_stage_of_the_extracted_and_the_schematic_core():
+    from hagmix.netlist import core_rf_stage
+    extracted = core_rf_stage(read_deck(Path(__file__).parent / "cases" / "core_extracted.sp"))
+    assert extracted == {"xrf_xq1a", "x23", "cw0"}
+    schematic = core_rf_stage(["xbench a b core", ".subckt core rf a b lo_p if_p vqb", "xrf rf a b rf_stage",
+                               "xquad a b lo_p if_p vqb quad", ".ends"])
+    assert schematic == {"xrf"}
+    assert figures._in_rf_stage("q.xcore.xrf_xq1a.qnpn13g2", extracted)
+    assert not figures._in_rf_stage("q.xcore.xquad_xqa1.qnpn13g2", extracted)
+    assert not figures._in_rf_stage("n.xcore.x40.nr1", extracted)
+    assert figures._in_rf_stage("n.xport.xlm.rs", extracted)
+    with pytest.raises(MeasureError):
+        core_rf_stage(["xbench a b quad"])

@@ -62,7 +62,7 @@ switched and balanced, weighted by LO duty.
 | IF flatness, 10 to 500 MHz (project row) | at most 0.4 dB | 0.24 dB | slow_hot | extracted core | met |
 | vqb loop phase margin (project row) | at least 45 degrees | 77.3 degrees | fast_cold | whole macro, extracted core | met |
 | Branch phase with the LO off (project row, stretch) | within 10 degrees | -3.63 degrees | fast_cold | extracted core | met |
-| SSB noise figure estimate (stretch) | at most 18 dB | 20.4 dB | slow_hot | extracted core | missed (18.2 at best) |
+| SSB noise figure estimate (stretch) | at most 18 dB | 19.7 dB | slow_hot | extracted core | missed (17.6 at fast_cold, 18.5 at tt) |
 | Model rows (gain agreement, IF flatness, input P1dB) | | | | | no model yet |
 
 The run `signoff run signoff/core.toml` of the same day passed DRC (the
