@@ -34,11 +34,11 @@ rf_in -[DC block]-[L]--| rf_stage ==a, b==> quad       |==if_p, if_n==> if_buffe
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/hagmix.toml`
-of 2026-12-20 on this design. The core (rf_stage and quad) is simulated from
+of 2026-12-20 on this design, made by CI on a clean clone. The core (rf_stage and quad) is simulated from
 its capacitance extraction (`make extract`), and lo_balun, if_buffer and
 bias_ptat from their schematics with estimated wire loads. The sign-off
-command labels every row "on the schematic" because part of the circuit is a
-schematic; its run folder shows the extracted core netlist. Corners are tt
+command labels every row of this configuration "on the schematic", while the
+core netlist in its run folder (`netlists/core.spice`) is the extraction. Corners are tt
 (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and
 fast_cold (ff, 3.6 V, -40 C). Mismatch rows use ten fixed-seed samples at each
 corner. The noise figure is an estimate from .noise with the quad held
@@ -71,11 +71,14 @@ branch amplitude ratio with the LO off, on Magic's extraction at every corner.
 Its layout fault (a quad device drawn with three emitters) was caught by LVS,
 and the start-up fault of the models configuration by the held-at-zero case.
 
-One full-circuit mixer transient (17 ns at a 0.5 ps step limit) took about
-112 s at tt and 195 s at fast_cold on one thread with the extracted core, and
-67 s and 119 s with the schematic core (timed runs of the mixer bench with
-other work on the machine). The vce bench, which records from t = 0 at a
-0.2 ps step, took 4 to 6 minutes a corner.
+One mixer bench run (a 17 ns transient at a 0.5 ps step limit, with its
+post step) took 92 s at tt and 133 s at fast_cold with the extracted core,
+timed with `/usr/bin/time` on `signoff sim`, two runs at a time on an
+otherwise idle machine. The vce bench, which records from t = 0 at a 0.2 ps
+step, took 4 to 6 minutes a corner in runs two at a time on an earlier extraction
+of the core. The whole CI run (`.ci/run` on a clean
+clone with an empty HOME: environment, layout, extraction, tests and both
+sign-off runs) took 25.5 minutes on 8 cores and gave the figures above.
 
 ## Ports
 
@@ -134,7 +137,7 @@ make test           # the measurement tests, then both sign-off runs
 make layout         # build/gds/core.gds
 make extract        # build/extracted/core.merged.spice
 make layout-png     # doc/core_layout.png
-make mismatch50     # 50 mismatch samples at slow_hot and fast_cold, into doc/mismatch50.rst
+make mismatch50     # 50 mismatch samples at slow_hot and fast_cold, into doc/mismatch50.rst (not run yet)
 ```
 
 `make mixer` prints the bench's figures and a line for each row that the
