@@ -54,8 +54,10 @@ this project. No limit of the specification was eased.
      - high
      - No compensation of the mirror pole. The Cmu lag is matched by a delay
        in Q1's branch (see second-review case 1).
-     - ``mixer`` (``imbalance_deg``) and ``rf_ac``, which prints the branch
-       phase with and without the balancing capacitor.
+     - ``mixer`` (``imbalance_deg``) and ``rf_ac`` (``rf_branch_deg``). The
+       first cut's rf_ac printed the phase with and without the capacitor;
+       the drawn core's extraction renames the capacitor, so that second
+       figure is no longer printed.
    * - DR5
      - The 10 % area mismatch scales each HBT's own emitter and base resistance,
        which external degeneration does not divide. At Nx = 2 and 4 VT three
@@ -65,6 +67,7 @@ this project. No limit of the specification was eased.
        250 ohm. A first cut at 4 VT read 1.67 dB (mean plus three sigma of ten
        samples at tt) and was raised. The amplitude row is still missed at
        -1.45 dB (slow_hot), because the mean moves by 1.2 dB over the corners.
+       The device is now four Nx = 1 units with their own resistors (FC1).
      - ``imbalance_amplitude_mismatch`` and ``imbalance_phase_mismatch``, ten
        samples at every corner.
    * - DR6
@@ -75,8 +78,9 @@ this project. No limit of the specification was eased.
      - Every quad and RF-stage HBT is one device, read through its own emitter
        current probe. Each figure of the mixer bench is computed apart, so a
        missing probe voids only the figures that use it.
-     - ``mixer`` on the schematic, and the measurement test of a missing probe
-       (``tests/test_measure.py``). The extracted core is not drawn yet.
+     - ``mixer`` and ``rf_ac`` on the extracted core (probes
+       ``@q.xdut.xcore.xquad_xqa1.qnpn13g2[ie]`` and the like), and the
+       measurement test of a missing probe (``tests/test_measure.py``).
    * - DR7
      - A peaked load swings about its DC level, so the off LO-pair device sees
        vcc plus 0.1 V at its collector, 1.61 V with the emitters at 2.1 V.
@@ -111,7 +115,8 @@ this project. No limit of the specification was eased.
      - The X-to-a capacitor is dropped. A 54 fF MIM from Q1's emitter to ground
        delays Q1's branch instead, and Q1's resistor is trimmed to 44.4 ohm to
        restore the amplitude balance.
-     - ``rf_ac`` (with and without the capacitor) and ``mixer``.
+     - ``rf_ac`` and ``mixer``. The delay was later split between Q1 and Q4
+       (FC1).
    * - 2R2
      - A reference that never starts reads about 0 % error and ripple against
        its own final value, so both start-up rows would pass and the planned
@@ -138,9 +143,10 @@ The bias reference's HBTs run without self-heating (``selft=0``). Each
 dissipates under 0.1 mW, and the thermal node of the kit's model returned NaN
 at the zero-current operating point at -40 C.
 
-The balancing capacitor is a 54 fF MIM from Q1's emitter to ground instead of
-the plan's capacitor from X to a (2R1), and Q1's resistor is trimmed to
-44.4 ohm against 52 ohm on Q3 and Q4 to restore the amplitude balance.
+The balancing delay is a MIM from each Q1 unit's emitter to ground (6 fF)
+instead of the plan's capacitor from X to a (2R1), with 3 fF on each Q4
+unit's emitter for the part of the lag that does not follow fT, and Q1's unit
+resistors are trimmed to 193 ohm against 208 ohm on Q3 and Q4 (FC1).
 
 vqb follows vcc at 0.45 of its change instead of half, and its temperature
 slope is flatter than two VBE, so that Q4 stays under 1.5 V at fast_cold and

@@ -78,7 +78,8 @@ otherwise idle machine. The vce bench, which records from t = 0 at a 0.2 ps
 step, took 4 to 6 minutes a corner in runs two at a time on an earlier extraction
 of the core. The whole CI run (`.ci/run` on a clean
 clone with an empty HOME: environment, layout, extraction, tests and both
-sign-off runs) took 25.5 minutes on 8 cores and gave the figures above.
+sign-off runs) took 19 to 25.5 minutes on 8 cores in two runs of the same
+design, both of which gave the figures above.
 
 ## Ports
 
