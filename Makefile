@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test signoff mixer mismatch50 char clean
+.PHONY: all venv test signoff mixer mismatch50 char clean model sweeps plots
 
 all: venv
 
@@ -37,6 +37,29 @@ mismatch50: extract
 	-signoff sim signoff/hagmix.toml mixer --corner slow_hot --samples 50 --out build/mismatch50/slow_hot
 	-signoff sim signoff/hagmix.toml mixer --corner fast_cold --samples 50 --out build/mismatch50/fast_cold
 	$(PYTHON) -m hagmix.sampling doc/mismatch50.rst build/mismatch50/slow_hot build/mismatch50/fast_cold
+
+# the behavioural model; the model bench compiles its own copy from the same source
+model: build/model/hagmix.osdi
+
+build/model/hagmix.osdi: model/hagmix.va
+	@mkdir -p build/model
+	openvaf model/hagmix.va -o $@
+
+# sweeps too long for CI, at tt on the extracted core (about 30 minutes on 4 cores), recorded
+# in doc/data with the model's curves of the same corner, then the datasheet's plots
+sweeps: extract
+	-signoff sim benches/sweeps.toml rf_band --corner tt --out build/sweeps/rf_band
+	-signoff sim benches/sweeps.toml compression_sweep --corner tt --out build/sweeps/compression_sweep
+	-signoff sim benches/sweeps.toml if_response --corner tt --out build/sweeps/if_response
+	-signoff sim signoff/hagmix.toml model --corner tt --out build/sweeps/model
+	$(PYTHON) -m hagmix.sweeps record rf_band build/sweeps/rf_band doc/data/rf_band.csv
+	$(PYTHON) -m hagmix.sweeps record compression_sweep build/sweeps/compression_sweep doc/data/compression.csv
+	$(PYTHON) -m hagmix.sweeps record if_response build/sweeps/if_response doc/data/if_response.csv
+	$(PYTHON) -m hagmix.sweeps record model build/sweeps/model doc/data/model_tt.csv
+	$(MAKE) plots
+
+plots: venv
+	$(PYTHON) doc/plots.py
 
 char: venv
 	$(PYTHON) char/npn13g2_table.py

@@ -268,15 +268,25 @@ Review of plan revision 2
    * - PR4
      - Model gain agreement could be true by construction.
      - high
-     - Not covered yet, because the model is not built.
-     - None yet (``model_gain_agreement`` is pending).
+     - The model bench fits every parameter from block runs on the extracted
+       core at the corner judged: k and the branch ratio from an AC run of the
+       core with the quad held switched each way, the switching efficiency
+       from a transient of the core driven by the LO balun with the IF nodes
+       held, the IF transimpedance from an AC run of the IF path, the
+       compression of k from a large-signal run of the core and the output
+       limit from a large-signal run of if_buffer. The one whole-mixer
+       transient at 77.5 GHz is run last and only compared.
+     - ``model_gain_agreement`` at every corner.
    * - PR5
      - The planned model fault could not move its row.
      - medium
-     - Not covered yet, because the model is not built. The pending list now
-       names the planned fault of the plan (IF follower sinks a decade
-       narrow).
-     - None yet.
+     - The model limits its output at the followers' limit, fitted from the
+       large-signal run of if_buffer. With the sinks drawn 40 um wide the fit
+       gave 0.070 V against 0.706 V, and the model's input P1dB fell from
+       -9.2 to -26.5 dBm at tt (trial run on a copy of the run folder). The
+       plan and ``signoff/pending`` name the same fault.
+     - The fault ``tests/faults/if_sink_narrow.patch``, aimed at
+       ``model_input_p1db``.
 
 Crossed corners
 ---------------

@@ -1,4 +1,4 @@
-* hagmix top level: blocks, port network and estimated routes
+* hagmix top level with its blocks
 
 .include rf_stage.spice
 .include quad.spice
@@ -6,40 +6,4 @@
 .include lo_balun.spice
 .include if_buffer.spice
 .include bias_ptat.spice
-
-* rf port: dc block, series match and the 50 um route
-.subckt rf_port rf_in rf vss
-xcdc rf_in match cap_cmim w=20e-6 l=20e-6
-* 600 fF, 3.4 ohm at 77 ghz
-xlm match route inductor_q15 l=25p
-* with the route's 20 pH, tunes out the capacitance at x
-croute1 route vss 3.75f
-xlroute route rf inductor_q15 l=20p
-croute2 rf vss 3.75f
-.ends rf_port
-
-* 100 um lo route, 0.15 fF and 0.4 pH per um
-.subckt lo_route near far vss
-cnear near vss 7.5f
-xl near far inductor_q15 l=40p
-cfar far vss 7.5f
-.ends lo_route
-
-.subckt hagmix rf_in lo_in out_p out_n vcc vss
-xport rf_in rf vss rf_port
-xroute_p lo_pb lo_p vss lo_route
-xroute_n lo_nb lo_n vss lo_route
-
-* other routes between blocks, 0.15 fF per um
-cif_p if_p vss 15f
-cif_n if_n vss 15f
-cib_rf ib_rf vss 30f
-cib_lo ib_lo vss 30f
-cib_if ib_if vss 30f
-cvqb vqb vss 15f
-
-xcore rf a b lo_p lo_n if_p if_n ib_rf vqb vcc vss core
-xlo lo_in lo_pb lo_nb ib_lo vcc vss lo_balun
-xif if_p if_n out_p out_n ib_if vcc vss if_buffer
-xbias ib_rf ib_lo ib_if vqb vcc vss bias_ptat
-.ends hagmix
+.include hagmix_top.spice

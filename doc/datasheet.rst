@@ -1,0 +1,204 @@
+HAGMIX 77 GHz down-conversion mixer
+===================================
+
+HAGMIX is a down-conversion mixer macro for the receive channel of a 77 GHz
+FMCW automotive radar in IHP SG13G2 (SiGe BiCMOS). It takes a single-ended
+RF input from 50 ohm and an LO of 0 dBm from a single-ended 50 ohm source,
+and delivers the IF on a 100 ohm differential load. The RF stage is a
+Gilbert micromixer whose mirrored branch feeds the quad through a
+diode-connected HBT, after Wang et al., "A Single-Ended Fully Integrated
+SiGe 77/79 GHz Receiver for Automotive Radar" (IEEE JSSC, 2008), section
+II.C. The diode keeps the mirror transistor a VBE further from avalanche and
+balances the two RF currents into the quad. Every HBT stack is partitioned so
+that no collector-emitter voltage exceeds 1.5 V at 3.6 V.
+
+The macro contains no logic.
+
+Block diagram
+-------------
+
+::
+
+                         lo_in (50 ohm, 0 dBm)
+                                |
+                          +-----------+
+                          | lo_balun  |  pair, 50 ohm termination, followers
+                          +-----------+
+                        lo_p |     | lo_n     (AC-coupled, 100 um routes)
+                       +-----+-----+-------------------+
+   rf_in -[DC block]-[L]--| rf_stage ==a, b==> quad    |==if_p, if_n==> if_buffer ==> out_p, out_n
+   (50 ohm)            |   core (drawn)                |                (100 ohm differential)
+                       +-------------------------------+
+          bias_ptat ---> ib_rf, ib_lo, ib_if, vqb
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - rf_stage
+     - Micromixer: Q1 common-base into pair a, Q3/Q4 mirror with the
+       diode-connected Q6 into pair b, every unit with its own emitter
+       resistor
+   * - quad
+     - HBT switching quad with 640 ohm loads and base bias from vqb
+   * - lo_balun
+     - Differential pair with a 50 ohm terminated single-ended input and
+       emitter followers
+   * - if_buffer
+     - Emitter-follower pair into 100 ohm differential, with the IF-node
+       current sources
+   * - bias_ptat
+     - PTAT current reference with start-up, degenerated output mirrors and
+       the vqb shunt regulator
+
+The core (rf_stage and quad with their resistors, capacitors and bias PMOS)
+is drawn, 80.5 um by 94.9 um. The input match inductors are outside the
+core.
+
+.. figure:: core_layout.png
+
+   Drawn core (``layout/core.py``, plotted by ``make layout-png``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF, 50 ohm single-ended, AC-coupled
+   * - lo_in
+     - input
+     - LO, 50 ohm single-ended, terminated, AC-coupled
+   * - out_p, out_n
+     - output
+     - IF, DC-coupled emitter followers, for a 100 ohm differential load
+   * - vcc
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - LO power, available from 50 ohm
+     -
+     - 0
+     - +3
+     - dBm
+   * - RF power, available from 50 ohm
+     -
+     -
+     - -15
+     - dBm
+   * - IF load, differential
+     -
+     - 100
+     -
+     - ohm
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification and every project row over
+the four sign-off corners: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
+slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). Unless a row
+says otherwise, the LO is 77.0 GHz at 0 dBm, the RF 77.5 GHz at -30 dBm and
+the IF 500 MHz. Typ is the tt value. Rows with mismatch give the lowest mean
+less three sigma and the highest mean plus three sigma of ten fixed-seed
+samples at each corner. The core is simulated from its capacitance
+extraction, and lo_balun, if_buffer and bias_ptat from their schematics with
+estimated wire loads. The noise figure is an estimate from .noise with the
+quad held switched and balanced, weighted by LO duty, because ngspice has no
+periodic noise analysis.
+
+.. include:: characteristics.inc
+
+Typical curves
+--------------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the figures
+recorded in ``doc/data``. The transistor points come from the sweeps of
+``make sweeps`` at tt on the extracted core, and the model curves from the
+model bench at tt (``signoff sim signoff/hagmix.toml model --corner tt``).
+Each table in ``doc/data`` names the run that made it.
+
+.. figure:: gain_if.png
+
+   Conversion gain against IF, LO at 77 GHz, model and transistors.
+
+.. figure:: compression.png
+
+   Conversion gain against available RF power, model and transistors.
+
+.. figure:: rf_band.png
+
+   Conversion gain and input reflection from 76 to 81 GHz, IF 500 MHz,
+   transistors. The reflection is taken with the LO off.
+
+.. figure:: imbalance.png
+
+   Amplitude imbalance of the RF branch currents into the quad at each
+   corner, nominal and over mismatch.
+
+Behavioural model
+-----------------
+
+``model/hagmix.va`` is a Verilog-A model of the mixer in continuous time,
+compiled by OpenVAF. Its conversion gain is
+
+.. math::
+
+   G(f_{IF}) = \frac{2}{\pi}\, k\, \eta\, R_L A\, H_{IF}(f_{IF})
+
+where k is the differential RF current into the quad over the current into
+the matched input, compressing as i_sat tanh(k i / i_sat), eta is the
+switching efficiency,
+R_L A the IF transimpedance from the quad to the load and H_IF its one-pole
+response. The followers limit the differential output as v_lim tanh(v /
+v_lim). The branch ratio splits the RF current between the two branches in
+amplitude and phase, for imbalance, and leaves the difference current at k.
+
+The model bench fits the parameters at each corner from block runs of the
+transistors with the extracted core, and never from the conversion gain it
+is compared with: k and the branch ratio from an AC run of the core with the
+quad held switched each way, eta from a transient of the core driven by the
+LO balun with the IF nodes held, R_L A and the pole from an AC run of the IF
+path, i_sat from a large-signal run of the core and v_lim from a
+large-signal run of if_buffer. The parameters of the release run are:
+
+.. include:: model_parameters.inc
+
+Notes
+-----
+
+The RF band sweep and the transistor compression and IF curves are too long
+for CI. They are made by ``make sweeps`` and recorded in ``doc/data``, failed
+points included. The amplitude row with mismatch is missed at slow_hot. Its
+attempts are recorded in the attempts document of this folder, and the 50
+sample record in ``doc/mismatch50.rst``.

@@ -1,0 +1,231 @@
+"""Model bench: fits the behavioural model to block runs of the transistors at one corner, runs
+the model, and compares it with one conversion gain of the whole mixer in transistors.
+
+python3 -m hagmix.model, run by signoff in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER
+and SIGNOFF_NETLIST set. Exits non-zero when a simulation fails or a figure is not computed."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hagmix import fit
+from hagmix.figures import IF_HZ, KNOWN, RF_HZ, gain_db
+from hagmix.measure import MeasureError, available_dbm, column, read_waveforms, tone
+
+DECKS = Path("benches/model")
+SOURCE = Path("model/hagmix.va")
+CORE_WINDOW = (0.4e-9, 1.2e-9)
+ETA_WINDOW = (5e-9, 7e-9)
+BUFFER_WINDOW = (2e-9, 6e-9)
+MODEL_WINDOW = (0.5e-9, 2.5e-9)
+CORE_LEVELS = ("0.02", "0.1125", "0.2", "0.3557", "0.6325")
+BUFFER_LEVELS = ("0.02", "0.2", "0.4", "0.6", "0.8", "1.0", "1.2")
+MODEL_LEVELS = (-40, -30, *range(-25, 11))
+# the model's input resistance and the benches' source: a volt of source EMF drives 10 mA into
+# the matched model
+MODEL_INPUT_OHMS = 50.0
+SOURCE_OHMS = 50.0
+FAILED = re.compile(r"(?im)^\s*(error\b|.*simulation interrupted|.*timestep too small|.*no simulations run)")
+
+
+def prepare(deck, folder, values, decks=None):
+    """Copy a deck into the run folder with its $NAME tokens replaced."""
+    text = ((decks or DECKS) / deck).read_text()
+    for name, value in values.items():
+        text = text.replace(f"${name}", str(value))
+    left = re.findall(r"\$[A-Z][A-Z_]+", text)
+    if left:
+        raise MeasureError(f"{deck}: no value for {', '.join(sorted(set(left)))}")
+    path = folder / deck
+    path.write_text(text)
+    return path
+
+
+def simulate(deck, folder, values, decks=None):
+    path = prepare(deck, folder, values, decks)
+    log = folder / (path.stem + ".log")
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or FAILED.search(text):
+        raise MeasureError(f"{deck}: ngspice failed (exit {done.returncode}), see {log}")
+
+
+def read_pairs(path):
+    """'name value [value]' lines of a deck's echo file; two values are a complex number."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line '{line}'") from None
+        if len(numbers) not in (1, 2):
+            raise MeasureError(f"{path}: unreadable line '{line}'")
+        found[words[0]] = numbers[0] if len(numbers) == 1 else complex(*numbers)
+    return found
+
+
+def core_ac(folder):
+    """k as the model has it (RF current over the current into its matched input), the branch
+    ratio, and the IF nodes' operating point."""
+    found = read_pairs(folder / "core_ac.txt")
+    per_volt, ratio_db, ratio_deg = fit.branch_currents(found)
+    k = per_volt * (SOURCE_OHMS + MODEL_INPUT_OHMS)
+    for name in ("if_p_dc", "if_n_dc"):
+        if not isinstance(found.get(name), float):
+            raise MeasureError(f"core_ac.txt: no {name}")
+    return {"k": k, "ratio_db": ratio_db, "ratio_deg": ratio_deg, "if_dc": (found["if_p_dc"] + found["if_n_dc"]) / 2}
+
+
+def core_eta(folder, per_volt):
+    """Switching efficiency: the IF current that the quad delivers with the LO on, over (2/pi)
+    times the rf current of the quad held switched (from the ac run) at the same source EMF.
+    It takes in all that the LO does to the rf current, such as the product at 2 f_lo - f_rf
+    that the moving quad emitters give the branches and that the quad also converts to IF."""
+    waves = read_waveforms(folder / "core_eta.dat")
+    time = column(waves, "time")
+    if_current = tone(time, column(waves, "i(vhold_p)") - column(waves, "i(vhold_n)"), IF_HZ, *ETA_WINDOW, also=KNOWN)
+    emf = tone(time, column(waves, "v(rf_src)"), RF_HZ, *ETA_WINDOW, also=KNOWN)
+    return fit.efficiency(if_current, per_volt * emf)
+
+
+def if_path(folder):
+    """Transimpedance per ampere of difference between the if_p and if_n currents. The deck's
+    source drives i into one node and out of the other, a difference of 2 i, hence the half."""
+    waves = read_waveforms(folder / "if_path.dat")
+    frequency = column(waves, "frequency")
+    h0, pole = fit.one_pole(frequency, (column(waves, "z_re") + 1j * column(waves, "z_im")) / 2)
+    return abs(h0), pole
+
+
+def core_large(folder):
+    """Saturating differential current of the rf stage."""
+    emf, current = [], []
+    for level in CORE_LEVELS:
+        waves = read_waveforms(folder / f"core_large_{level}")
+        time = column(waves, "time")
+        emf.append(abs(tone(time, column(waves, "v(rf_src)"), RF_HZ, *CORE_WINDOW)))
+        current.append(abs(tone(time, column(waves, "i(vhold_p)") - column(waves, "i(vhold_n)"), RF_HZ, *CORE_WINDOW)))
+    emf, current = np.array(emf), np.array(current)
+    small = current[0] / emf[0]
+    return fit.tanh_limit(small * emf, current)
+
+
+def if_buffer_large(folder):
+    """Differential output limit of the followers, and the output common mode."""
+    drive, output, common = [], [], None
+    also = (2 * IF_HZ, 3 * IF_HZ)
+    for level in BUFFER_LEVELS:
+        waves = read_waveforms(folder / f"if_buffer_large_{level}")
+        time = column(waves, "time")
+        drive.append(abs(tone(time, column(waves, "v(in_p)") - column(waves, "v(in_n)"), IF_HZ, *BUFFER_WINDOW, also=also)))
+        output.append(abs(tone(time, column(waves, "v(out_p)") - column(waves, "v(out_n)"), IF_HZ, *BUFFER_WINDOW, also=also)))
+        if common is None:
+            inside = (time >= BUFFER_WINDOW[0]) & (time < BUFFER_WINDOW[1])
+            common = float(np.mean(column(waves, "v(out_p)")[inside] + column(waves, "v(out_n)")[inside]) / 2)
+    drive, output = np.array(drive), np.array(output)
+    small = output[0] / drive[0]
+    return fit.tanh_limit(small * drive, output), common
+
+
+def model_card(parameters, corner, vdd):
+    names = ("k", "isat", "ratio_db", "ratio_deg", "eta", "zif", "fif", "vlim", "vcm")
+    values = f"rin={MODEL_INPUT_OHMS:g} " + " ".join(f"{name}={parameters[name]:.6g}" for name in names)
+    return (f"* model parameters fitted by python3 -m hagmix.model at {corner} from block runs of the transistors\n"
+            f".param vdd={vdd}\n.model hagmix_model hagmix {values}\n")
+
+
+def model_gains(folder):
+    powers, gains = [], []
+    for level in MODEL_LEVELS:
+        out = read_waveforms(folder / f"model_out_{level}")
+        port = read_waveforms(folder / f"model_port_{level}")
+        differential = column(out, "v(out_p)") - column(out, "v(out_n)")
+        amplitude = tone(column(out, "time"), differential, IF_HZ, *MODEL_WINDOW, also=KNOWN)
+        source = tone(column(port, "time"), column(port, "v(rf_src)"), RF_HZ, *MODEL_WINDOW, also=KNOWN)
+        powers.append(available_dbm(source, 50.0))
+        gains.append(20 * math.log10(abs(amplitude) / math.sqrt(2 * 100.0 * 1e-3)) - powers[-1])
+    return np.array(powers), np.array(gains)
+
+
+def write_curves(path, parameters, powers, gains, frequency, response):
+    """The model's parameters and curves, for the datasheet (make sweeps records them)."""
+    rows = ["curve,x,value"]
+    rows += [f"param,{name},{value:.6g}" for name, value in parameters.items()]
+    rows += [f"compression,{power:.4g},{gain:.6g}" for power, gain in zip(powers, gains)]
+    # the ac run holds the lo, so it lacks the 2/pi of switching; the curve is put at the
+    # transient's gain at 500 MHz
+    offset = gains[MODEL_LEVELS.index(-30)] - float(np.interp(500e6, frequency, response))
+    rows += [f"if,{f / 1e6:.6g},{gain + offset:.6g}" for f, gain in zip(frequency[::10], response[::10])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = os.environ.get("SIGNOFF_VDD", "")
+    values = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""), "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
+              "ROOT": Path.cwd().resolve(), "OSDI": folder / "hagmix.osdi"}
+    found, parameters = {}, {}
+    try:
+        if not all((values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], vdd)):
+            raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+
+        # model compiled from source for this run
+        done = subprocess.run(["openvaf", str(SOURCE.resolve()), "-o", str(values["OSDI"])], capture_output=True, text=True)
+        if done.returncode != 0 or not values["OSDI"].is_file():
+            raise MeasureError(f"openvaf failed: {done.stdout}{done.stderr}")
+
+        # block runs of the transistors
+        simulate("core_ac.sp", folder, values)
+        parameters.update(core_ac(folder))
+        values["IF_DC"] = f"{parameters['if_dc']:.6g}"
+        simulate("core_eta.sp", folder, values)
+        parameters["eta"] = core_eta(folder, parameters["k"] / (SOURCE_OHMS + MODEL_INPUT_OHMS))
+        simulate("if_path.sp", folder, values)
+        parameters["zif"], parameters["fif"] = if_path(folder)
+        simulate("core_large.sp", folder, values)
+        parameters["isat"] = core_large(folder)
+        simulate("if_buffer_large.sp", folder, values)
+        parameters["vlim"], parameters["vcm"] = if_buffer_large(folder)
+        (folder / "model_params.spice").write_text(model_card(parameters, corner, vdd))
+
+        # the model
+        simulate("model_tran.sp", folder, values)
+        powers, gains = model_gains(folder)
+        simulate("model_ac.sp", folder, values)
+        waves = read_waveforms(folder / "model_ac.dat")
+        frequency, response = column(waves, "frequency"), column(waves, "gain")
+        found["model_gain_db"] = float(gains[MODEL_LEVELS.index(-30)])
+        found["if_flatness_db"] = fit.flatness(response[frequency <= 500e6 * (1 + 1e-9)])
+        write_curves(folder / "sweep.csv", parameters, powers, gains, frequency, response)
+        found["input_p1db_dbm"] = fit.input_p1db(powers, gains)
+
+        # the comparison, never a fitting input
+        simulate("chain.sp", folder, values)
+        found["chain_gain_db"] = gain_db(folder, "_chain")
+        found["gain_error_db"] = abs(found["model_gain_db"] - found["chain_gain_db"])
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"note: model bench stopped: {error}")
+        status = 1
+    else:
+        status = 0
+    for name, value in parameters.items():
+        print(f"param_{name} = {value:.6g}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

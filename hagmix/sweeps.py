@@ -1,0 +1,161 @@
+"""Sweeps too long for CI, run as command benches of benches/sweeps.toml by make targets.
+
+python3 -m hagmix.sweeps rf_band|compression_sweep|if_response   (in the run folder that signoff gives)
+python3 -m hagmix.sweeps record NAME RUN_FOLDER CSV         (copies a sweep's table into doc/data)
+
+Each sweep point is a whole-mixer transient in a folder of its own. Points run JOBS at a time
+(four unless SWEEP_JOBS says otherwise), one ngspice thread each."""
+
+import csv
+import math
+import os
+import subprocess
+import sys
+from datetime import date
+from pathlib import Path
+
+from hagmix.measure import MeasureError, available_dbm, column, power_dbm, read_waveforms, tone
+from hagmix.model import FAILED, prepare, simulate
+
+DECKS = Path("benches/sweeps")
+SETTLE = 15e-9
+LO_HZ = 77.0e9
+
+
+def point_gain(folder, rf_hz, lo_hz, window):
+    if_hz = abs(rf_hz - lo_hz)
+    also = (lo_hz, rf_hz, if_hz, 2 * lo_hz, lo_hz + rf_hz)
+    out = read_waveforms(folder / "out.dat")
+    port = read_waveforms(folder / "port.dat")
+    differential = column(out, "v(out_p)") - column(out, "v(out_n)")
+    amplitude = tone(column(out, "time"), differential, if_hz, *window, also=also)
+    source = tone(column(port, "time"), column(port, "v(rf_src)"), rf_hz, *window, also=also)
+    return power_dbm(amplitude, 100.0) - available_dbm(source, 50.0)
+
+
+def run_points(folder, values, points):
+    """points: {name: (rf_hz, lo_hz, prf_dbm, window)}; returns {name: gain_db or MeasureError}."""
+    jobs = int(os.environ.get("SWEEP_JOBS", "4"))
+    pending, running, gains = list(points.items()), [], {}
+    while pending or running:
+        while pending and len(running) < jobs:
+            name, (rf_hz, lo_hz, prf, window) = pending.pop(0)
+            place = folder / name
+            place.mkdir(exist_ok=True)
+            deck = prepare("chain.sp", place, values | {"PRF": prf, "FRF": f"{rf_hz:.6g}", "FLO": f"{lo_hz:.6g}",
+                                                         "STOP": f"{window[1]:.6g}"}, decks=DECKS)
+            log = (place / "chain.log").open("w")
+            running.append((name, subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=log,
+                                                   stderr=subprocess.STDOUT), log))
+        name, process, log = running.pop(0)
+        process.wait()
+        log.close()
+        place = folder / name
+        try:
+            if process.returncode != 0 or FAILED.search((place / "chain.log").read_text(errors="replace")):
+                raise MeasureError(f"{name}: ngspice failed (exit {process.returncode})")
+            rf_hz, lo_hz, _, window = points[name]
+            gains[name] = point_gain(place, rf_hz, lo_hz, window)
+        except (MeasureError, OSError, ValueError) as error:
+            gains[name] = MeasureError(str(error))
+    return gains
+
+
+def window_for(if_hz):
+    """Whole IF periods after the settling time, at least 2 ns."""
+    periods = max(1, math.ceil(2e-9 * if_hz - 1e-9))
+    return SETTLE, SETTLE + periods / if_hz
+
+
+def rf_band(folder, values):
+    points = {f"rf_{ghz}ghz": (ghz * 1e9, ghz * 1e9 - 0.5e9, -30, window_for(0.5e9)) for ghz in (76, 77, 78, 79, 80, 81)}
+    gains = run_points(folder, values, points)
+    s11 = {}
+    try:
+        simulate("rf_s11.sp", folder, values, decks=DECKS)
+        waves = read_waveforms(folder / "rf_s11.dat")
+        for frequency, value in zip(column(waves, "frequency"), column(waves, "s11")):
+            s11[round(frequency / 1e9, 3)] = value
+    except (MeasureError, OSError) as error:
+        print(f"note: rf_s11 not computed: {error}")
+    rows = [("rf_ghz", "lo_ghz", "gain_db", "s11_db")]
+    for name, (rf_hz, lo_hz, _, _) in points.items():
+        rows.append((rf_hz / 1e9, lo_hz / 1e9, gains[name], s11.get(round(rf_hz / 1e9, 3), MeasureError("no s11 point"))))
+    return rows
+
+
+def compression(folder, values):
+    powers = (-30, -20, -15, -12, -10, -8, -6, -4, -2, 0)
+    points = {f"prf_{power}dbm": (77.5e9, LO_HZ, power, window_for(0.5e9)) for power in powers}
+    gains = run_points(folder, values, points)
+    rows = [("prf_dbm", "gain_db")]
+    rows += [(power, gains[f"prf_{power}dbm"]) for power in powers]
+    return rows
+
+
+def if_response(folder, values):
+    frequencies = (10e6, 50e6, 100e6, 250e6, 500e6, 1e9)
+    points = {f"if_{round(f / 1e6)}mhz": (LO_HZ + f, LO_HZ, -30, window_for(f)) for f in frequencies}
+    gains = run_points(folder, values, points)
+    rows = [("if_mhz", "gain_db")]
+    rows += [(round(f / 1e6), gains[f"if_{round(f / 1e6)}mhz"]) for f in frequencies]
+    return rows
+
+
+SWEEPS = {"rf_band": rf_band, "compression_sweep": compression, "if_response": if_response}
+
+
+def main(arguments):
+    if arguments[:1] == ["record"] and len(arguments) == 4:
+        return record(*arguments[1:])
+    if len(arguments) != 1 or arguments[0] not in SWEEPS:
+        print(__doc__)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    values = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""), "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
+              "ROOT": Path.cwd().resolve()}
+    if not values["SIGNOFF_HEADER"] or not values["SIGNOFF_NETLIST"]:
+        print("note: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        return 1
+    rows = SWEEPS[arguments[0]](folder, values)
+    failed = 0
+    with (folder / "sweep.csv").open("w", newline="") as output:
+        writer = csv.writer(output)
+        for row in rows:
+            cells = []
+            for cell in row:
+                if isinstance(cell, Exception):
+                    print(f"note: {row[0]}: {cell}")
+                    failed += 1
+                    cells.append("failed")
+                else:
+                    cells.append(f"{cell:.6g}" if isinstance(cell, float) else cell)
+            writer.writerow(cells)
+    for row in rows[1:]:
+        key = f"{rows[0][0]}_{row[0]:g}".replace("-", "m").replace(".", "p")
+        for name, cell in zip(rows[0][1:], row[1:]):
+            if not isinstance(cell, Exception) and name.endswith("_db"):
+                print(f"{key}_{name} = {cell:.6g}")
+    return 1 if failed else 0
+
+
+def record(name, run_folder, table):
+    """Copy a sweep's table with a header naming the run that made it; failed points stay in."""
+    corner_folder = next(iter(sorted(Path(run_folder, "spec", name).glob("*/sweep.csv"))), None)
+    if corner_folder is None:
+        print(f"record: no sweep.csv under {run_folder}/spec/{name}")
+        return 1
+    corner = corner_folder.parent.name
+    netlist = (corner_folder.parent / "cells.spice").read_text(errors="replace").splitlines()[:3]
+    source = "extracted core" if any("extracted" in line for line in netlist) else "schematic core"
+    Path(table).parent.mkdir(parents=True, exist_ok=True)
+    Path(table).write_text(
+        f"# written by make sweeps (python3 -m hagmix.sweeps record) from 'signoff sim benches/sweeps.toml {name}"
+        f" --corner {corner}' of {date.today().isoformat()}; transistors, {source}, other blocks schematic\n"
+        + corner_folder.read_text())
+    print(f"recorded {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

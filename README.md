@@ -127,7 +127,7 @@ um.
 
 ## Use
 
-A fresh machine needs the sign-off command `signoff`, ngspice, Magic, netgen,
+A fresh machine needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, netgen,
 KLayout, `$PYTHON_EXE` with the `klayout` module and the IHP SG13G2 kit under
 `$PDK_ROOT`. Each make target makes a Python environment in `build/venv`
 with the packages of `requirements.txt` (gdstk among them) when it is missing.
@@ -138,7 +138,10 @@ make test           # the measurement tests, then both sign-off runs
 make layout         # build/gds/core.gds
 make extract        # build/extracted/core.merged.spice
 make layout-png     # doc/core_layout.png
-make mismatch50     # 50 mismatch samples at slow_hot and fast_cold, into doc/mismatch50.rst (not run yet)
+make mismatch50     # 50 mismatch samples at slow_hot and fast_cold, into doc/mismatch50.rst
+make model          # build/model/hagmix.osdi from model/hagmix.va (OpenVAF)
+make sweeps         # RF band, compression and IF sweeps at tt, recorded in doc/data, then make plots
+make plots          # the datasheet's curves from doc/data
 ```
 
 `make mixer` prints the bench's figures and a line for each row that the
@@ -151,11 +154,22 @@ ngspice decks in `benches/`. Their post step (`python3 -m hagmix.post BENCH`)
 reads the waveforms that a run wrote and prints its figures, each computed on
 its own by the `hagmix` package.
 
+The model bench (`python3 -m hagmix.model`, decks in `benches/model/`)
+compiles `model/hagmix.va` with OpenVAF, fits the model to block runs of the
+transistors at the corner judged (the core's AC branch currents, its
+switching efficiency driven by the LO balun, the IF path's transimpedance,
+the core's large-signal current and the followers' output limit), runs the
+model in ngspice, and only then runs one conversion gain of the whole mixer in
+transistors to compare. It prints the fitted parameters, `gain_error_db`,
+`if_flatness_db` and `input_p1db_dbm`, and leaves the fitted model card in its
+run folder (`model_params.spice`).
+
 The sign-off command is a tool that the project needs on the PATH. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. Rows not met yet,
 and parts of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
 
-The doc folder holds the design review with its test for each finding, the
-failures met while designing with their causes and fixes, and the attempts on
-rows not met yet.
+The doc folder holds the datasheet (`doc/datasheet.rst`), the design review
+with its test for each finding, the failures met while designing with their
+causes and fixes, the attempts on rows not met yet and the 50-sample mismatch
+record.
