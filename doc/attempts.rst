@@ -135,7 +135,12 @@ left saturation at slow_cold and their output resistance loaded the IF nodes
 Where the row stands
 --------------------
 The row is met at fast_cold and missed at slow_hot on the extracted core. Its
-best figure is given in ``signoff/pending`` from the sign-off run. The same
+best figure is given in ``signoff/pending`` from the sign-off run. The 50
+sample record (``make mismatch50``, in "Mixer branch balance over 50
+mismatch samples") reads at slow_hot a mean of -0.36 dB and a sigma of 0.28 dB, so mean
+less three sigma is -1.20 dB, and at fast_cold a mean of 0.23 dB and a sigma
+of 0.11 dB. The plan's budget (mean within 0.35 dB, sigma at most 0.14 dB) is
+met at fast_cold and missed at slow_hot in both figures. The same
 ten samples at slow_hot with the supply at 3.3 V instead of 3.0 V read a
 sigma of 0.22 dB (against 0.26 dB) and -0.93 to 0.36 dB, which meets the row,
 so part of the spread at slow_hot comes from the headroom of Q1 and the quad

@@ -56,8 +56,14 @@ def status(row, values):
     return "met" if inside else "not met"
 
 
-def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
+def number(value, row):
+    """Four digits, or as many as it takes to tell the value from a limit it is not."""
+    bounds = [row[key] for key in ("min", "max") if key in row]
+    for digits in (4, 5, 6):
+        text = f"{value:.{digits}g}"
+        if not any(float(text) == bound != value for bound in bounds):
+            return text
+    return text
 
 
 def characteristics(folder):
@@ -69,10 +75,10 @@ def characteristics(folder):
             table.append((row["about"], limit(row), "", "", "", row.get("unit", ""), source(row), "not measured"))
             continue
         numbers = [value for _, value, _ in found]
-        typical = [value for where, value, _ in found if where.split(",")[0].strip() == "tt"]
+        typical = [value for where, value, _ in found if where.replace(",", " ").split()[0] == "tt"]
         mismatch = "samples" in row
-        table.append((row["about"], limit(row), number(min(numbers)), "" if mismatch or not typical else number(typical[0]),
-                      number(max(numbers)), found[0][2], source(row) + (", mismatch" if mismatch else ""), status(row, found)))
+        table.append((row["about"], limit(row), number(min(numbers), row),
+                      "" if mismatch or not typical else number(typical[0], row), number(max(numbers), row), found[0][2], source(row) + (", mismatch" if mismatch else ""), status(row, found)))
     return table
 
 

@@ -148,6 +148,22 @@ recorded in ``doc/data``. The transistor points come from the sweeps of
 model bench at tt (``signoff sim signoff/hagmix.toml model --corner tt``).
 Each table in ``doc/data`` names the run that made it.
 
+At tt the transistors read 9.26 dB of conversion gain at 76 GHz and
+9.11 dB at 81 GHz with the IF at 500 MHz, and an input reflection of -19.4 to
+-18.8 dB over the band with the LO off. The gain falls 0.14 dB at -15 dBm and
+1 dB near -7.3 dBm of RF input (interpolated between the points at -8 and
+-6 dBm). The model's 1 dB point at tt is -9.2 dBm. Its tanh shapes, fitted to the
+core and to the followers over the whole range of each run, compress earlier
+and more gradually than the whole mixer in transistors, whose drop steepens
+past -8 dBm, so the model errs low.
+
+Against IF, with the LO at 77 GHz and -30 dBm of RF, the transistors read
+9.52 dB at 10 MHz, 9.22 dB at 500 MHz and 8.75 dB at 1 GHz, a spread of
+0.30 dB from 10 to 500 MHz. The model's one-pole IF response (pole at
+2.6 GHz) spreads 0.15 dB over the same range at tt. The transistors' gain
+rises further toward low IF than that pole gives, which the one-pole fit does
+not follow.
+
 .. figure:: gain_if.png
 
    Conversion gain against IF, LO at 77 GHz, model and transistors.
@@ -200,5 +216,5 @@ Notes
 The RF band sweep and the transistor compression and IF curves are too long
 for CI. They are made by ``make sweeps`` and recorded in ``doc/data``, failed
 points included. The amplitude row with mismatch is missed at slow_hot. Its
-attempts are recorded in the attempts document of this folder, and the 50
-sample record in ``doc/mismatch50.rst``.
+attempts are recorded in "Attempts on unmet rows", and its 50-sample record
+in "Mixer branch balance over 50 mismatch samples".

@@ -229,9 +229,12 @@ core (``make extract``) unless they say schematic.
    * - FC7
      - The README claimed conversion from 76 to 81 GHz, which no run covered.
      - low
-     - The README states what was run (RF at 77.5 GHz, LO at 77.0 GHz). The
-       band sweep waits for the datasheet.
-     - The README's results table, which names its run.
+     - The README states what was run (RF at 77.5 GHz, LO at 77.0 GHz in the
+       sign-off runs). The band from 76 to 81 GHz was swept at tt by
+       ``make sweeps``, recorded in ``doc/data`` and plotted in the
+       datasheet.
+     - The README's results table, which names its run, and the RF band
+       sweep.
 
 Review of plan revision 2
 -------------------------
@@ -249,8 +252,10 @@ Review of plan revision 2
      - A sigma of 0.18 dB left no room for the sampling error of ten samples.
      - high
      - Unit devices and a centred mean. The design does not reach the plan's
-       0.14 dB sigma at slow_hot (see Attempts on unmet rows).
-     - ``make mismatch50`` and the mismatch rows.
+       0.14 dB sigma at slow_hot (see Attempts on unmet rows): 50 samples
+       read a sigma of 0.28 dB there and 0.11 dB at fast_cold.
+     - ``make mismatch50`` (recorded in "Mixer branch balance over 50
+       mismatch samples") and the mismatch rows.
    * - PR2
      - Spread collectors of Q1 load node a more than b.
      - high

@@ -81,7 +81,7 @@ def rf_band():
     axes.grid(True, alpha=0.3)
     lines = axes.get_legend_handles_labels()
     more = other.get_legend_handles_labels()
-    axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="lower left")
+    axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="center left")
     save(figure, "rf_band.png")
 
 
@@ -92,7 +92,7 @@ def imbalance():
     place = range(len(rows))
     mean = [float(row["mean_db"]) for row in rows]
     spread = [3 * float(row["sigma_db"]) for row in rows]
-    axes.errorbar(place, mean, yerr=spread, fmt="o", capsize=4, label="mean and 3 sigma, mismatch")
+    axes.errorbar(place, mean, yerr=spread, fmt="o", capsize=4, label="mean and 3 sigma, 10 mismatch samples")
     axes.plot(place, [float(row["nominal_db"]) for row in rows], "x", label="nominal")
     axes.axhline(1, color="gray", linestyle=":")
     axes.axhline(-1, color="gray", linestyle=":")

@@ -6,6 +6,7 @@ python3 -m hagmix.sampling RECORD OUT_FOLDER [OUT_FOLDER ...] writes a table of 
 import math
 import re
 import sys
+from datetime import date
 from pathlib import Path
 
 from hagmix.measure import MeasureError
@@ -68,10 +69,11 @@ def main(record, folders):
     for folder in folders:
         found.update(samples(folder))
     heading = "Mixer branch balance over 50 mismatch samples"
+    made = date.fromtimestamp(max(Path(folder).stat().st_mtime for folder in folders)).isoformat()
     text = (f"{heading}\n{'=' * len(heading)}\n\n"
-            "Written by ``make mismatch50`` (``python3 -m hagmix.sampling``) from ``signoff sim"
-            " signoff/hagmix.toml mixer --samples 50`` on the extracted core. Sigma is the sample"
-            " standard deviation.\n\n" + table(found))
+            "Written by ``make mismatch50`` (``python3 -m hagmix.sampling``) from the runs ``signoff sim"
+            f" signoff/hagmix.toml mixer --samples 50`` of {made} on the extracted core, other blocks"
+            " schematic. Sigma is the sample standard deviation.\n\n" + table(found))
     Path(record).write_text(text)
     print(text)
     return 0

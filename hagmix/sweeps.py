@@ -11,6 +11,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 from datetime import date
 from pathlib import Path
 
@@ -47,8 +48,10 @@ def run_points(folder, values, points):
             log = (place / "chain.log").open("w")
             running.append((name, subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=log,
                                                    stderr=subprocess.STDOUT), log))
-        name, process, log = running.pop(0)
-        process.wait()
+        while all(process.poll() is None for _, process, _ in running):
+            time.sleep(1)
+        name, process, log = next(entry for entry in running if entry[1].poll() is not None)
+        running.remove((name, process, log))
         log.close()
         place = folder / name
         try:
@@ -147,12 +150,15 @@ def record(name, run_folder, table):
         return 1
     corner = corner_folder.parent.name
     netlist = (corner_folder.parent / "cells.spice").read_text(errors="replace").splitlines()[:3]
-    source = "extracted core" if any("extracted" in line for line in netlist) else "schematic core"
+    core = "extracted core" if any("extracted" in line for line in netlist) else "schematic core"
+    if name == "model":
+        run, source = "signoff/hagmix.toml model", f"model, fitted to block runs with the {core}"
+    else:
+        run, source = f"benches/sweeps.toml {name}", f"transistors, {core}, other blocks schematic"
     Path(table).parent.mkdir(parents=True, exist_ok=True)
     Path(table).write_text(
-        f"# written by make sweeps (python3 -m hagmix.sweeps record) from 'signoff sim benches/sweeps.toml {name}"
-        f" --corner {corner}' of {date.today().isoformat()}; transistors, {source}, other blocks schematic\n"
-        + corner_folder.read_text())
+        f"# written by make sweeps (python3 -m hagmix.sweeps record) from 'signoff sim {run}"
+        f" --corner {corner}' of {date.today().isoformat()}; {source}\n" + corner_folder.read_text())
     print(f"recorded {table}")
     return 0
 

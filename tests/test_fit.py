@@ -171,3 +171,19 @@ def test_bench_without_its_run_folder_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main() != 0
     assert "note: model bench stopped" in capsys.readouterr().out
+
+
+def test_sweep_windows_hold_whole_periods():
+    from hagmix import sweeps
+    for if_hz in (10e6, 50e6, 100e6, 250e6, 500e6, 1e9):
+        start, stop = sweeps.window_for(if_hz)
+        assert stop - start >= 2e-9 - 1e-18
+        for frequency in (if_hz, sweeps.LO_HZ, sweeps.LO_HZ + if_hz, 2 * sweeps.LO_HZ, 2 * sweeps.LO_HZ + if_hz):
+            periods = frequency * (stop - start)
+            assert abs(periods - round(periods)) < 1e-6 * periods
+
+
+def test_sweep_record_needs_its_run(tmp_path):
+    from hagmix import sweeps
+    assert sweeps.record("rf_band", tmp_path, tmp_path / "out.csv") != 0
+    assert not (tmp_path / "out.csv").exists()
