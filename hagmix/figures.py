@@ -43,14 +43,20 @@ def rf_ac(folder):
         return {"rf_branch_db": MeasureError(str(error)), "rf_branch_deg": MeasureError(str(error))}
 
 
-def gain_db(folder, suffix=""):
-    """Available-power conversion gain from the RF source to the 100 ohm differential load."""
-    out = read_waveforms(folder / f"out{suffix}.dat")
-    port = read_waveforms(folder / f"port{suffix}.dat")
+def conversion(out_file, port_file, rf_hz=RF_HZ, if_hz=IF_HZ, window=WINDOW, also=KNOWN):
+    """Available RF power (dBm) and available-power conversion gain (dB) from the RF source to
+    the 100 ohm differential load, from a run's output and source waveforms."""
+    out = read_waveforms(out_file)
+    port = read_waveforms(port_file)
     differential = column(out, "v(out_p)") - column(out, "v(out_n)")
-    if_amplitude = tone(column(out, "time"), differential, IF_HZ, *WINDOW, also=KNOWN)
-    source = tone(column(port, "time"), column(port, "v(rf_src)"), RF_HZ, *WINDOW, also=KNOWN)
-    return power_dbm(if_amplitude, LOAD_OHMS) - available_dbm(source, SOURCE_OHMS)
+    if_amplitude = tone(column(out, "time"), differential, if_hz, *window, also=also)
+    source = tone(column(port, "time"), column(port, "v(rf_src)"), rf_hz, *window, also=also)
+    available = available_dbm(source, SOURCE_OHMS)
+    return available, power_dbm(if_amplitude, LOAD_OHMS) - available
+
+
+def gain_db(folder, suffix=""):
+    return conversion(folder / f"out{suffix}.dat", folder / f"port{suffix}.dat")[1]
 
 
 def mixer(folder, vdd):

@@ -4,7 +4,6 @@ the model, and compares it with one conversion gain of the whole mixer in transi
 python3 -m hagmix.model, run by signoff in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER
 and SIGNOFF_NETLIST set. Exits non-zero when a simulation fails or a figure is not computed."""
 
-import math
 import os
 import re
 import subprocess
@@ -14,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from hagmix import fit
-from hagmix.figures import IF_HZ, KNOWN, RF_HZ, gain_db
-from hagmix.measure import MeasureError, available_dbm, column, read_waveforms, tone
+from hagmix.figures import IF_HZ, KNOWN, RF_HZ, conversion, gain_db
+from hagmix.measure import MeasureError, column, read_waveforms, tone
 
 DECKS = Path("benches/model")
 SOURCE = Path("model/hagmix.va")
@@ -23,6 +22,7 @@ CORE_WINDOW = (0.4e-9, 1.2e-9)
 ETA_WINDOW = (5e-9, 7e-9)
 BUFFER_WINDOW = (2e-9, 6e-9)
 MODEL_WINDOW = (0.5e-9, 2.5e-9)
+# rf source peaks for -30, -15, -10, -5 and 0 dBm available
 CORE_LEVELS = ("0.02", "0.1125", "0.2", "0.3557", "0.6325")
 BUFFER_LEVELS = ("0.02", "0.2", "0.4", "0.6", "0.8", "1.0", "1.2")
 MODEL_LEVELS = (-40, -30, *range(-25, 11))
@@ -146,16 +146,9 @@ def model_card(parameters, corner, vdd):
 
 
 def model_gains(folder):
-    powers, gains = [], []
-    for level in MODEL_LEVELS:
-        out = read_waveforms(folder / f"model_out_{level}")
-        port = read_waveforms(folder / f"model_port_{level}")
-        differential = column(out, "v(out_p)") - column(out, "v(out_n)")
-        amplitude = tone(column(out, "time"), differential, IF_HZ, *MODEL_WINDOW, also=KNOWN)
-        source = tone(column(port, "time"), column(port, "v(rf_src)"), RF_HZ, *MODEL_WINDOW, also=KNOWN)
-        powers.append(available_dbm(source, 50.0))
-        gains.append(20 * math.log10(abs(amplitude) / math.sqrt(2 * 100.0 * 1e-3)) - powers[-1])
-    return np.array(powers), np.array(gains)
+    found = [conversion(folder / f"model_out_{level}", folder / f"model_port_{level}", window=MODEL_WINDOW)
+             for level in MODEL_LEVELS]
+    return np.array([power for power, _ in found]), np.array([gain for _, gain in found])
 
 
 def write_curves(path, parameters, powers, gains, frequency, response):
@@ -194,14 +187,14 @@ def main():
         parameters["eta"] = core_eta(folder, parameters["k"] / (SOURCE_OHMS + MODEL_INPUT_OHMS))
         simulate("if_path.sp", folder, values)
         parameters["zif"], parameters["fif"] = if_path(folder)
-        simulate("core_large.sp", folder, values)
+        simulate("core_large.sp", folder, values | {"LEVELS": " ".join(CORE_LEVELS)})
         parameters["isat"] = core_large(folder)
-        simulate("if_buffer_large.sp", folder, values)
+        simulate("if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)})
         parameters["vlim"], parameters["vcm"] = if_buffer_large(folder)
         (folder / "model_params.spice").write_text(model_card(parameters, corner, vdd))
 
         # the model
-        simulate("model_tran.sp", folder, values)
+        simulate("model_tran.sp", folder, values | {"LEVELS": " ".join(map(str, MODEL_LEVELS))})
         powers, gains = model_gains(folder)
         simulate("model_ac.sp", folder, values)
         waves = read_waveforms(folder / "model_ac.dat")

@@ -15,7 +15,8 @@ import time
 from datetime import date
 from pathlib import Path
 
-from hagmix.measure import MeasureError, available_dbm, column, power_dbm, read_waveforms, tone
+from hagmix.figures import conversion
+from hagmix.measure import MeasureError, column, read_waveforms
 from hagmix.model import FAILED, prepare, simulate
 
 DECKS = Path("benches/sweeps")
@@ -26,12 +27,7 @@ LO_HZ = 77.0e9
 def point_gain(folder, rf_hz, lo_hz, window):
     if_hz = abs(rf_hz - lo_hz)
     also = (lo_hz, rf_hz, if_hz, 2 * lo_hz, lo_hz + rf_hz)
-    out = read_waveforms(folder / "out.dat")
-    port = read_waveforms(folder / "port.dat")
-    differential = column(out, "v(out_p)") - column(out, "v(out_n)")
-    amplitude = tone(column(out, "time"), differential, if_hz, *window, also=also)
-    source = tone(column(port, "time"), column(port, "v(rf_src)"), rf_hz, *window, also=also)
-    return power_dbm(amplitude, 100.0) - available_dbm(source, 50.0)
+    return conversion(folder / "out.dat", folder / "port.dat", rf_hz, if_hz, window, also)[1]
 
 
 def run_points(folder, values, points):

@@ -38,8 +38,8 @@ set if_p_dc = $&if_p_dc
 set if_n_dc = $&if_n_dc
 save i(vhold_p) i(vhold_n) v(rf_src)
 
-* open-circuit peaks for -30, -15, -10, -5 and 0 dBm available
-foreach level 0.02 0.1125 0.2 0.3557 0.6325
+* open-circuit rf peaks, from the model bench
+foreach level $LEVELS
   alterparam vrf = $level
   reset
   alter vhold_p dc = $if_p_dc

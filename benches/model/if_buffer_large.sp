@@ -21,8 +21,8 @@ set wr_singlescale
 set wr_vecnames
 save v(in_p) v(in_n) v(out_p) v(out_n)
 
-* differential peaks at the if nodes
-foreach level 0.02 0.2 0.4 0.6 0.8 1.0 1.2
+* differential peaks at the if nodes, from the model bench
+foreach level $LEVELS
   alterparam vin = $level
   reset
   tran 5p 6n 0 5p

@@ -19,9 +19,10 @@ set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rf_src)
 
-* available rf power in dBm, from -40 dBm for the small-signal gain. the if pole settles within the first 0.5 ns, and the 0.2 ps step
-* keeps the linearized source within 0.05 % of its amplitude
-foreach level -40 -30 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10
+* available rf power in dBm, from the model bench, the lowest for the small-signal gain.
+* the if pole settles within the first 0.5 ns, and the 0.2 ps step keeps the linearized
+* source within 0.05 % of its amplitude
+foreach level $LEVELS
   alterparam prf = $level
   reset
   tran 0.5p 2.5n 0.5n 0.2p
