@@ -148,12 +148,14 @@ recorded in ``doc/data``. The transistor points come from the sweeps of
 model bench at tt (``signoff sim signoff/hagmix.toml model --corner tt``).
 Each table in ``doc/data`` names the run that made it.
 
-At tt the transistors read 9.26 dB of conversion gain at 76 GHz and
+In the sweeps of ``make sweeps`` of 2026-12-20 (transistors, extracted
+core) at tt, the mixer reads 9.26 dB of conversion gain at 76 GHz and
 9.11 dB at 81 GHz with the IF at 500 MHz, and an input reflection of -19.4 to
 -18.8 dB over the band with the LO off. The gain falls 0.14 dB at -15 dBm and
 1 dB near -7.3 dBm of RF input (interpolated between the points at -8 and
--6 dBm). The model's 1 dB point at tt is -9.2 dBm. Its tanh shapes, fitted to the
-core and to the followers over the whole range of each run, compress earlier
+-6 dBm). The model's 1 dB point at tt is -9.2 dBm (model bench at tt of the
+same day). Its tanh shapes, fitted to the core and to the followers over the
+whole range of each run, compress earlier
 and more gradually than the whole mixer in transistors, whose drop steepens
 past -8 dBm, so the model errs low.
 

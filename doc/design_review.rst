@@ -105,7 +105,11 @@ this project. No limit of the specification was eased.
      - 15 ns of settling before the 2 ns window, a -30 dBm small-signal level,
        and a tone fit that removes an offset and a ramp.
      - The ``mixer`` and ``compression`` windows, and the measurement test of
-       a tone on a ramp.
+       a tone on a ramp. The model bench's efficiency transient settles 5 ns,
+       one thermal time constant, with the ramp fitted out; in a run at tt
+       on the extracted core (2026-12-20) the efficiency read after 5 ns was
+       0.2 % (0.02 dB) below its value after 15 ns. Its comparison transient
+       of the whole mixer keeps 15 ns.
    * - 2R1
      - A capacitor from X to a injects +jwC v_X into a, the opposite sign of
        the Cmu term of b, so it doubles the phase error. An AC run at tt with
@@ -288,7 +292,9 @@ Review of plan revision 2
      - The model limits its output at the followers' limit, fitted from the
        large-signal run of if_buffer. With the sinks drawn 40 um wide the fit
        gave 0.070 V against 0.706 V, and the model's input P1dB fell from
-       -9.2 to -26.5 dBm at tt (trial run on a copy of the run folder). The
+       -9.2 to -26.5 dBm at tt (the model's runs repeated on a copy of the
+       model bench's tt run folder of 2026-12-20, extracted core, with the
+       sinks narrowed in its netlist). The release run caught the fault. The
        plan and ``signoff/pending`` name the same fault.
      - The fault ``tests/faults/if_sink_narrow.patch``, aimed at
        ``model_input_p1db``.

@@ -276,25 +276,27 @@ Switching efficiency above one
 ------------------------------
 The first fit took the switching efficiency as the IF current over (2/pi)
 times the 77.5 GHz current of the quad's pairs with the LO on, and read 1.18
-at tt. The LO moves the quad's emitters at twice its frequency, so the branch
+in a trial run of the model bench at tt on the extracted core (2026-12-20). The LO moves the quad's emitters at twice its frequency, so the branch
 currents also carry a product at 2 f_LO - f_RF (76.5 GHz, 0.038 mA against
 0.117 mA at 77.5 GHz for a -30 dBm input), which the quad converts to the same
 IF. The efficiency is now referred to the RF current of the quad held
 switched in the AC run (k), so it takes in everything the LO does to the RF
-current, and reads 1.00 at tt.
+current, and reads 1.00 at tt in the release run of 2026-12-20.
 
 IF transimpedance counted twice
 -------------------------------
 The IF path run drives its test current into if_p and out of if_n, a
 difference of twice that current between the two IF sides, while k is a
 difference of the two sides' currents. Taken as it stood, the transimpedance
-gave a hand estimate of 14.4 dB for the gain at tt against 9.2 dB from the
-mixer bench, before the model was run. The model bench halves it.
+of the trial run at tt (extracted core) gave a hand estimate of 14.4 dB for
+the gain against 9.2 dB from the mixer bench of the previous sign-off run on
+the extracted core, before the model was run. The model bench halves it.
 
 Model source read low
 ---------------------
 With a 0.5 ps step limit the model's transient took few enough points that
 the linearized 77.5 GHz source read 0.6 % below its amplitude, which put the
-model's gain 0.1 dB high. The model runs at a 0.2 ps step limit, at which the
+model's gain 0.1 dB high (model fitted at tt to the trial run's block runs on
+the extracted core). The model runs at a 0.2 ps step limit, at which the
 source reads within 0.05 %.
 

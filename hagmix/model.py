@@ -5,7 +5,6 @@ python3 -m hagmix.model, run by signoff in the project's root with SIGNOFF_DIR, 
 and SIGNOFF_NETLIST set. Exits non-zero when a simulation fails or a figure is not computed."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from hagmix import fit
+from hagmix.decks import signoff_values, simulate
 from hagmix.figures import IF_HZ, KNOWN, RF_HZ, conversion, gain_db
 from hagmix.measure import MeasureError, column, read_waveforms, tone
 
@@ -30,30 +30,6 @@ MODEL_LEVELS = (-40, -30, *range(-25, 11))
 # the matched model
 MODEL_INPUT_OHMS = 50.0
 SOURCE_OHMS = 50.0
-FAILED = re.compile(r"(?im)^\s*(error\b|.*simulation interrupted|.*timestep too small|.*no simulations run)")
-
-
-def prepare(deck, folder, values, decks=None):
-    """Copy a deck into the run folder with its $NAME tokens replaced."""
-    text = ((decks or DECKS) / deck).read_text()
-    for name, value in values.items():
-        text = text.replace(f"${name}", str(value))
-    left = re.findall(r"\$[A-Z][A-Z_]+", text)
-    if left:
-        raise MeasureError(f"{deck}: no value for {', '.join(sorted(set(left)))}")
-    path = folder / deck
-    path.write_text(text)
-    return path
-
-
-def simulate(deck, folder, values, decks=None):
-    path = prepare(deck, folder, values, decks)
-    log = folder / (path.stem + ".log")
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILED.search(text):
-        raise MeasureError(f"{deck}: ngspice failed (exit {done.returncode}), see {log}")
 
 
 def read_pairs(path):
@@ -167,12 +143,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = os.environ.get("SIGNOFF_VDD", "")
-    values = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""), "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
-              "ROOT": Path.cwd().resolve(), "OSDI": folder / "hagmix.osdi"}
     found, parameters = {}, {}
     try:
-        if not all((values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], vdd)):
-            raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+        values = signoff_values() | {"OSDI": folder / "hagmix.osdi"}
+        if not vdd:
+            raise MeasureError("SIGNOFF_VDD must be set")
 
         # model compiled from source for this run
         done = subprocess.run(["openvaf", str(SOURCE.resolve()), "-o", str(values["OSDI"])], capture_output=True, text=True)
@@ -180,23 +155,23 @@ def main():
             raise MeasureError(f"openvaf failed: {done.stdout}{done.stderr}")
 
         # block runs of the transistors
-        simulate("core_ac.sp", folder, values)
+        simulate(DECKS / "core_ac.sp", folder, values)
         parameters.update(core_ac(folder))
         values["IF_DC"] = f"{parameters['if_dc']:.6g}"
-        simulate("core_eta.sp", folder, values)
+        simulate(DECKS / "core_eta.sp", folder, values)
         parameters["eta"] = core_eta(folder, parameters["k"] / (SOURCE_OHMS + MODEL_INPUT_OHMS))
-        simulate("if_path.sp", folder, values)
+        simulate(DECKS / "if_path.sp", folder, values)
         parameters["zif"], parameters["fif"] = if_path(folder)
-        simulate("core_large.sp", folder, values | {"LEVELS": " ".join(CORE_LEVELS)})
+        simulate(DECKS / "core_large.sp", folder, values | {"LEVELS": " ".join(CORE_LEVELS)})
         parameters["isat"] = core_large(folder)
-        simulate("if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)})
+        simulate(DECKS / "if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)})
         parameters["vlim"], parameters["vcm"] = if_buffer_large(folder)
         (folder / "model_params.spice").write_text(model_card(parameters, corner, vdd))
 
         # the model
-        simulate("model_tran.sp", folder, values | {"LEVELS": " ".join(map(str, MODEL_LEVELS))})
+        simulate(DECKS / "model_tran.sp", folder, values | {"LEVELS": " ".join(map(str, MODEL_LEVELS))})
         powers, gains = model_gains(folder)
-        simulate("model_ac.sp", folder, values)
+        simulate(DECKS / "model_ac.sp", folder, values)
         waves = read_waveforms(folder / "model_ac.dat")
         frequency, response = column(waves, "frequency"), column(waves, "gain")
         found["model_gain_db"] = float(gains[MODEL_LEVELS.index(-30)])
@@ -205,7 +180,7 @@ def main():
         found["input_p1db_dbm"] = fit.input_p1db(powers, gains)
 
         # the comparison, never a fitting input
-        simulate("chain.sp", folder, values)
+        simulate(DECKS / "chain.sp", folder, values)
         found["chain_gain_db"] = gain_db(folder, "_chain")
         found["gain_error_db"] = abs(found["model_gain_db"] - found["chain_gain_db"])
     except (MeasureError, OSError, ValueError) as error:

@@ -9,7 +9,6 @@ Each sweep point is a whole-mixer transient in a folder of its own. Points run J
 import csv
 import math
 import os
-import subprocess
 import sys
 import time
 from datetime import date
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from hagmix.figures import conversion
 from hagmix.measure import MeasureError, column, read_waveforms
-from hagmix.model import FAILED, prepare, simulate
+from hagmix.decks import finish, launch, signoff_values, simulate
 
 DECKS = Path("benches/sweeps")
 SETTLE = 15e-9
@@ -39,22 +38,17 @@ def run_points(folder, values, points):
             name, (rf_hz, lo_hz, prf, window) = pending.pop(0)
             place = folder / name
             place.mkdir(exist_ok=True)
-            deck = prepare("chain.sp", place, values | {"PRF": prf, "FRF": f"{rf_hz:.6g}", "FLO": f"{lo_hz:.6g}",
-                                                         "STOP": f"{window[1]:.6g}"}, decks=DECKS)
-            log = (place / "chain.log").open("w")
-            running.append((name, subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=log,
-                                                   stderr=subprocess.STDOUT), log))
+            running.append((name, *launch(DECKS / "chain.sp", place, values | {
+                "PRF": prf, "FRF": f"{rf_hz:.6g}", "FLO": f"{lo_hz:.6g}", "STOP": f"{window[1]:.6g}"})))
         while all(process.poll() is None for _, process, _ in running):
             time.sleep(1)
-        name, process, log = next(entry for entry in running if entry[1].poll() is not None)
-        running.remove((name, process, log))
-        log.close()
-        place = folder / name
+        entry = next(entry for entry in running if entry[1].poll() is not None)
+        running.remove(entry)
+        name, process, log = entry
         try:
-            if process.returncode != 0 or FAILED.search((place / "chain.log").read_text(errors="replace")):
-                raise MeasureError(f"{name}: ngspice failed (exit {process.returncode})")
+            finish(process, log)
             rf_hz, lo_hz, _, window = points[name]
-            gains[name] = point_gain(place, rf_hz, lo_hz, window)
+            gains[name] = point_gain(folder / name, rf_hz, lo_hz, window)
         except (MeasureError, OSError, ValueError) as error:
             gains[name] = MeasureError(str(error))
     return gains
@@ -71,7 +65,7 @@ def rf_band(folder, values):
     gains = run_points(folder, values, points)
     s11 = {}
     try:
-        simulate("rf_s11.sp", folder, values, decks=DECKS)
+        simulate(DECKS / "rf_s11.sp", folder, values)
         waves = read_waveforms(folder / "rf_s11.dat")
         for frequency, value in zip(column(waves, "frequency"), column(waves, "s11")):
             s11[round(frequency / 1e9, 3)] = value
@@ -111,10 +105,10 @@ def main(arguments):
         print(__doc__)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    values = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""), "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
-              "ROOT": Path.cwd().resolve()}
-    if not values["SIGNOFF_HEADER"] or not values["SIGNOFF_NETLIST"]:
-        print("note: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    try:
+        values = signoff_values()
+    except MeasureError as error:
+        print(f"note: {error}")
         return 1
     rows = SWEEPS[arguments[0]](folder, values)
     failed = 0

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from hagmix import fit, model
+from hagmix.decks import prepare, simulate
 from hagmix.measure import MeasureError
 
 FREQUENCY = np.linspace(10e6, 1e9, 991)
@@ -155,15 +156,14 @@ def test_missing_transient_fails(tmp_path):
         model.model_gains(tmp_path)
 
 
-def test_failed_simulation_fails(tmp_path, monkeypatch):
+def test_failed_simulation_fails(tmp_path):
     decks = tmp_path / "decks"
     decks.mkdir()
     (decks / "broken.sp").write_text("broken deck\nr1 a 0 $VALUE\nxmissing a 0 nosuchcell\n.op\n.end\n")
-    monkeypatch.setattr(model, "DECKS", decks)
     with pytest.raises(MeasureError):
-        model.simulate("broken.sp", tmp_path, {"VALUE": "1k"})
+        simulate(decks / "broken.sp", tmp_path, {"VALUE": "1k"})
     with pytest.raises(MeasureError):
-        model.prepare("broken.sp", tmp_path, {})
+        prepare(decks / "broken.sp", tmp_path, {})
 
 
 def test_bench_without_its_run_folder_fails(monkeypatch, capsys):

@@ -1,0 +1,51 @@
+"""Decks that a command bench writes into its run folder and runs with ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from hagmix.measure import MeasureError
+
+FAILED = re.compile(r"(?im)^\s*(error\b|.*simulation interrupted|.*timestep too small|.*no simulations run)")
+
+
+def signoff_values():
+    """The $NAME tokens that every deck may use, from the environment signoff gives a command."""
+    values = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""), "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
+              "ROOT": Path.cwd().resolve()}
+    if not values["SIGNOFF_HEADER"] or not values["SIGNOFF_NETLIST"]:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return values
+
+
+def prepare(deck, folder, values):
+    """Copy a deck into the run folder with its $NAME tokens replaced."""
+    text = Path(deck).read_text()
+    for name, value in values.items():
+        text = text.replace(f"${name}", str(value))
+    left = re.findall(r"\$[A-Z][A-Z_]+", text)
+    if left:
+        raise MeasureError(f"{Path(deck).name}: no value for {', '.join(sorted(set(left)))}")
+    path = Path(folder) / Path(deck).name
+    path.write_text(text)
+    return path
+
+
+def launch(deck, folder, values):
+    """Start ngspice on a prepared copy of the deck; its output goes to a log beside it."""
+    path = prepare(deck, folder, values)
+    log = path.with_suffix(".log")
+    with log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish(process, log):
+    process.wait()
+    if process.returncode != 0 or FAILED.search(log.read_text(errors="replace")):
+        raise MeasureError(f"{log.stem}: ngspice failed (exit {process.returncode}), see {log}")
+
+
+def simulate(deck, folder, values):
+    finish(*launch(deck, folder, values))

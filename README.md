@@ -93,9 +93,10 @@ failed.
 The release run (spec and faults of the models configuration) took 28.5
 minutes on 8 cores. In it a mixer bench run with its post step took 128 s
 (tt) to 176 s (fast_cold) with eight runs at a time, and a model bench run
-237 to 317 s. Run beside a four-point sweep on the same machine, the model
-bench took 290 s at fast_cold on one thread (282 s of user time), about half
-of it the comparison transient of the whole mixer. The run of
+237 to 317 s. Run alone as `signoff sim signoff/hagmix.toml model --corner
+fast_cold` (2026-12-20, extracted core) beside a four-point sweep on the same
+machine, the model bench took 290 s on one thread (282 s of user time), about
+half of it the comparison transient of the whole mixer. The run of
 `signoff/core.toml` took 44 s.
 
 ## Ports
