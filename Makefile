@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test signoff mixer mismatch50 char clean model sweeps plots
+.PHONY: all venv test signoff mixer mismatch50 crossed char clean model sweeps plots
 
 all: venv
 
@@ -37,6 +37,17 @@ mismatch50: extract
 	-signoff sim signoff/hagmix.toml mixer --corner slow_hot --samples 50 --out build/mismatch50/slow_hot
 	-signoff sim signoff/hagmix.toml mixer --corner fast_cold --samples 50 --out build/mismatch50/fast_cold
 	$(PYTHON) -m hagmix.sampling doc/mismatch50.rst build/mismatch50/slow_hot build/mismatch50/fast_cold
+
+# mixer, compression and vce at the four corners that cross the locked ones (benches/crossed.toml),
+# nominal runs only, logs in build/crossed; about 40 minutes on 8 cores
+CROSSED := fast_hot_low slow_cold_high fast_wcs_hot slow_bcs_cold
+crossed: extract
+	@mkdir -p build/crossed
+	-for corner in $(CROSSED); do for bench in mixer compression vce; do \
+		signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 --out build/crossed/$$bench-$$corner \
+			> build/crossed/$$bench-$$corner.log 2>&1 & \
+	done; wait; done
+	@grep -h '^\(mixer\|compression\|vce\) ' build/crossed/*.log | cut -c1-400
 
 # the behavioural model; the model bench compiles its own copy from the same source
 model: build/model/hagmix.osdi

@@ -40,7 +40,7 @@ let temperature = 0
 alterparam ramp=0
 alterparam copy=1
 reset
-save v(vcc) v(xdut.vqb) v(tsense)
+save v(vcc) v(xdut.vqb) v(tsense) v(xdut.if_p) v(xdut.if_n)
 save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
 tran 10n 20u 0 10n
 let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
@@ -51,13 +51,19 @@ foreach out rf lo if
   set final_$out = "$&final"
 end
 meas tran temperature find v(tsense) at=19.5u
+let if_cm = (v(xdut.if_p) + v(xdut.if_n))/2
+let drop = v(vcc) - if_cm
+meas tran final avg if_cm from=19u to=20u
+set final_cm = "$&final"
+meas tran final avg drop from=19u to=20u
+set final_drop = "$&final"
 set tcelsius = "$&temperature"
 
 * case b: supply at vdd from the start, core released from its zero-current state
 * the pmos gate line of the core sits at vdd when no current flows
 alterparam copy=0
 reset
-save v(vcc) v(xdut.vqb) v(tsense)
+save v(vcc) v(xdut.vqb) v(tsense) v(xdut.if_p) v(xdut.if_n)
 save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
 tran 10n 20u 0 10n
 let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
@@ -67,11 +73,14 @@ foreach out rf lo if
   meas tran held find current_$out at=1u
   set held_$out = "$&held"
 end
+let if_cm = (v(xdut.if_p) + v(xdut.if_n))/2
+meas tran held find if_cm at=1u
+set held_cm = "$&held"
 
 * case a: supply ramps from 0 V to vdd in 10 us, the held gate lines at 0 V as every node
 alterparam ramp=1
 reset
-save v(vcc) v(xdut.vqb) v(tsense)
+save v(vcc) v(xdut.vqb) v(tsense) v(xdut.if_p) v(xdut.if_n)
 save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
 tran 10n 20u 0 10n
 let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
@@ -90,6 +99,9 @@ foreach out rf lo if
   meas tran pp_$out pp current_$out from=15u to=20u
 end
 meas tran vqb_final find v(xdut.vqb) at=19.5u
+let if_cm = (v(xdut.if_p) + v(xdut.if_n))/2
+let ramp_cm = 0
+meas tran ramp_cm find if_cm at=$&tsample
 
 let final_rf = $final_rf
 let final_lo = $final_lo
@@ -131,6 +143,22 @@ let error = error_a
 if error_b gt error
   let error = error_b
 end
+
+* if common mode of the same runs against the copy's; a final load drop more than 0.15 V off
+* its design value of about 0.5 V counts as 100 %, as a loop stuck at a rail would give
+let final_cm = $final_cm
+let final_drop = $final_drop
+let held_cm = $held_cm
+let cm_error = 100
+if abs(final_drop - 0.5) lt 0.15
+  let cm_error = 100*abs(ramp_cm - final_cm)/final_cm
+  let eb = 100*abs(held_cm - final_cm)/final_cm
+  if eb gt cm_error
+    let cm_error = eb
+  end
+end
+echo "if_cm_error_pct = $&cm_error"
+echo "if_cm_final_v = $&final_cm"
 
 let ua_rf = final_rf/1u
 let ua_lo = final_lo/1u

@@ -93,6 +93,8 @@ PMOS_ROWS = [
 DRAINS = {"xmbla": "bla", "xmblb": "blb", "xmrep": "vb", "xmref": "ib"}
 PMOS_TRACKS = [{"bla": 6.4, "blb": 7.8}, {"bla": 6.4, "blb": 7.8}, {"vb": 6.4, "ib": 7.8}]
 IB_VERTICAL, VB_VERTICAL = (-13.8, -13.0), (-8.6, -7.8)
+# gate line of the bleed rows, a port of its own between the ib line and the bank
+VBL_VERTICAL = (-12.75, -12.25)
 VCC_VERTICAL, BLB_VERTICAL = (62.2, 63.2), (64.6, 65.4)
 BLA_VERTICAL = (A_BLEED - 0.3, A_BLEED + 0.3)
 CVB_X, CVB_TOP, VB_CAPACITOR_SLOT = 20.0, -36.0, 37.5
@@ -629,8 +631,9 @@ def pmos_bank():
         rows.append(y0)
 
         # gate bar to ib, vcc bus over the sources and the well tie, well and thick oxide over the row
-        rect("m1", min(first, IB_VERTICAL[0]), y0 + 5.6, last, y0 + 5.85)
-        via("m1", "m4", IB_VERTICAL[0], y0 + 5.55, IB_VERTICAL[1], y0 + 5.9)
+        gate_line = VBL_VERTICAL if index < 2 else IB_VERTICAL
+        rect("m1", min(first, gate_line[0]), y0 + 5.6, last, y0 + 5.85)
+        via("m1", "m4", gate_line[0], y0 + 5.55, gate_line[1], y0 + 5.9)
         rect("m3", first, y0 - 2.4, VCC_VERTICAL[1], y0 + 0.65)
         via("m3", "m4", VCC_VERTICAL[0], y0 - 2.4, VCC_VERTICAL[1], y0 + 0.65)
         tie = place(device("ntap1", w="1u", l=um(last - first)), last, y0 - 2.4, rotation=90)[0]
@@ -651,10 +654,14 @@ def pmos_bank():
     via("m3", "m4", VCC_VERTICAL[0], VCC_BAR[0], VCC_VERTICAL[1], VCC_BAR[1])
     label("m4", "vcc", sum(VCC_VERTICAL) / 2, VCC_BAR[0] - 0.5)
     ib = rows[-1] + PMOS_TRACKS[-1]["ib"]
-    rect("m4", IB_VERTICAL[0], rows[0] + 5.55, IB_VERTICAL[1], ib + 0.8)
+    rect("m4", IB_VERTICAL[0], rows[-1] + 5.55, IB_VERTICAL[1], ib + 0.8)
     via("m3", "m5", IB_VERTICAL[0], ib, IB_VERTICAL[1], ib + 0.8)
     rect("m5", EDGE_WEST, ib, IB_VERTICAL[1], ib + 0.8)
     label("m5", "ib", EDGE_WEST + 0.4, ib + 0.4)
+    rect("m4", VBL_VERTICAL[0], rows[0] + 5.55, VBL_VERTICAL[1], rows[1] + 6.35)
+    via("m4", "m5", VBL_VERTICAL[0], rows[1] + 5.55, VBL_VERTICAL[1], rows[1] + 6.35)
+    rect("m5", EDGE_WEST, rows[1] + 5.55, VBL_VERTICAL[1], rows[1] + 6.35)
+    label("m5", "vbl", EDGE_WEST + 0.4, rows[1] + 5.95)
     vb = rows[-1] + PMOS_TRACKS[-1]["vb"]
     via("m3", "m4", VB_VERTICAL[0], vb, VB_VERTICAL[1], vb + 0.8)
     rect("m4", VB_VERTICAL[0], vb, VB_VERTICAL[1], VB_RAIL[1])

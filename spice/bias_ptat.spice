@@ -1,4 +1,4 @@
-.subckt bias_ptat ib_rf ib_lo ib_if vqb vcc vss
+.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb vcc vss
 
 * core mirror
 xmp1 pgate pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit, long channel for a steady ratio
@@ -51,15 +51,30 @@ xrectat ectat vss vss rppd w=2e-6 l=18.96e-6 ; 2.5 kohm, 0.2 V
 xqlo2 collo ctatb elo2 vss npn13G2 Nx=4 selft=0 ; 80 uA, matches xqctat
 xrelo2 elo2 vss vss rppd w=2e-6 l=18.96e-6 ; 2.5 kohm
 
+* flat sink for the if common-mode reference, a copy of ib_lo
+xqcm colcm refb ecm vss npn13G2 Nx=1 selft=0 ; 20 uA ptat part
+xrecm ecm vss vss rppd w=2e-6 l=76.6e-6 ; 10 kohm
+xqcm2 colcm ctatb ecm2 vss npn13G2 Nx=4 selft=0 ; 80 uA vbe part
+xrecm2 ecm2 vss vss rppd w=2e-6 l=18.96e-6 ; 2.5 kohm
+xmccm ib_cm ngate colcm vss sg13_hv_nmos w=10u l=1u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; as xmcrf
+
+* bleed reference of the rf stage: a ptat sink less a vbe current, so the bleeds rise with
+* temperature as fast as q1's current does and the quad current stays flat
+xmblref vbl vbl vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6 ; fingers of the bleeds, 1:12
+xqbl colbl refb ebl vss npn13G2 Nx=12 selft=0 ; 230 uA ptat at the density of xqref
+xrebl ebl vss vss rppd w=2e-6 l=6.4e-6 ; 870 ohm, 0.2 V
+xmcbl vbl ngate colbl vss sg13_hv_nmos w=10u l=1u ng=1 m=12 as=3p ad=3p ps=20.6u pd=20.6u ; as xmcrf
+xmpbl vbl ctatd vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=5 as=3p ad=3p ps=20.6u pd=20.6u ; 100 uA vbe current out of the sink
+
 * v2 regulator
 xmdrive drive pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA ptat into xqsense
 xqsense drive tap vss vss npn13G2 Nx=4 selft=0 ; 5 uA per nx, where k vbe best fits the vqb temperature slope
-xrtop v2 tap vss rppd w=1e-6 l=147.7e-6 ; 38.5 kohm, 2.46 vbe with xrbot plus the ptat drop
+xrtop v2 tap vss rppd w=1e-6 l=138e-6 ; 36 kohm, 2.36 vbe with xrbot plus the ptat drop
 xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
 * a ptat current drawn from the tap adds its drop on xrtop to v2, which flattens the
 * temperature slope of vqb: q1 keeps more vce at 125 c and q4 less at -40 c
-xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 11 uA ptat
-xreinj einj vss vss rppd w=1e-6 l=74.7e-6 ; 19.5 kohm
+xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 18 uA ptat
+xreinj einj vss vss rppd w=1e-6 l=45e-6 ; 11.8 kohm
 * the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
 * which saturates xqsense at 3.6 V and 125 c.
 xmshunt vss shunt_gate v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
@@ -68,14 +83,21 @@ xccomp drive vss cap_cmim w=26e-6 l=26e-6 ; 1 pF, dominant pole of the v2 loop
 xrlink drive shunt_gate vss rsil w=1e-6 l=0.5e-6 ; 12 ohm
 
 * vqb divider
-xrvcc vcc vqb vss rppd w=4e-6 l=8.41e-6 ; 564 ohm, source impedance near 250 ohm
-xrv2 vqb v2 vss rppd w=4e-6 l=6.84e-6 ; 462 ohm, vcc slope of 0.45 keeps q4 under 1.5 V at 3.6 V and -40 c
+xrvcc vcc vqb vss rppd w=4e-6 l=9.96e-6 ; 668 ohm, source impedance near 250 ohm
+xrv2 vqb v2 vss rppd w=4e-6 l=6.07e-6 ; 410 ohm, a vcc slope of 0.38 holds q4 near 1.47 V at 3.6 V and -40 c
 xcvqb vqb vss cap_cmim w=80e-6 l=80e-6 ; 10 pF decoupling
 
 * wire-load estimates
 cw_ib_rf ib_rf vss 2f
 cw_ib_lo ib_lo vss 2f
 cw_ib_if ib_if vss 2f
+cw_ib_cm ib_cm vss 2f
+cw_vbl vbl vss 2f
+cw_colcm colcm vss 2f
+cw_colbl colbl vss 2f
+cw_ecm ecm vss 2f
+cw_ecm2 ecm2 vss 2f
+cw_ebl ebl vss 2f
 cw_vqb vqb vss 2f
 cw_vcc vcc vss 2f
 cw_pgate pgate vss 2f

@@ -11,9 +11,9 @@ xmnr ref ref vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.
 * l = 1 um keeps the sink ratio steady against their higher vds
 
 * pair base bias
-xrbias vcc bias vss rsil w=1e-6 l=134e-6
+xrbias vcc bias vss rsil w=1e-6 l=126e-6
 xmbias bias ref vss vss sg13_hv_nmos w=4e-6 l=1e-6 ng=2 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
-* 0.93 kohm at 0.2 mA puts the bases 0.2 V below vcc at 27 C
+* 0.88 kohm at 0.2 mA puts the bases 0.18 V below vcc at 27 C, which holds q1 under 1.47 V at fast_cold
 * rsil for its +3100 ppm/K, whose drop grows as vbe falls and holds the pair's vce level over temperature
 xcbias bias vss cap_cmim w=26e-6 l=26e-6
 * 1 pF, ac ground for q2 and the termination

@@ -1,6 +1,6 @@
 * micromixer rf stage with diode-connected mirror branch
 
-.subckt rf_stage rf a b ib vcc vss
+.subckt rf_stage rf a b ib vbl vcc vss
 
 * input and split node x
 xrin rf x vss rppd w=10e-6 l=0.6e-6
@@ -16,11 +16,11 @@ xq1b a vb e1b vss npn13G2 Nx=1
 xq1c a vb e1c vss npn13G2 Nx=1
 xq1d a vb e1d vss npn13G2 Nx=1
 * 0.75 mA a unit, ft near 270 ghz at 27 c
-xre1a x e1a vss rppd w=2.5e-6 l=1.5865e-6
-xre1b x e1b vss rppd w=2.5e-6 l=1.5865e-6
-xre1c x e1c vss rppd w=2.5e-6 l=1.5865e-6
-xre1d x e1d vss rppd w=2.5e-6 l=1.5865e-6
-* 193 ohm a unit, the 208 ohm of q3 and q4 less the trim that centres the branch balance
+xre1a x e1a vss rppd w=2.5e-6 l=1.6245e-6
+xre1b x e1b vss rppd w=2.5e-6 l=1.6245e-6
+xre1c x e1c vss rppd w=2.5e-6 l=1.6245e-6
+xre1d x e1d vss rppd w=2.5e-6 l=1.6245e-6
+* 199 ohm a unit, the 208 ohm of q3 and q4 less the trim that centres the branch balance
 xcb1a e1a vss cap_cmim w=2e-6 l=2e-6
 xcb1b e1b vss cap_cmim w=2e-6 l=2e-6
 xcb1c e1c vss cap_cmim w=2e-6 l=2e-6
@@ -45,11 +45,11 @@ xre4b e4b vss vss rppd w=2.5e-6 l=1.73e-6
 xre4c e4c vss vss rppd w=2.5e-6 l=1.73e-6
 xre4d e4d vss vss rppd w=2.5e-6 l=1.73e-6
 * 208 ohm a unit, 6 vt
-xce4a e4a vss cap_cmim w=1.415e-6 l=1.415e-6
-xce4b e4b vss cap_cmim w=1.415e-6 l=1.415e-6
-xce4c e4c vss cap_cmim w=1.415e-6 l=1.415e-6
-xce4d e4d vss cap_cmim w=1.415e-6 l=1.415e-6
-* 3 fF a unit leads q4 by the part of the lag that stays put over the corners. the delay on
+xce4a e4a vss cap_cmim w=1.266e-6 l=1.266e-6
+xce4b e4b vss cap_cmim w=1.266e-6 l=1.266e-6
+xce4c e4c vss cap_cmim w=1.266e-6 l=1.266e-6
+xce4d e4d vss cap_cmim w=1.266e-6 l=1.266e-6
+* 2.4 fF a unit leads q4 by the part of the lag that stays put over the corners. the delay on
 * q1 alone took 0.2 dB more of q1's current at fast_cold and 0.9 dB at slow_hot
 xq6a b b c4 vss npn13G2 Nx=1
 xq6b b b c4 vss npn13G2 Nx=1
@@ -73,9 +73,12 @@ xcvb vb vss cap_cmim w=30e-6 l=30e-6
 xmref ib ib vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 ng=4 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
 xmrep vb ib vcc vcc sg13_hv_pmos w=150e-6 l=1e-6 ng=30 as=45e-12 ad=45e-12 ps=300.6e-6 pd=300.6e-6
 * 0.75 mA into the replica, 30 fingers against 4
-xmbla bla ib vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=480.6e-6 pd=480.6e-6
-xmblb blb ib vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=480.6e-6 pd=480.6e-6
-* 1.2 mA bleeds, the quad keeps 1.8 mA a side
+* bleeds from their own gate line, twelve times the reference of bias_ptat. they take q1's
+* current less a flat 1.5 mA, so the quad current stays flat and the if-node sources carry
+* about 0.7 mA at every temperature
+xmbla bla vbl vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=480.6e-6 pd=480.6e-6
+xmblb blb vbl vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=480.6e-6 pd=480.6e-6
+* 1.6 mA at 27 c, 0.8 mA at slow_cold, 2.2 mA at slow_hot
 xrbla bla a vss rppd w=1e-6 l=0.9e-6
 xrblb blb b vss rppd w=1e-6 l=0.9e-6
 * 300 ohm hides the pmos drain capacitance from a and b
