@@ -4,7 +4,7 @@ that the model bench reads from the model's own runs."""
 import math
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import least_squares
 
 from hagmix.measure import MeasureError, imbalance
 
@@ -36,38 +36,66 @@ def one_pole(frequency, response):
     return h0, 1 / (h0 * slope)
 
 
-def _fundamental(shape, drive):
-    """Fundamental amplitude of shape(drive sin(theta)) over one period, by the mean of 256
-    samples (exact for the smooth, odd shapes used here)."""
-    theta = (np.arange(256) + 0.5) * 2 * math.pi / 256
-    return 2 * np.mean(shape(np.multiply.outer(drive, np.sin(theta))) * np.sin(theta), axis=-1)
+def fundamental(shape, amplitude, *parameters):
+    """Fundamental amplitude of shape(x, *parameters) for a sine x of the given peak amplitude,
+    by the mean of 1024 samples over one period (the shapes here are odd and smooth enough that
+    this is exact to well under 0.01 dB)."""
+    theta = (np.arange(1024) + 0.5) * 2 * math.pi / 1024
+    drive = np.multiply.outer(np.asarray(amplitude, float), np.sin(theta))
+    return 2 * np.mean(shape(drive, *parameters) * np.sin(theta), axis=-1)
 
 
-def tanh_fundamental(amplitude, limit):
-    """Fundamental of limit * tanh(x / limit) for a sine x of the given peak amplitude."""
-    return _fundamental(lambda x: limit * np.tanh(x / limit), np.asarray(amplitude, float))
+def knee(x, limit, sharpness):
+    """Limiter y = x / (1 + |x / limit|^n)^(1/n): linear for small x, flat at +-limit for large x,
+    and the larger n, the sharper the knee between (n near 2 bends about as tanh does). A class-A
+    stage whose current cannot pass its bias current takes this shape."""
+    x = np.asarray(x, float)
+    return x / (1 + np.abs(x / limit) ** sharpness) ** (1 / sharpness)
 
 
-def tanh_limit(linear, measured):
-    """Limit L of y = L tanh(x / L) that best fits measured fundamentals (peak amplitudes of the
-    output) against the linear ones (the small-signal gain times the drive), by least squares
-    on the gain drop in dB."""
+def rise_held(x, limit, sharpness):
+    """A differential swing x across two nodes whose rising node is held back by knee() at the
+    given limit while the falling node moves freely: x / 2 + knee(x / 2)."""
+    x = np.asarray(x, float)
+    return x / 2 + knee(x / 2, limit, sharpness)
+
+
+# bounds of the knee's sharpness n in limit_fit: below 1 the shape has no knee, and above 30 it
+# is a hard clip to well under 0.01 dB
+SHARPNESS = (1.0, 30.0)
+
+
+def limit_fit(linear, measured, shape=knee):
+    """Limit L and sharpness n of shape(x, L, n) that best fit measured fundamentals (peak
+    amplitudes of a block's output) against the linear ones (its small-signal gain times the
+    drive), by least squares on the gain drop in dB. The order of the points does not matter.
+
+    Fails when a value is missing or not positive, when fewer than two points compress by
+    0.05 dB (two parameters need two), or when the limit lies outside 1/50 to 50 times the
+    largest linear amplitude."""
     linear = _finite(linear, "linear amplitudes")
     measured = _finite(measured, "measured amplitudes")
-    if linear.shape != measured.shape or linear.size < 2 or np.any(linear <= 0) or np.any(measured <= 0):
-        raise MeasureError("a compression fit needs two positive amplitudes or more of each")
+    if linear.shape != measured.shape or linear.ndim != 1 or linear.size < 3 or np.any(linear <= 0) or np.any(measured <= 0):
+        raise MeasureError("a compression fit needs three positive amplitudes or more of each, one measured per linear")
     drop = 20 * np.log10(measured / linear)
-    if drop.min() > -0.05:
-        raise MeasureError("the run does not compress, so no limit can be fitted")
+    if np.count_nonzero(drop < -0.05) < 2:
+        raise MeasureError("the run compresses at fewer than two points, so no knee can be fitted")
 
-    def error(log_limit):
-        return float(np.sum((20 * np.log10(tanh_fundamental(linear, math.exp(log_limit)) / linear) - drop) ** 2))
+    def residuals(logs):
+        return 20 * np.log10(fundamental(shape, linear, *np.exp(logs)) / linear) - drop
 
-    low, high = math.log(linear.max() / 50), math.log(linear.max() * 50)
-    found = minimize_scalar(error, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
-    if not found.success or min(abs(found.x - low), abs(found.x - high)) < 1e-3:
+    low = [math.log(linear.max() / 50), math.log(SHARPNESS[0])]
+    high = [math.log(linear.max() * 50), math.log(SHARPNESS[1])]
+    best = None
+    for start_limit in np.geomspace(linear.max() / 20, linear.max() * 5, 8):
+        for start_sharpness in (1.5, 3.0, 8.0):
+            found = least_squares(residuals, [math.log(start_limit), math.log(start_sharpness)], bounds=(low, high))
+            if best is None or found.cost < best.cost:
+                best = found
+    if min(abs(best.x[0] - low[0]), abs(best.x[0] - high[0])) < 1e-3:
         raise MeasureError("the compression fit found no limit inside its range")
-    return math.exp(found.x)
+    limit, sharpness = np.exp(best.x)
+    return float(limit), float(sharpness)
 
 
 def branch_currents(states):
@@ -123,3 +151,32 @@ def input_p1db(power_dbm, gain_db):
     fraction = (1 - drop[index - 1]) / (drop[index] - drop[index - 1])
     return float(power_dbm[index - 1] + fraction * (power_dbm[index] - power_dbm[index - 1]))
 
+
+
+def curve_agreement(power_dbm, gain_db, model_power_dbm, model_gain_db):
+    """Largest difference of a model's gain curve from the transistors' up to the transistors'
+    1 dB compression point: returns (their input P1dB, model less transistors in dB where the
+    difference is largest in size, the power there). The model's curve is interpolated
+    linearly at each transistor power up to the P1dB and at the P1dB itself, where the
+    transistors' gain is 1 dB below their gain at their lowest power; each curve may be in any
+    order. Fails when a value is missing or when the model's curve does not span those powers."""
+    p1db = input_p1db(power_dbm, gain_db)
+    power_dbm = np.asarray(power_dbm, float)
+    gain_db = np.asarray(gain_db, float)
+    model_power_dbm = _finite(model_power_dbm, "model powers")
+    model_gain_db = _finite(model_gain_db, "model gains")
+    if model_power_dbm.shape != model_gain_db.shape or model_power_dbm.size < 2:
+        raise MeasureError("a model curve needs two points or more, one gain per power")
+    order = np.argsort(model_power_dbm)
+    model_power_dbm, model_gain_db = model_power_dbm[order], model_gain_db[order]
+    if np.any(np.diff(model_power_dbm) == 0):
+        raise MeasureError("a model power is given twice")
+    below = power_dbm < p1db
+    points = np.append(power_dbm[below], p1db)
+    transistors = np.append(gain_db[below], gain_db[np.argmin(power_dbm)] - 1)
+    if points.min() < model_power_dbm[0] - 0.05 or p1db > model_power_dbm[-1]:
+        raise MeasureError(f"the model's curve ({model_power_dbm[0]:g} to {model_power_dbm[-1]:g} dBm) does not span "
+                           f"{points.min():g} to {p1db:.2f} dBm")
+    difference = np.interp(points, model_power_dbm, model_gain_db) - transistors
+    worst = int(np.argmax(np.abs(difference)))
+    return p1db, float(difference[worst]), float(points[worst])

@@ -38,27 +38,72 @@ def test_one_pole_rejects_a_garbled_run():
         fit.one_pole(FREQUENCY[:1], np.array([940.0 + 0j]))
 
 
-def test_tanh_fundamental_small_and_large():
-    assert fit.tanh_fundamental(1e-4, 1.0) == pytest.approx(1e-4, rel=1e-6)
-    # a square wave of height L has a fundamental of 4 L / pi
-    assert fit.tanh_fundamental(1e4, 1.0) == pytest.approx(4 / math.pi, rel=1e-2)
+def test_fundamental_small_and_large():
+    assert fit.fundamental(fit.knee, 1e-4, 1.0, 4.0) == pytest.approx(1e-4, rel=1e-6)
+    # a sharp knee clips a large sine to a square wave of height L, whose fundamental is 4 L / pi
+    assert fit.fundamental(fit.knee, 1e4, 1.0, 30.0) == pytest.approx(4 / math.pi, rel=1e-3)
+    # tanh through the same sum
+    assert fit.fundamental(lambda x: np.tanh(x), 1e4) == pytest.approx(4 / math.pi, rel=1e-3)
 
 
-def test_tanh_limit_known_compression_curve():
-    linear = np.array([0.02, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0])
-    for limit in (0.25, 0.5):
-        measured = fit.tanh_fundamental(linear, limit)
-        assert fit.tanh_limit(linear, measured) == pytest.approx(limit, rel=1e-3)
-        # in either order
-        assert fit.tanh_limit(linear[::-1], measured[::-1]) == pytest.approx(limit, rel=1e-3)
+def test_knee_shape():
+    x = np.array([-100.0, -1.0, 0.0, 1e-6, 1.0, 100.0])
+    y = fit.knee(x, 0.5, 4.0)
+    assert y[2] == 0 and y[3] == pytest.approx(1e-6, rel=1e-9)
+    # at x = 2 L the output is 2 L / (1 + 2^n)^(1/n); far above it, L
+    assert y[4] == pytest.approx(1.0 / 17 ** 0.25, rel=1e-12)
+    assert y[5] == pytest.approx(0.5, rel=1e-6)
+    assert np.array_equal(y[:2], -y[[5, 4]])
+    # the falling node of rise_held moves freely, so the swing tends to x / 2 + L
+    assert fit.rise_held(100.0, 0.5, 4.0) == pytest.approx(50.5, rel=1e-6)
+    assert fit.rise_held(1e-6, 0.5, 4.0) == pytest.approx(1e-6, rel=1e-9)
+    assert fit.rise_held(-3.0, 0.5, 4.0) == pytest.approx(-fit.rise_held(3.0, 0.5, 4.0))
 
 
-def test_tanh_limit_needs_compression():
-    linear = np.array([0.02, 0.04, 0.06])
+LINEAR = np.array([0.02, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0])
+
+
+@pytest.mark.parametrize("shape", [fit.knee, fit.rise_held])
+@pytest.mark.parametrize("limit, sharpness", [(0.3, 6.0), (0.5, 2.0), (0.4, 1.3)])
+def test_limit_fit_known_compression_curve(shape, limit, sharpness):
+    measured = fit.fundamental(shape, LINEAR, limit, sharpness)
+    assert fit.limit_fit(LINEAR, measured, shape) == pytest.approx((limit, sharpness), rel=1e-3)
+    # in either order, and shuffled
+    assert fit.limit_fit(LINEAR[::-1], measured[::-1], shape) == pytest.approx((limit, sharpness), rel=1e-3)
+    order = np.random.default_rng(3).permutation(LINEAR.size)
+    assert fit.limit_fit(LINEAR[order], measured[order], shape) == pytest.approx((limit, sharpness), rel=1e-3)
+
+
+def test_limit_fit_tells_a_sharp_knee_from_tanh():
+    # the transistors' knee: a tanh of the same limit does not fit a sharp one
+    sharp = fit.fundamental(fit.knee, LINEAR, 0.4, 8.0)
+    soft = fit.fundamental(lambda x: 0.4 * np.tanh(x / 0.4), LINEAR)
+    assert fit.limit_fit(LINEAR, sharp)[1] == pytest.approx(8.0, rel=1e-3)
+    assert fit.limit_fit(LINEAR, soft)[1] < 3
+
+
+def test_limit_fit_needs_compression():
     with pytest.raises(MeasureError):
-        fit.tanh_limit(linear, linear)
+        fit.limit_fit(LINEAR, LINEAR)
+    # one compressed point cannot give two parameters
     with pytest.raises(MeasureError):
-        fit.tanh_limit(linear, np.array([0.02, -0.01, 0.05]))
+        few = np.array([0.02, 0.04, 0.3])
+        fit.limit_fit(few, fit.fundamental(fit.knee, few, 0.3, 6.0))
+    # no limit inside the range: the run compresses far below its smallest amplitude
+    with pytest.raises(MeasureError):
+        fit.limit_fit(LINEAR, np.full(LINEAR.size, 1e-5))
+
+
+def test_limit_fit_rejects_garbled_and_missing_input():
+    measured = fit.fundamental(fit.knee, LINEAR, 0.3, 6.0)
+    for bad in (np.where(LINEAR > 0.5, np.nan, measured), np.where(LINEAR > 0.5, -measured, measured), measured[:-1],
+                np.array([])):
+        with pytest.raises(MeasureError):
+            fit.limit_fit(LINEAR, bad)
+    with pytest.raises(MeasureError):
+        fit.limit_fit(LINEAR[:2], measured[:2])
+    with pytest.raises(MeasureError):
+        fit.limit_fit(np.where(LINEAR > 0.5, 0.0, LINEAR), measured)
 
 
 def test_branch_currents_recover_ratio_and_cancel_the_if_sides():
@@ -154,6 +199,10 @@ def test_missing_transient_fails(tmp_path):
         model.core_eta(tmp_path, 6.9e-3)
     with pytest.raises(MeasureError):
         model.model_gains(tmp_path)
+    with pytest.raises(MeasureError):
+        model.if_path_large(tmp_path)
+    with pytest.raises(MeasureError):
+        model.if_buffer_large(tmp_path)
 
 
 def test_failed_simulation_fails(tmp_path):
@@ -187,3 +236,89 @@ def test_sweep_record_needs_its_run(tmp_path):
     from hagmix import sweeps
     assert sweeps.record("rf_band", tmp_path, tmp_path / "out.csv") != 0
     assert not (tmp_path / "out.csv").exists()
+
+
+def test_curve_agreement_known_answer_either_sign_and_order():
+    power = np.array([-30.0, -20.0, -15.0, -10.0, -8.0, -6.0, -4.0])
+    gain = np.array([9.0, 9.0, 8.9, 8.6, 8.2, 7.6, 6.0])
+    # 1 dB down (8.0 dB) a third of the way from -8 to -6 dBm
+    model_power = np.arange(-40.0, 11.0)
+    for worst, sign in ((-10.0, 1), (-15.0, -1)):
+        model_gain = np.interp(model_power, power, gain) + np.where(model_power == worst, sign * 0.4, 0.0)
+        model_gain += np.where(model_power == -20.0, -0.2 * sign, 0.0)
+        p1db, difference, where = fit.curve_agreement(power, gain, model_power, model_gain)
+        assert p1db == pytest.approx(-8 + 2 / 3)
+        assert (difference, where) == pytest.approx((sign * 0.4, worst))
+        # in either order
+        assert fit.curve_agreement(power[::-1], gain[::-1], model_power[::-1], model_gain[::-1]) == pytest.approx(
+            (p1db, difference, where))
+
+
+def test_curve_agreement_stops_at_the_1db_point():
+    power = np.array([-30.0, -20.0, -10.0, -5.0, 0.0])
+    gain = np.array([9.0, 9.0, 8.6, 8.0, 4.0])
+    model_power = np.arange(-40.0, 11.0)
+    # a model far off above the transistors' 1 dB point (-5 dBm) and 0.1 dB off up to it
+    model_gain = np.interp(model_power, power, gain) + np.where(model_power > -5, -3.0, 0.1)
+    p1db, difference, where = fit.curve_agreement(power, gain, model_power, model_gain)
+    assert p1db == pytest.approx(-5.0)
+    assert difference == pytest.approx(0.1)
+    # the 1 dB point itself is compared
+    model_gain = np.interp(model_power, power, gain) + np.where(model_power >= -5, -0.6, 0.0)
+    assert fit.curve_agreement(power, gain, model_power, model_gain)[1:] == pytest.approx((-0.6, -5.0))
+
+
+def test_curve_agreement_rejects_garbled_and_missing_input():
+    power = np.array([-30.0, -20.0, -10.0, -5.0, 0.0])
+    gain = np.array([9.0, 9.0, 8.6, 8.0, 4.0])
+    model_power = np.arange(-40.0, 11.0)
+    model_gain = np.interp(model_power, power, gain)
+    with pytest.raises(MeasureError):
+        fit.curve_agreement(power, np.where(power == -10, np.nan, gain), model_power, model_gain)
+    with pytest.raises(MeasureError):
+        fit.curve_agreement(power, gain, model_power, np.where(model_power == 0, np.nan, model_gain))
+    with pytest.raises(MeasureError):
+        fit.curve_agreement(power, gain, model_power[:-1], model_gain)
+    with pytest.raises(MeasureError):
+        fit.curve_agreement(power, gain, model_power[30:], model_gain[30:])
+    with pytest.raises(MeasureError):
+        fit.curve_agreement(power, gain, np.array([]), np.array([]))
+    with pytest.raises(MeasureError):
+        fit.curve_agreement(power[:2], gain[:2], model_power, model_gain)
+
+
+def write_tables(folder, gain, model_gain, corners=("tt", "tt")):
+    power = [-30, -20, -15, -10, -8, -6, -4]
+    transistors = folder / "compression.csv"
+    transistors.write_text(f"# written by make sweeps from 'signoff sim benches/sweeps.toml compression_sweep --corner {corners[0]}'"
+                           " of a test; transistors, extracted core\nprf_dbm,gain_db\n"
+                           + "".join(f"{p},{g}\n" for p, g in zip(power, gain)))
+    model_table = folder / "model.csv"
+    model_table.write_text(f"# written by make sweeps from 'signoff sim signoff/hagmix.toml model --corner {corners[1]}' of a test\n"
+                           "curve,x,value\nparam,k,0.7\n"
+                           + "".join(f"compression,{p - 0.01},{g}\n" for p, g in zip(range(-40, 11), model_gain)))
+    return transistors, model_table
+
+
+def test_sweep_compare_known_tables(tmp_path, capsys):
+    from hagmix import sweeps
+    gain = [9.0, 9.0, 8.9, 8.6, 8.2, 7.6, 6.0]
+    power = np.arange(-40.0, 11.0) - 0.01
+    model_gain = np.interp(power, [-30, -20, -15, -10, -8, -6, -4], gain) - np.where(power > -11, 0.3, 0.0)
+    assert sweeps.compare(*write_tables(tmp_path, gain, model_gain)) == 0
+    printed = capsys.readouterr().out
+    assert "1 dB down at -7.33 dBm" in printed and "there -0.30" in printed and "dB at -10.00 dBm" in printed
+    # the tables of two corners are not compared
+    assert sweeps.compare(*write_tables(tmp_path, gain, model_gain, ("tt", "slow_cold"))) != 0
+
+
+def test_sweep_compare_garbled_or_missing_tables(tmp_path):
+    from hagmix import sweeps
+    gain = [9.0, 9.0, 8.9, 8.6, 8.2, 7.6, 6.0]
+    model_gain = np.full(51, 9.0)
+    assert sweeps.compare(tmp_path / "none.csv", tmp_path / "none.csv") != 0
+    transistors, model_table = write_tables(tmp_path, [9.0, 9.0, "failed", 8.6, 8.2, 7.6, 6.0], model_gain)
+    assert sweeps.compare(transistors, model_table) != 0
+    transistors, model_table = write_tables(tmp_path, gain, model_gain)
+    model_table.write_text(model_table.read_text().replace("compression,-10.01,9.0", "compression,-10.01,nine"))
+    assert sweeps.compare(transistors, model_table) != 0
