@@ -117,13 +117,18 @@ def write_imbalance(folder, run):
 
 
 MODEL_PARAMETERS = (("k", "", 1, "RF current gain, quad over matched input"),
-                    ("isat", "mA", 1e3, "saturated RF current, differential"),
+                    ("isat", "mA", 1e3, "RF stage current limit, differential"),
+                    ("nrf", "", 1, "RF stage knee sharpness"),
                     ("ratio_db", "dB", 1, "branch ratio, amplitude"),
                     ("ratio_deg", "deg", 1, "branch ratio, phase less 180 degrees"),
                     ("eta", "", 1, "switching efficiency"),
                     ("zif", "ohm", 1, "IF transimpedance RL A"),
                     ("fif", "GHz", 1e-9, "IF pole"),
-                    ("vlim", "V", 1, "output limit, differential"),
+                    ("afol", "", 1, "follower gain A"),
+                    ("vtop", "V", 1, "IF node rise where its source holds it"),
+                    ("ntop", "", 1, "IF node source knee sharpness"),
+                    ("isink", "mA", 1e3, "follower sink current, load current limit"),
+                    ("nsink", "", 1, "follower knee sharpness"),
                     ("vcm", "V", 1, "output common mode"))
 
 

@@ -24,12 +24,18 @@ BUFFER_WINDOW = (2e-9, 6e-9)
 MODEL_WINDOW = (0.5e-9, 2.5e-9)
 # rf source peaks for -30, -15, -10, -5 and 0 dBm available
 CORE_LEVELS = ("0.02", "0.1125", "0.2", "0.3557", "0.6325")
-BUFFER_LEVELS = ("0.02", "0.2", "0.4", "0.6", "0.8", "1.0", "1.2")
+BUFFER_LEVELS = ("0.02", "0.2", "0.3", "0.4", "0.5", "0.6", "0.8", "1.0", "1.2")
+# current peaks injected at the if nodes: 10 uA, then to about twice the quad's if current at the
+# mixer's 1 dB point
+IF_LEVELS = ("1e-05", "0.0002", "0.0003", "0.0004", "0.0005", "0.0006", "0.0008", "0.001")
+IF_WINDOW = (2e-9, 6e-9)
 MODEL_LEVELS = (-40, -30, *range(-25, 11))
 # the model's input resistance and the benches' source: a volt of source EMF drives 10 mA into
 # the matched model
 MODEL_INPUT_OHMS = 50.0
 SOURCE_OHMS = 50.0
+# the differential load of the benches, into which the followers' sink current is fitted
+LOAD_OHMS = 100.0
 
 
 def read_pairs(path):
@@ -85,7 +91,7 @@ def if_path(folder):
 
 
 def core_large(folder):
-    """Saturating differential current of the rf stage."""
+    """Saturating differential current of the rf stage, quad held switched: its limit and knee."""
     emf, current = [], []
     for level in CORE_LEVELS:
         waves = read_waveforms(folder / f"core_large_{level}")
@@ -94,11 +100,13 @@ def core_large(folder):
         current.append(abs(tone(time, column(waves, "i(vhold_p)") - column(waves, "i(vhold_n)"), RF_HZ, *CORE_WINDOW)))
     emf, current = np.array(emf), np.array(current)
     small = current[0] / emf[0]
-    return fit.tanh_limit(small * emf, current)
+    return fit.limit_fit(small * emf, current)
 
 
 def if_buffer_large(folder):
-    """Differential output limit of the followers, and the output common mode."""
+    """The followers: their small-signal gain, the sink current that holds their load current
+    (the fitted limit of the differential output over the load) with its knee, and the output
+    common mode."""
     drive, output, common = [], [], None
     also = (2 * IF_HZ, 3 * IF_HZ)
     for level in BUFFER_LEVELS:
@@ -111,12 +119,29 @@ def if_buffer_large(folder):
             common = float(np.mean(column(waves, "v(out_p)")[inside] + column(waves, "v(out_n)")[inside]) / 2)
     drive, output = np.array(drive), np.array(output)
     small = output[0] / drive[0]
-    return fit.tanh_limit(small * drive, output), common
+    limit, sharpness = fit.limit_fit(small * drive, output)
+    return {"afol": small, "isink": limit / LOAD_OHMS, "nsink": sharpness, "vcm": common}
+
+
+def if_path_large(folder):
+    """The IF-node sources: how far a rising IF node gets above its level before its source
+    holds it back, and the knee, from the differential swing of the IF nodes against a
+    differential current injected there."""
+    current, swing = [], []
+    also = (2 * IF_HZ, 3 * IF_HZ)
+    for level in IF_LEVELS:
+        waves = read_waveforms(folder / f"if_path_large_{level}")
+        time = column(waves, "time")
+        current.append(float(level))
+        swing.append(abs(tone(time, column(waves, "v(if_p)") - column(waves, "v(if_n)"), IF_HZ, *IF_WINDOW, also=also)))
+    current, swing = np.array(current), np.array(swing)
+    small = swing[0] / current[0]
+    return fit.limit_fit(small * current, swing, fit.rise_held)
 
 
 def model_card(parameters, corner, vdd):
-    names = ("k", "isat", "ratio_db", "ratio_deg", "eta", "zif", "fif", "vlim", "vcm")
-    values = f"rin={MODEL_INPUT_OHMS:g} " + " ".join(f"{name}={parameters[name]:.6g}" for name in names)
+    names = ("k", "isat", "nrf", "ratio_db", "ratio_deg", "eta", "zif", "fif", "afol", "vtop", "ntop", "isink", "nsink", "vcm")
+    values = f"rin={MODEL_INPUT_OHMS:g} rload={LOAD_OHMS:g} " + " ".join(f"{name}={parameters[name]:.6g}" for name in names)
     return (f"* model parameters fitted by python3 -m hagmix.model at {corner} from block runs of the transistors\n"
             f".param vdd={vdd}\n.model hagmix_model hagmix {values}\n")
 
@@ -163,9 +188,11 @@ def main():
         simulate(DECKS / "if_path.sp", folder, values)
         parameters["zif"], parameters["fif"] = if_path(folder)
         simulate(DECKS / "core_large.sp", folder, values | {"LEVELS": " ".join(CORE_LEVELS)})
-        parameters["isat"] = core_large(folder)
+        parameters["isat"], parameters["nrf"] = core_large(folder)
+        simulate(DECKS / "if_path_large.sp", folder, values | {"LEVELS": " ".join(IF_LEVELS)})
+        parameters["vtop"], parameters["ntop"] = if_path_large(folder)
         simulate(DECKS / "if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)})
-        parameters["vlim"], parameters["vcm"] = if_buffer_large(folder)
+        parameters.update(if_buffer_large(folder))
         (folder / "model_params.spice").write_text(model_card(parameters, corner, vdd))
 
         # the model
