@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test signoff mixer mismatch50 char clean model sweeps plots
+.PHONY: all venv test signoff mixer mismatch50 char clean model sweeps compression-sweeps plots
 
 all: venv
 
@@ -45,18 +45,36 @@ build/model/hagmix.osdi: model/hagmix.va
 	@mkdir -p build/model
 	openvaf model/hagmix.va -o $@
 
-# sweeps too long for CI, at tt on the extracted core (about 30 minutes on 4 cores), recorded
-# in doc/data with the model's curves of the same corner, then the datasheet's plots
+# sweeps too long for CI, on the extracted core, recorded in doc/data with the model's curves of
+# the same corner, then the datasheet's plots: the RF band and the IF response at tt, then the
+# compression sweeps (about 45 minutes with SWEEP_JOBS=2)
 sweeps: extract
 	-signoff sim benches/sweeps.toml rf_band --corner tt --out build/sweeps/rf_band
-	-signoff sim benches/sweeps.toml compression_sweep --corner tt --out build/sweeps/compression_sweep
 	-signoff sim benches/sweeps.toml if_response --corner tt --out build/sweeps/if_response
-	-signoff sim signoff/hagmix.toml model --corner tt --out build/sweeps/model
 	$(PYTHON) -m hagmix.sweeps record rf_band build/sweeps/rf_band doc/data/rf_band.csv
-	$(PYTHON) -m hagmix.sweeps record compression_sweep build/sweeps/compression_sweep doc/data/compression.csv
 	$(PYTHON) -m hagmix.sweeps record if_response build/sweeps/if_response doc/data/if_response.csv
-	$(PYTHON) -m hagmix.sweeps record model build/sweeps/model doc/data/model_tt.csv
+	$(COMPRESSION_SWEEPS)
 	$(MAKE) plots
+
+# the compression sweep and the model bench at tt and slow_cold, recorded in doc/data, and each
+# corner's model curve against the transistors' up to their 1 dB point (about 30 minutes with
+# SWEEP_JOBS=2)
+compression-sweeps: extract
+	$(COMPRESSION_SWEEPS)
+	$(MAKE) plots
+
+define COMPRESSION_SWEEPS
+-signoff sim benches/sweeps.toml compression_sweep --corner tt --out build/sweeps/compression_sweep
+-signoff sim benches/sweeps.toml compression_sweep --corner slow_cold --out build/sweeps/compression_sweep_slow_cold
+-signoff sim signoff/hagmix.toml model --corner tt --out build/sweeps/model
+-signoff sim signoff/hagmix.toml model --corner slow_cold --out build/sweeps/model_slow_cold
+$(PYTHON) -m hagmix.sweeps record compression_sweep build/sweeps/compression_sweep doc/data/compression.csv
+$(PYTHON) -m hagmix.sweeps record compression_sweep build/sweeps/compression_sweep_slow_cold doc/data/compression_slow_cold.csv
+$(PYTHON) -m hagmix.sweeps record model build/sweeps/model doc/data/model_tt.csv
+$(PYTHON) -m hagmix.sweeps record model build/sweeps/model_slow_cold doc/data/model_slow_cold.csv
+$(PYTHON) -m hagmix.sweeps compare doc/data/compression.csv doc/data/model_tt.csv
+$(PYTHON) -m hagmix.sweeps compare doc/data/compression_slow_cold.csv doc/data/model_slow_cold.csv
+endef
 
 plots: venv
 	$(PYTHON) doc/plots.py

@@ -28,8 +28,8 @@ def points(rows, x, y):
     return [p for p, q in pairs if q is not None], [q for p, q in pairs if q is not None]
 
 
-def model_curve(curve):
-    rows = [row for row in table("model_tt.csv") if row["curve"] == curve]
+def model_curve(curve, corner="tt"):
+    rows = [row for row in table(f"model_{corner}.csv") if row["curve"] == curve]
     return [float(row["x"]) for row in rows], [float(row["value"]) for row in rows]
 
 
@@ -61,9 +61,34 @@ def gain_against_if():
                                "Conversion gain against IF, tt, -30 dBm RF", logarithmic=True), "gain_if.png")
 
 
+# the compression figure's corners: the transistors' table and the model's, both in doc/data
+COMPRESSION = {"tt": "compression.csv", "slow_cold": "compression_slow_cold.csv"}
+
+
 def gain_against_power():
-    save(model_and_transistors("compression", "compression.csv", "prf_dbm", "available RF power (dBm), 77.5 GHz",
-                               "Gain against RF input power, tt, IF 500 MHz"), "compression.png")
+    """Both corners in one figure, each the model's curve and the transistors' points in one
+    colour. A corner whose tables are not recorded yet is left out with a note, and the figure
+    counts as not drawn only when neither corner is there."""
+    figure, axes = plt.subplots(**STYLE)
+    drawn = []
+    for (corner, name), colour in zip(COMPRESSION.items(), ("tab:blue", "tab:orange")):
+        if not (DATA / name).is_file() or not (DATA / f"model_{corner}.csv").is_file():
+            print(f"plots: compression: no {name} or model_{corner}.csv in doc/data, so {corner} is left out")
+            continue
+        x, y = model_curve("compression", corner)
+        axes.plot(x, y, color=colour, label=f"model, {corner}")
+        x, y = points(table(name), "prf_dbm", "gain_db")
+        axes.plot(x, y, "o", color=colour, label=f"transistors, extracted core, {corner}")
+        drawn.append(corner)
+    if not drawn:
+        plt.close(figure)
+        raise OSError("no corner of the compression figure is recorded in doc/data")
+    axes.set_xlabel("available RF power (dBm), 77.5 GHz")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title(f"Gain against RF input power, {' and '.join(drawn)}, IF 500 MHz", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "compression.png")
 
 
 def rf_band():

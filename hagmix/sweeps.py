@@ -2,6 +2,7 @@
 
 python3 -m hagmix.sweeps rf_band|compression_sweep|if_response   (in the run folder that signoff gives)
 python3 -m hagmix.sweeps record NAME RUN_FOLDER CSV         (copies a sweep's table into doc/data)
+python3 -m hagmix.sweeps compare COMPRESSION_CSV MODEL_CSV  (the model's compression against the transistors')
 
 Each sweep point is a whole-mixer transient in a folder of its own. Points run JOBS at a time
 (four unless SWEEP_JOBS says otherwise), one ngspice thread each."""
@@ -15,6 +16,7 @@ from datetime import date
 from pathlib import Path
 
 from hagmix.figures import conversion
+from hagmix.fit import curve_agreement
 from hagmix.measure import MeasureError, column, read_waveforms
 from hagmix.decks import finish, launch, signoff_values, simulate
 
@@ -78,7 +80,8 @@ def rf_band(folder, values):
 
 
 def compression(folder, values):
-    powers = (-30, -20, -15, -12, -10, -8, -6, -4, -2, 0)
+    # 1 dB steps about the 1 dB points of tt and slow_cold
+    powers = (-30, -20, -15, -12, -10, -9, -8, -7, -6, -4, -2, 0)
     points = {f"prf_{power}dbm": (77.5e9, LO_HZ, power, window_for(0.5e9)) for power in powers}
     gains = run_points(folder, values, points)
     rows = [("prf_dbm", "gain_db")]
@@ -101,6 +104,8 @@ SWEEPS = {"rf_band": rf_band, "compression_sweep": compression, "if_response": i
 def main(arguments):
     if arguments[:1] == ["record"] and len(arguments) == 4:
         return record(*arguments[1:])
+    if arguments[:1] == ["compare"] and len(arguments) == 3:
+        return compare(*arguments[1:])
     if len(arguments) != 1 or arguments[0] not in SWEEPS:
         print(__doc__)
         return 2
@@ -150,6 +155,41 @@ def record(name, run_folder, table):
         f"# written by make sweeps (python3 -m hagmix.sweeps record) from 'signoff sim {run}"
         f" --corner {corner}' of {date.today().isoformat()}; {source}\n" + corner_folder.read_text())
     print(f"recorded {table}")
+    return 0
+
+
+def recorded(table):
+    """The header line and the rows of a table recorded in doc/data; 'failed' cells read as nan."""
+    lines = Path(table).read_text().splitlines()
+    header = next((line for line in lines if line.startswith("#")), "")
+    rows = list(csv.DictReader(line for line in lines if line and not line.startswith("#")))
+    for row in rows:
+        for name, cell in row.items():
+            if cell == "failed":
+                row[name] = "nan"
+    return header, rows
+
+
+def compare(compression_table, model_table):
+    """The model's gain curve against the transistors' compression sweep of the same corner:
+    the largest difference up to the transistors' 1 dB point."""
+    try:
+        header, rows = recorded(compression_table)
+        power = [float(row["prf_dbm"]) for row in rows]
+        gain = [float(row["gain_db"]) for row in rows]
+        model_header, model_rows = recorded(model_table)
+        model_rows = [row for row in model_rows if row["curve"] == "compression"]
+        p1db, difference, where = curve_agreement(power, gain, [float(row["x"]) for row in model_rows],
+                                                  [float(row["value"]) for row in model_rows])
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"compare: {compression_table} against {model_table}: {error}")
+        return 1
+    corners = [part.split("--corner ")[1].split("'")[0] for part in (header, model_header) if "--corner " in part]
+    if len(corners) != 2 or corners[0] != corners[1]:
+        print(f"compare: the tables name different corners or none ({', '.join(corners) or 'none'})")
+        return 1
+    print(f"compression {corners[0]}: transistors 1 dB down at {p1db:.2f} dBm, largest model difference up to "
+          f"there {difference:+.3f} dB at {where:.2f} dBm")
     return 0
 
 
