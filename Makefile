@@ -47,7 +47,7 @@ build/model/hagmix.osdi: model/hagmix.va
 
 # sweeps too long for CI, on the extracted core, recorded in doc/data with the model's curves of
 # the same corner, then the datasheet's plots: the RF band and the IF response at tt, then the
-# compression sweeps (about 45 minutes with SWEEP_JOBS=2)
+# compression sweeps
 sweeps: extract
 	-signoff sim benches/sweeps.toml rf_band --corner tt --out build/sweeps/rf_band
 	-signoff sim benches/sweeps.toml if_response --corner tt --out build/sweeps/if_response
