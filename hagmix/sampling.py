@@ -1,4 +1,5 @@
-"""Mean and sigma of the mixer's branch balance over the mismatch samples of a signoff sim run.
+"""Mean and sigma of the mixer's branch balance, gain and IF common mode over the mismatch
+samples of a signoff sim run, and each sample's figures.
 
 python3 -m hagmix.sampling RECORD OUT_FOLDER [OUT_FOLDER ...] writes a table of them to RECORD.
 """
@@ -11,7 +12,7 @@ from pathlib import Path
 
 from hagmix.measure import MeasureError
 
-FIGURES = ("imbalance_db", "imbalance_deg", "gain_db")
+FIGURES = ("imbalance_db", "imbalance_deg", "gain_db", "if_cm_v")
 
 
 def read_figures(path):
@@ -28,7 +29,7 @@ def read_figures(path):
 
 def samples(folder):
     """{corner: {figure: [values]}} from the sample runs under FOLDER/spec/mixer."""
-    runs = sorted(Path(folder, "spec", "mixer").glob("*_sample_*"))
+    runs = sorted(Path(folder, "spec", "mixer").glob("*_sample_*"), key=lambda run: int(run.name.rsplit("_", 1)[1]))
     if not runs:
         raise MeasureError(f"{folder}: no mismatch samples of the mixer bench")
     found = {}
@@ -50,17 +51,28 @@ def statistics(values):
     return mean, sigma
 
 
+HEADINGS = ("Amplitude (dB)", "Phase (degrees)", "Gain (dB)", "IF common mode (V)")
+
+
 def table(found):
-    rows = [".. list-table::", "   :header-rows: 1", "",
-            "   * - Corner", "     - Samples", "     - Amplitude mean (dB)", "     - Amplitude sigma (dB)",
-            "     - Phase mean (degrees)", "     - Phase sigma (degrees)", "     - Gain mean (dB)", "     - Gain sigma (dB)"]
+    rows = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Samples"]
+    rows += [f"     - {heading.replace(' (', ' mean (')}\n     - {heading.replace(' (', ' sigma (')}" for heading in HEADINGS]
     for corner in sorted(found):
         cells = [corner, str(len(found[corner]["imbalance_db"]))]
         for name in FIGURES:
             mean, sigma = statistics(found[corner][name])
-            cells += [f"{mean:.3f}", f"{sigma:.3f}"]
+            cells += [f"{mean:.4f}", f"{sigma:.4f}"] if name == "if_cm_v" else [f"{mean:.3f}", f"{sigma:.3f}"]
         rows.append(f"   * - {cells[0]}")
         rows += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(rows) + "\n"
+
+
+def sample_table(found, corner):
+    rows = [".. list-table::", "   :header-rows: 1", "", "   * - Sample"]
+    rows += [f"     - {heading}" for heading in HEADINGS]
+    for index, values in enumerate(zip(*(found[corner][name] for name in FIGURES)), start=1):
+        rows.append(f"   * - {index}")
+        rows += [f"     - {value:.4f}" if name == "if_cm_v" else f"     - {value:.3f}" for name, value in zip(FIGURES, values)]
     return "\n".join(rows) + "\n"
 
 
@@ -74,6 +86,9 @@ def main(record, folders):
             "Written by ``make mismatch50`` (``python3 -m hagmix.sampling``) from the runs ``signoff sim"
             f" signoff/hagmix.toml mixer --samples 50`` of {made} on the extracted core, other blocks"
             " schematic. Sigma is the sample standard deviation.\n\n" + table(found))
+    for corner in sorted(found):
+        heading = f"Samples at {corner}"
+        text += f"\n{heading}\n{'-' * len(heading)}\n\n" + sample_table(found, corner)
     Path(record).write_text(text)
     print(text)
     return 0

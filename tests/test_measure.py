@@ -239,7 +239,8 @@ def sample_runs(folder, values):
     for index, (amplitude, phase) in enumerate(values, start=1):
         run = folder / "spec" / "mixer" / f"slow_hot_sample_{index}"
         run.mkdir(parents=True)
-        (run / "post.log").write_text(f"gain_db = 8\nimbalance_db = {amplitude}\nimbalance_deg = {phase}\npower_mw = 100\n")
+        (run / "post.log").write_text(f"gain_db = 8\nimbalance_db = {amplitude}\nimbalance_deg = {phase}\npower_mw = 100\n"
+                                      f"if_cm_v = {2.5 + 0.01 * index}\n")
 
 
 def test_sampling_statistics(tmp_path):
@@ -250,6 +251,17 @@ def test_sampling_statistics(tmp_path):
     assert mean == pytest.approx(0.2) and sigma == pytest.approx(0.1)
     mean, sigma = sampling.statistics(found["slow_hot"]["imbalance_deg"])
     assert mean == pytest.approx(0.0) and sigma == pytest.approx(2.0)
+    mean, sigma = sampling.statistics(found["slow_hot"]["if_cm_v"])
+    assert mean == pytest.approx(2.52) and sigma == pytest.approx(0.01)
+
+
+def test_sampling_lists_each_sample_in_order(tmp_path):
+    from hagmix import sampling
+    sample_runs(tmp_path, [(0.1 * index, 0.0) for index in range(1, 12)])
+    found = sampling.samples(tmp_path)
+    assert found["slow_hot"]["imbalance_db"][9] == pytest.approx(1.0)
+    rows = sampling.sample_table(found, "slow_hot").splitlines()
+    assert "   * - 10" in rows and rows[rows.index("   * - 10") + 1] == "     - 1.000"
 
 
 def test_sampling_fails_on_a_missing_or_garbled_run(tmp_path):

@@ -28,7 +28,7 @@ shows at every corner.
 rf_in -[DC block]-[L]--| rf_stage ==a, b==> quad       |==if_p, if_n==> if_buffer ==> out_p, out_n
 (50 ohm)               |   core                        |                (100 ohm differential)
                        +-------------------------------+
-       bias_ptat ---> ib_rf, ib_lo, ib_if, vqb
+       bias_ptat ---> ib_rf, ib_lo, ib_if, ib_cm, vbl, vqb
 ```
 
 ## Results
@@ -113,12 +113,12 @@ half of it the comparison transient of the whole mixer. The run of
 
 | Cell | File | Ports |
 |---|---|---|
-| rf_stage | `spice/rf_stage.spice` | rf a b ib vcc vss |
+| rf_stage | `spice/rf_stage.spice` | rf a b ib vbl vcc vss |
 | quad | `spice/quad.spice` | a b lo_p lo_n if_p if_n vqb vcc vss |
-| core (drawn) | `spice/core.spice`, `layout/core.py` | rf a b lo_p lo_n if_p if_n ib vqb vcc vss |
+| core (drawn) | `spice/core.spice`, `layout/core.py` | rf a b lo_p lo_n if_p if_n ib vbl vqb vcc vss |
 | lo_balun | `spice/lo_balun.spice` | lo_in lo_p lo_n ib vcc vss |
-| if_buffer | `spice/if_buffer.spice` | in_p in_n out_p out_n ib vcc vss |
-| bias_ptat | `spice/bias_ptat.spice` | ib_rf ib_lo ib_if vqb vcc vss |
+| if_buffer | `spice/if_buffer.spice` | in_p in_n out_p out_n ib ib_cm vcc vss |
+| bias_ptat | `spice/bias_ptat.spice` | ib_rf ib_lo ib_if ib_cm vbl vqb vcc vss |
 | hagmix | `spice/hagmix.spice` (blocks), `spice/hagmix_top.spice` (port network, routes, top) | rf_in lo_in out_p out_n vcc vss |
 | hagmix model | `model/hagmix.va` (Verilog-A, OpenVAF) | rf_in lo_in out_p out_n vcc vss |
 | inductor_q15 | `spice/inductor_q15.spice` | p n (parameter l) |
