@@ -1,6 +1,10 @@
 hagmix gain compression at -15 dBm rf against the -30 dBm small-signal gain
 .include ../spice/hagmix.spice
 
+* klu takes about a quarter off the transient. It is set here and not in the shared options,
+* because .noise breaks under klu.
+.option klu
+
 * open-circuit peak of the rf source: -30 dBm available is 20 mV, -15 dBm is 112.5 mV
 .param vrf=0.02
 .param vlo=0.6325

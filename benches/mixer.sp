@@ -1,6 +1,10 @@
 hagmix conversion gain, rf imbalance, lo isolation and power
 .include ../spice/hagmix.spice
 
+* klu takes about a quarter off the transient. It is set here and not in the shared options,
+* because .noise breaks under klu.
+.option klu
+
 .param prf=-30 plo=0
 .param vrf={sqrt(8*50*1e-3*pwr(10,prf/10))}
 .param vlo={sqrt(8*50*1e-3*pwr(10,plo/10))}
@@ -16,7 +20,7 @@ xdut rf_in lo_in out_p out_n vcc 0 hagmix
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(rf_in) v(rf_src) v(lo_src) i(vcc)
+save v(out_p) v(out_n) v(rf_in) v(rf_src) v(lo_src) i(vcc) v(xdut.if_p) v(xdut.if_n)
 save @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie]
 save @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 
@@ -27,5 +31,6 @@ wrdata out.dat v(out_p) v(out_n)
 wrdata port.dat v(rf_in) v(rf_src)
 wrdata quad.dat @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 wrdata supply.dat i(vcc)
+wrdata if_nodes.dat v(xdut.if_p) v(xdut.if_n)
 .endc
 .end

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from hagmix.measure import MeasureError, available_dbm, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
+from hagmix.measure import MeasureError, available_dbm, average, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
 from hagmix.netlist import core_rf_stage, hbts, read_deck
 
 LO_HZ = 77.0e9
@@ -32,6 +32,13 @@ def branch_balance(folder, window, also=KNOWN):
     current_a = tone(time, _quad_current(waves, QUAD_A), RF_HZ, *window, also=also)
     current_b = tone(time, _quad_current(waves, QUAD_B), RF_HZ, *window, also=also)
     return imbalance(current_a, current_b)
+
+
+def if_common_mode(folder, window=WINDOW):
+    """DC level of the quad's IF nodes, (if_p + if_n) / 2, in volts."""
+    waves = read_waveforms(folder / "if_nodes.dat")
+    common = (column(waves, "v(xdut.if_p)") + column(waves, "v(xdut.if_n)")) / 2
+    return average(column(waves, "time"), common, *window)
 
 
 def rf_ac(folder):
@@ -93,6 +100,7 @@ def mixer(folder, vdd):
         return -1e3 * vdd * float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
     attempt("power_mw", power)
+    attempt("if_cm_v", lambda: if_common_mode(folder))
     return found
 
 

@@ -68,6 +68,21 @@ def tone(time, signal, frequency, start, stop, also=()):
     return complex(coefficients[2], -coefficients[3])
 
 
+def average(time, signal, start, stop):
+    """Mean of an evenly sampled waveform over [start, stop). Over whole periods of its tones this is
+    its DC level."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    inside = (time >= start - 1e-18) & (time < stop - 1e-18)
+    if inside.sum() < 2 or time[0] > start + 1e-15 or time[-1] < stop - 2 * (time[1] - time[0]):
+        raise MeasureError(f"the waveform does not cover {start:g} to {stop:g} s")
+    span = np.diff(time[inside])
+    if span.max() > 1.01 * span.min():
+        raise MeasureError("the samples are not evenly spaced; linearize before writing")
+    return float(np.mean(signal[inside]))
+
+
 def power_dbm(amplitude, ohms):
     """Power of a sine of the given peak amplitude across a resistance, in dBm."""
     watts = abs(amplitude) ** 2 / (2 * ohms)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from hagmix import figures
-from hagmix.measure import MeasureError, imbalance, read_raw, read_waveforms, tone, worst
+from hagmix.measure import MeasureError, average, imbalance, read_raw, read_waveforms, tone, worst
 from hagmix.netlist import hbts, read_deck
 
 STEP = 0.5e-12
@@ -107,6 +107,8 @@ def mixer_files(folder, gain_db=8.0, missing=()):
         "quad.dat": {"time": time, **{f"@q.xdut.xcore.xquad_{name}.qnpn13g2[ie]": sign * 1e-3 * np.cos(77.5e9 * phase) / 2
                                       for name, sign in (("xqa1", 1), ("xqa2", 1), ("xqb1", -1), ("xqb2", -1))}},
         "supply.dat": {"time": time, "i(vcc)": np.full_like(time, -0.04)},
+        "if_nodes.dat": {"time": time, "v(xdut.if_p)": 2.74 + 0.01 * np.cos(0.5e9 * phase) + 0.02 * np.cos(77.0e9 * phase),
+                         "v(xdut.if_n)": 2.76 - 0.01 * np.cos(0.5e9 * phase) + 0.02 * np.cos(77.0e9 * phase)},
     }
     for name, columns in files.items():
         if name not in missing:
@@ -121,6 +123,30 @@ def test_mixer_figures(tmp_path):
     assert found["imbalance_deg"] == pytest.approx(0.0, abs=1e-4)
     assert found["isolation_db"] == pytest.approx(-10 * math.log10(1e-6 / 100 / 1e-3), abs=1e-4)
     assert found["power_mw"] == pytest.approx(132.0, rel=1e-6)
+    assert found["if_cm_v"] == pytest.approx(2.75, abs=1e-6)
+
+
+def test_if_common_mode_without_its_record(tmp_path):
+    mixer_files(tmp_path, missing=("if_nodes.dat",))
+    found = figures.mixer(tmp_path, 3.3)
+    assert isinstance(found["if_cm_v"], MeasureError)
+    assert found["gain_db"] == pytest.approx(8.0, abs=1e-4)
+    (tmp_path / "if_nodes.dat").write_text("time v(xdut.if_p)\n0 2.7\n1e-12 2.7\n2e-12 2.7\n")
+    assert isinstance(figures.mixer(tmp_path, 3.3)["if_cm_v"], MeasureError)
+
+
+def test_average_over_whole_periods():
+    time = grid()
+    signal = 1.3 + 0.4 * np.sin(2 * math.pi * 0.5e9 * (time - WINDOW[0])) + 0.1 * np.cos(2 * math.pi * 77.0e9 * time)
+    assert average(time, signal, *WINDOW) == pytest.approx(1.3, abs=1e-9)
+    assert average(time, -signal, *WINDOW) == pytest.approx(-1.3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        average(time[time < 16e-9], signal[time < 16e-9], *WINDOW)
+    with pytest.raises(MeasureError):
+        average(time, signal, WINDOW[1], WINDOW[0])
+    uneven = np.concatenate([time[time < 16e-9], time[time >= 16e-9][::2]])
+    with pytest.raises(MeasureError, match="evenly"):
+        average(uneven, np.ones_like(uneven), *WINDOW)
 
 
 def test_a_missing_probe_voids_only_its_figures(tmp_path, capsys):
