@@ -24,7 +24,9 @@ save v(out_p) v(out_n) v(rf_in) v(rf_src) v(lo_src) i(vcc) v(xdut.if_p) v(xdut.i
 save @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie]
 save @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
 
-* lo starts from the lo-off operating point, so 15 ns let the hbt self-heating settle
+* the lo starts from the lo-off operating point. At 15 ns the hbt self-heating and the rf stage's
+* bias (ib_rf and vb, which the lo's turn-on kicks) still hold the gain about 0.04 dB and the
+* power 0.09 mW under their settled values at tt.
 tran 0.5p 17n 15n 0.5p
 linearize
 wrdata out.dat v(out_p) v(out_n)
