@@ -12,8 +12,8 @@ xq_n col in_n out_n vss npn13G2 Nx=16
 * collector resistor, shared by both followers
 * the differential signal current only moves between the two collectors, so the drop keeps
 * its dc value on the signal troughs where vce peaks (1.26 V at -40 C and 3.6 V)
-* 22 ohm, 0.17 V at -40 C and 0.32 V at 125 C; 20 um wide for 13 mA
-xr_col vcc col vss rppd w=20e-6 l=1.4e-6
+* 24 ohm, 0.19 V at -40 C and 0.35 V at 125 C; 20 um wide for 13 mA
+xr_col vcc col vss rppd w=20e-6 l=1.53e-6
 
 * reference and turn-around mirror
 * 100 uA in two 4 um fingers at minimum length, the unit of the if-node sources
@@ -39,8 +39,8 @@ xr_sense_n out_n sense vss rppd w=1e-6 l=19e-6
 * reference: the load drop wanted, less a follower vbe at lower density
 * the flat ib_cm and a quarter of the ptat ib through one rppd hold the drop near 0.45 V at
 * -40 c and 0.53 V at 125 c, whatever the sheet resistance
-xr_ref vcc ib_cm vss rppd w=1e-6 l=15.7e-6
-xm_ref_ptat ib_cm gate vss vss sg13_hv_nmos w=2.4e-6 l=1e-6 ng=1 as=0.72e-12 ad=0.72e-12 ps=5.4e-6 pd=5.4e-6
+xr_ref vcc ib_cm vss rppd w=1e-6 l=16.14e-6
+xm_ref_ptat ib_cm gate vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 xq_ref col ib_cm ref vss npn13G2 Nx=1
 xm_ref_sink ref gate vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 * 25 uA each, a twelfth of the followers' density

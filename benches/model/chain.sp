@@ -13,6 +13,9 @@ rlo lo_src lo_in 50
 rload out_p out_n 100
 xdut rf_in lo_in out_p out_n vcc 0 hagmix
 
+* klu, as in the mixer bench
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
