@@ -74,8 +74,11 @@ foreach out rf lo if
   set held_$out = "$&held"
 end
 let if_cm = (v(xdut.if_p) + v(xdut.if_n))/2
+let drop = v(vcc) - if_cm
 meas tran held find if_cm at=1u
 set held_cm = "$&held"
+meas tran held find drop at=1u
+set held_drop = "$&held"
 
 * case a: supply ramps from 0 V to vdd in 10 us, the held gate lines at 0 V as every node
 alterparam ramp=1
@@ -100,8 +103,11 @@ foreach out rf lo if
 end
 meas tran vqb_final find v(xdut.vqb) at=19.5u
 let if_cm = (v(xdut.if_p) + v(xdut.if_n))/2
+let drop = v(vcc) - if_cm
 let ramp_cm = 0
+let ramp_drop = 0
 meas tran ramp_cm find if_cm at=$&tsample
+meas tran ramp_drop find drop at=$&tsample
 
 let final_rf = $final_rf
 let final_lo = $final_lo
@@ -144,20 +150,31 @@ if error_b gt error
   let error = error_b
 end
 
-* if common mode of the same runs against the copy's; a final load drop more than 0.15 V off
-* its design value of about 0.5 V counts as 100 %, as a loop stuck at a rail would give
+* if common mode of the same runs against the copy's, read as the load drop below vcc that the
+* loop holds. at 3.6 V the ramp is still rising 1 us after it passes 3.0 V (3.36 V at fast_cold),
+* and the if nodes follow vcc, so the voltage itself is printed apart and not judged. a final
+* drop more than 0.15 V off its design value of about 0.5 V counts as 100 %, as a loop stuck at
+* a rail would give
 let final_cm = $final_cm
 let final_drop = $final_drop
 let held_cm = $held_cm
+let held_drop = $held_drop
 let cm_error = 100
+let cm_voltage_error = 100
 if abs(final_drop - 0.5) lt 0.15
-  let cm_error = 100*abs(ramp_cm - final_cm)/final_cm
-  let eb = 100*abs(held_cm - final_cm)/final_cm
+  let cm_error = 100*abs(ramp_drop - final_drop)/final_drop
+  let eb = 100*abs(held_drop - final_drop)/final_drop
   if eb gt cm_error
     let cm_error = eb
   end
+  let cm_voltage_error = 100*abs(ramp_cm - final_cm)/final_cm
+  let eb = 100*abs(held_cm - final_cm)/final_cm
+  if eb gt cm_voltage_error
+    let cm_voltage_error = eb
+  end
 end
 echo "if_cm_error_pct = $&cm_error"
+echo "if_cm_voltage_error_pct = $&cm_voltage_error"
 echo "if_cm_final_v = $&final_cm"
 
 let ua_rf = final_rf/1u

@@ -132,6 +132,59 @@ slow_hot from 7.48 to 6.18 dB on the extracted core, because the sources
 left saturation at slow_cold and their output resistance loaded the IF nodes
 (the if_ac bench read 875 ohm against 940 ohm at 10 MHz). It was dropped.
 
+Attempts 8 to 11 follow plan revision 3: a flat quad current, an IF
+common-mode loop and a mean centred on the extraction. Each was run with
+``signoff sim signoff/hagmix.toml mixer`` on the extracted core, other blocks
+schematic, ten fixed-seed samples at the corners named.
+
+Attempt 8: flat quad current and the IF common-mode loop
+---------------------------------------------------------
+The bleeds take Q1's current less a flat 1.5 mA from their own gate line, and
+a loop in if_buffer holds the load drop (0.50 V at slow_hot, 0.35 V at
+slow_cold in this first setting). At slow_hot the ten samples read -1.02 to
+0.68 dB (mean -0.17 dB, sigma 0.28 dB), with the nominal at -0.06 dB. The
+gain sigma fell from 0.50 to 0.19 dB and the IF level no longer moves with
+mismatch, but the amplitude sigma did not fall.
+
+Analysis: a run with the bleed of branch a 3 % wider moved the nominal
+balance by -0.07 dB, and one with Q1's resistors 2 % shorter by +0.125 dB.
+Lifting the quad's common emitters by 40 mV through vqb (more VCE for Q1,
+less for the quad) moved the balance by +0.05 dB and lowering them by 40 mV
+by -0.07 dB, so at slow_hot Q1's headroom sets the balance more than the
+quad's. In a schematic transient Q1's least VCE was 0.56 V there.
+
+Attempt 9: Q1's headroom at slow_hot
+-------------------------------------
+The PTAT current drawn from the vqb tap was raised from 11 to 18 uA, which
+lifts a and b by 53 mV at slow_hot and 10 mV less at slow_cold, and the loop
+was set to a 0.48 V drop at slow_hot and 0.43 V at slow_cold with 14 source
+units. At slow_hot the samples read -0.90 to 0.67 dB (mean -0.12 dB, sigma
+0.26 dB), which meets the row. The nominal balance then read -0.01 dB
+(slow_hot), 0.27 dB (tt), 0.23 dB (slow_cold) and 0.28 dB (fast_cold).
+
+Attempt 10: re-trim on the extraction
+-------------------------------------
+Runs with the Q1 emitter capacitors 1 fF smaller moved the nominal balance
+by +0.11 dB and +2.5 degrees at slow_hot and +0.04 dB and +1.3 degrees at
+fast_cold, and with the Q4 emitter capacitors 1 fF larger by -0.42 dB and
+-3.6 degrees at slow_hot and -0.28 dB and -3.0 degrees at fast_cold. Both
+move the phase as far as they narrow the spread of amplitude over the
+corners, and the phase at slow_hot sat near +0.4 degrees, so only part of
+that could be used. The Q4 capacitors went to 2.4 fF and Q1's unit resistors
+to 199 ohm. The samples then read -0.87 to 0.80 dB at slow_hot (sigma
+0.28 dB), -0.27 to 0.76 dB at tt, -0.35 to 0.87 dB at slow_cold and -0.10 to
+0.61 dB at fast_cold, with the nominal phase 3.0 degrees at slow_hot.
+
+Attempt 11: the cold corners' mean
+----------------------------------
+The loop's drop was made flatter over temperature (0.46 V at slow_cold),
+which takes VCE from the quad at -40 C and lowers the balance there, and vqb
+follows vcc at 0.38 of its change, which lowers a and b by 35 mV at
+fast_cold for the VCE margin. The samples read -0.87 to 0.80 dB at slow_hot,
+-0.26 to 0.77 dB at tt, -0.35 to 0.85 dB at slow_cold and -0.08 to 0.61 dB at
+fast_cold. The drop at slow_hot was then set 12 mV lower, which lifts the
+quad's VCE there, and the release run gives the figures of that design.
+
 Where the row stands
 --------------------
 The row is met at fast_cold and missed at slow_hot on the extracted core. Its

@@ -29,7 +29,7 @@ Block diagram
    rf_in -[DC block]-[L]--| rf_stage ==a, b==> quad    |==if_p, if_n==> if_buffer ==> out_p, out_n
    (50 ohm)            |   core (drawn)                |                (100 ohm differential)
                        +-------------------------------+
-          bias_ptat ---> ib_rf, ib_lo, ib_if, vqb
+          bias_ptat ---> ib_rf, ib_lo, ib_if, ib_cm, vbl, vqb
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -39,7 +39,7 @@ Block diagram
    * - rf_stage
      - Micromixer: Q1 common-base into pair a, Q3/Q4 mirror with the
        diode-connected Q6 into pair b, every unit with its own emitter
-       resistor
+       resistor, and bleeds that keep the quad current flat
    * - quad
      - HBT switching quad with 640 ohm loads and base bias from vqb
    * - lo_balun
@@ -47,9 +47,10 @@ Block diagram
        emitter followers
    * - if_buffer
      - Emitter-follower pair into 100 ohm differential, with the IF-node
-       current sources
+       current sources and the common-mode loop that sets them
    * - bias_ptat
-     - PTAT current reference with start-up, degenerated output mirrors and
+     - PTAT current reference with start-up, degenerated output mirrors, the
+       bleeds' reference, a flat current for the common-mode reference and
        the vqb shunt regulator
 
 The core (rf_stage and quad with their resistors, capacitors and bias PMOS)
@@ -188,27 +189,33 @@ Behavioural model
 -----------------
 
 ``model/hagmix.va`` is a Verilog-A model of the mixer in continuous time,
-compiled by OpenVAF. Its conversion gain is
+compiled by OpenVAF. Its small-signal conversion gain is
 
 .. math::
 
    G(f_{IF}) = \frac{2}{\pi}\, k\, \eta\, R_L A\, H_{IF}(f_{IF})
 
 where k is the differential RF current into the quad over the current into
-the matched input, compressing as i_sat tanh(k i / i_sat), eta is the
-switching efficiency,
-R_L A the IF transimpedance from the quad to the load and H_IF its one-pole
-response. The followers limit the differential output as v_lim tanh(v /
-v_lim). The branch ratio splits the RF current between the two branches in
-amplitude and phase, for imbalance, and leaves the difference current at k.
+the matched input, eta the switching efficiency, R_L A the IF transimpedance
+from the quad to the load and H_IF its one-pole response. The branch ratio
+splits the RF current between the two branches in amplitude and phase, for
+imbalance, and leaves the difference current at k.
+
+Large signals are limited where the circuit limits them, each by a knee
+x/(1+|x/L|^n)^(1/n) that is linear below L and flat at L. The IF followers
+can pull the load no harder than their sinks' current (i_sink, n_sink), the
+IF-node sources hold back a rising IF node as they run out of headroom to
+vcc (v_top, n_top), and the RF stage's differential current stops near
+i_sat (n_rf), above the other two.
 
 The model bench fits the parameters at each corner from block runs of the
 transistors with the extracted core, and never from the conversion gain it
 is compared with: k and the branch ratio from an AC run of the core with the
 quad held switched each way, eta from a transient of the core driven by the
 LO balun with the IF nodes held, R_L A and the pole from an AC run of the IF
-path, i_sat from a large-signal run of the core and v_lim from a
-large-signal run of if_buffer. The parameters of the release run are:
+path, i_sat from a large-signal run of the core, v_top from a large-signal
+current injected at the IF nodes, and i_sink from a large-signal run of
+if_buffer. The parameters of the release run are:
 
 .. include:: model_parameters.inc
 

@@ -140,8 +140,17 @@ The HV PMOS sources at the IF nodes are placed in ``if_buffer``, which has a
 bias input, since ``quad`` has none. The IF followers are Nx = 16, because at
 Nx = 8 the knee current and self-heating held the follower gain to 0.82.
 
-Each quad pair carries 1.8 mA at 27 C rather than 1.5 mA, and the bleeds
-1.2 mA, to keep twice the branch peak at -40 C with the slow corner's spread.
+Each quad pair carries a near-flat 1.5 mA (1.33 mA at slow_cold to 1.68 mA
+at fast_cold), at least twice the branch peak at -15 dBm at -40 C. The bleeds
+take Q1's current less that, from a gate line of their own (``vbl``) whose
+reference in bias_ptat is a PTAT sink less a VBE current. The plan's port
+table has no such line, so rf_stage, core and bias_ptat gained the port
+``vbl``.
+
+The IF common-mode loop's reference is a drop across one rppd resistor
+carrying a flat current (``ib_cm``, a copy of ib_lo) and a quarter of the
+PTAT ib_if, less a follower VBE at a twelfth of the followers' density. The
+flat current is a new port of bias_ptat and if_buffer.
 
 The bias reference's HBTs run without self-heating (``selft=0``). Each
 dissipates under 0.1 mW, and the thermal node of the kit's model returned NaN
@@ -152,9 +161,9 @@ instead of the plan's capacitor from X to a (2R1), with 3 fF on each Q4
 unit's emitter for the part of the lag that does not follow fT, and Q1's unit
 resistors are trimmed to 193 ohm against 208 ohm on Q3 and Q4 (FC1).
 
-vqb follows vcc at 0.45 of its change instead of half, and its temperature
-slope is flatter than two VBE, so that Q4 stays under 1.5 V at fast_cold and
-Q1 keeps about 0.5 V of DC VCE at slow_hot.
+vqb follows vcc at 0.38 of its change instead of half, and its temperature
+slope is flatter than two VBE, so that Q4 stays under 1.47 V at fast_cold and
+Q1 keeps about 0.6 V of VCE at slow_hot.
 
 The bias cell's output mirrors run from a degenerated copy of the core current
 with 0.2 V of emitter drop. The IF-node DC level is the difference of the
@@ -298,6 +307,133 @@ Review of plan revision 2
        plan and ``signoff/pending`` name the same fault.
      - The fault ``tests/faults/if_sink_narrow.patch``, aimed at
        ``model_input_p1db``.
+
+Review of the built macro
+-------------------------
+
+The macro with its core drawn and extracted, its model and its datasheet was
+run apart from the project's benches and read by hand. Figures in the fix
+column come from ``signoff sim`` runs of the project benches on the extracted
+core, other blocks schematic, unless they say otherwise. "Release run" is
+``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BM1
+     - The IF nodes' DC level was the load times the difference of two
+       current copies. At slow_hot ten samples spread it over 2.30 to 2.47 V,
+       the gain fell to 6.42 dB where it was high and the balance went
+       negative where it was low.
+     - high
+     - if_buffer holds the IF level with a common-mode loop: the follower
+       outputs are averaged by two 5 kohm resistors, an NMOS pair compares
+       that with a replica of the wanted drop and sets the gates of the
+       IF-node sources. The drop reads 0.461 V (slow_cold) to 0.481 V
+       (fast_cold) in the ``if_cm`` bench, the loop gain is 37 to 42 dB and
+       its margin 82 to 86 degrees. The gain sigma at slow_hot fell from
+       0.50 dB to 0.16 dB (ten samples, mixer bench).
+     - Project rows ``if_cm_loop_phase_margin``,
+       ``if_source_saturation_margin`` and ``if_cm_startup``; ``if_cm_v``
+       beside the mixer figures; the fifty-sample record; ``make crossed``.
+   * - BM2
+     - With the IF level's share taken out, the RF-stage units still left
+       about 0.18 dB of amplitude sigma at slow_hot.
+     - high
+     - The mean is centred on the extraction (Q1's unit resistors 199 ohm,
+       2.4 fF on each Q4 emitter) and Q1 gets more VCE at slow_hot from a
+       flatter vqb. The sigma at slow_hot stays near 0.28 dB (see Attempts on
+       unmet rows, attempts 8 to 11).
+     - ``imbalance_amplitude_mismatch`` and ``make mismatch50``.
+   * - BM3
+     - Peak VCE reached 1.4998 V (Q4 units at LO turn-on, fast_cold).
+     - medium
+     - vqb follows vcc at 0.38 of its change instead of 0.45, the balun's
+       pair bases sit 10 mV higher and the IF followers' shared collector
+       resistor is 24 ohm. At fast_cold the vce bench reads 1.467 V (balun
+       Q1), 1.461 V on the Q4 units.
+     - ``vce_peak``, every device's peak printed.
+   * - BM4
+     - The model's soft tanh knees put its 1 dB point at -12.1 dBm at
+       slow_cold and -9.2 dBm at tt, against about -9.0 and -7.1 dBm for the
+       transistors, so the model row held only because the model was
+       pessimistic.
+     - medium
+     - The compression follows if_buffer, the block that limits: the
+       followers' sink current and the IF-node sources' headroom, each a knee
+       x/(1+|x/L|^n)^(1/n) fitted to a large-signal block run, with the RF
+       stage's current limit above them. Block runs showed that the RF stage
+       with the LO on loses 0.03 dB or less at the 1 dB point.
+     - ``make compression-sweeps`` (part of ``make sweeps``): compression
+       sweep and model bench at tt and slow_cold, compared by ``python3 -m
+       hagmix.sweeps compare``; the fault ``if_sink_narrow.patch``.
+   * - BM5
+     - The ``extracted_label`` row blamed signoff for labelling the models
+       configuration's rows "on the schematic", which is true of a run in
+       which three of the four listed cells are schematics.
+     - low
+     - The row is gone. The README gives each figure's source.
+     - The README's results table.
+
+Review of plan revision 3
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR3-1
+     - With a PTAT quad current the IF-node sources had to carry 1.7 mA at
+       125 C with only the load drop across them, and no drop met both the
+       quad's headroom and the sources' saturation.
+     - high
+     - The bleeds take Q1's current less a flat 1.5 mA, from their own gate
+       line ``vbl`` whose reference in bias_ptat is a PTAT sink less a VBE
+       current. The quad pairs carry 1.33 to 1.68 mA over the corners and the
+       sources 0.7 to 0.9 mA. The sources stay 0.14 V (slow_hot) to 0.21 V
+       above saturation. Below about 0.15 V the IF impedance falls (909 ohm
+       at 0.11 V against 975 ohm at 0.17 V at slow_hot), so the drop is held
+       near 0.47 V rather than lowered for the quad. The quad's least VCE at
+       the LO crest is 0.58 V at slow_hot and 0.60 V at slow_cold (schematic
+       transient, -30 dBm RF), and Q1's 0.61 and 0.63 V, because a flatter
+       vqb gives Q1 the headroom that the balance needs more.
+     - ``if_source_saturation_margin``, ``conversion_gain``, ``vce_peak``.
+   * - PR3-2
+     - Eight units a device would cost more gain than slow_hot has.
+     - high
+     - Q1, Q3 and Q4 stay four units a device. No larger array was drawn.
+     - ``conversion_gain`` at slow_hot on the extracted core.
+   * - PR3-3
+     - Eight units could not reach a sigma of 0.14 dB.
+     - high
+     - The row is closed on a centred mean with the sigma it has.
+     - The mismatch rows and ``make mismatch50``.
+   * - PR3-4
+     - The start-up rows could not see the loop.
+     - high
+     - The start-up bench reads the IF common mode 1 us after the supply
+       reaches 3.0 V and 1 us after the held case's release, against the
+       conducting copy's value, and reads 100 % when that copy's load drop
+       is more than 0.15 V off 0.5 V.
+     - Project row ``if_cm_startup`` at every corner.
+   * - PR3-5
+     - A follower-sink fault patched into an if_buffer layout script would be
+       caught by LVS first.
+     - medium
+     - if_buffer is not drawn yet, so the fault stays on the schematic. The
+       if_buffer layout script will take its sizes from the schematic.
+     - The fault ``if_sink_narrow.patch`` aimed at ``model_input_p1db``.
 
 Crossed corners
 ---------------

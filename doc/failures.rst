@@ -300,3 +300,84 @@ model's gain 0.1 dB high (model fitted at tt to the trial run's block runs on
 the extracted core). The model runs at a 0.2 ps step limit, at which the
 source reads within 0.05 %.
 
+
+Closing the balance with margin
+===============================
+
+The entries below were met while building the IF common-mode loop and the
+flat quad current, re-trimming the balance, cutting the mixer bench's cost
+and fitting the model's compression. Figures are from ``signoff sim`` runs of
+the project benches on the extracted core at the corner named, unless an
+entry says schematic.
+
+IF impedance lost at a low source margin
+----------------------------------------
+A first setting of the common-mode loop held the load drop at 0.456 V at
+slow_hot, which left the IF-node sources 0.112 V above saturation, inside the
+0.1 V that the plan asks. The ``if_ac`` bench read 909 ohm at 10 MHz against
+975 ohm with 0.17 V of margin, and the mixer's gain at slow_hot fell from
+7.02 to 6.76 dB. The sources are 0.4 um long, so their output resistance
+falls well before they leave saturation. The drop was raised to about 0.47 V
+at slow_hot and the sources widened from 11 to 14 units, which keeps 0.14 V
+of margin there.
+
+Nominal mixer run started ten mismatch samples
+----------------------------------------------
+``signoff sim signoff/hagmix.toml mixer --corner tt`` also runs the ten
+mismatch samples of the mismatch rows, eleven simulations at once. Four such
+runs started together loaded the 8-core machine to 37. Nominal runs now take
+``--samples 0``, as ``make mixer`` and ``make crossed`` do.
+
+Warm start from a coarse LO-on transient
+----------------------------------------
+A 14 ns LO-on transient at a 2 ps step limit still took 15,096 points,
+because the truncation error held the step near 0.93 ps, and each point took
+3.7 ms against 2.1 ms at 0.5 ps, so the coarse settling cost as much as the
+fine one (56.5 s for 14 ns, tt). At 4 ps and reltol 1e-2 the LO collapsed
+and the HBT temperatures stayed near their LO-off values. With only the HBT
+thermal nodes carried by ``.ic`` the gain read 9.151 dB against 9.221 dB,
+because the LO turn-on kicks ib_rf by 4 mV and it recovers in about 6 ns
+with vb. Carrying every node but the inductors' inner ones still left the
+gain 0.022 dB low and saved no time. The mixer still settles 15 ns from the
+LO-off operating point, and KLU (``.option klu``) takes 16 to 24 % off its
+CPU time with every figure unchanged to 1e-5.
+
+Initial condition across an inductor
+------------------------------------
+An ``.ic`` on both ends of an inductor holds the two nodes at different
+voltages through the inductor's DC short, and in a test circuit the nodes
+then ran to 4.8e10 V. A node list written by ``wrnodev`` for ``.ic`` must
+leave out one end of every inductor.
+
+Compression runs merged by an RF step
+-------------------------------------
+Stepping the RF from -30 to -15 dBm at 17 ns in one transient read a
+large-signal gain of 9.138 to 9.150 dB at tt, 1 to 6 ns after the step,
+against 9.080 dB from a fresh 15 ns run, so the drop read 0.07 to 0.08 dB
+against 0.141 dB. The large-signal state depends on the turn-on history, and
+the compression bench keeps its two fresh transients.
+
+Too much PTAT current drawn from the vqb tap
+--------------------------------------------
+Trials that drew 27 to 30 uA of PTAT current from the tap of the vqb
+regulator's VBE multiplier, to lift vqb at 125 C only, lifted it by 80 to
+240 mV at every corner (operating points of the schematic). The setting kept
+draws 18 uA.
+
+Model compressed earlier than the transistors
+---------------------------------------------
+In the release run before this work the model's input 1 dB point read
+-12.1 dBm at slow_cold and -9.2 dBm at tt, while the whole mixer in
+transistors is 1 dB down near -9.0 and -7.1 dBm (compression sweeps of
+2026-12-20 on that design). The model's tanh limits were fitted over the
+whole range of each block run, so they bent early and slowly, while the
+transistors' gain holds and then falls steeply. Block runs showed that
+if_buffer limits. Its followers cannot pull the load harder than their
+sinks' current (3.9 mA fitted at slow_cold, 3.7 mA DC), which takes about
+0.5 to 0.6 dB at the transistors' 1 dB point, and its IF-node sources leave
+saturation as an IF node rises toward vcc, which takes about 0.3 dB. With
+ideal sources in their place the IF nodes do not compress. The RF stage with
+the LO switching loses 0.03 dB or less there, and holding both IF nodes
+0.3 V low changes the quad's efficiency by under 0.03 dB. The model now has
+one knee x/(1+|x/L|^n)^(1/n) for each of these mechanisms, each fitted to a
+large-signal run of its block.

@@ -159,7 +159,9 @@ make extract        # build/extracted/core.merged.spice
 make layout-png     # doc/core_layout.png
 make mismatch50     # 50 mismatch samples at slow_hot and fast_cold, into doc/mismatch50.rst
 make model          # build/model/hagmix.osdi from model/hagmix.va (OpenVAF)
-make sweeps         # RF band, compression and IF sweeps at tt, recorded in doc/data, then make plots
+make sweeps         # RF band and IF sweeps at tt, then make compression-sweeps and make plots
+make compression-sweeps  # compression sweep and model bench at tt and slow_cold, recorded and compared
+make crossed        # mixer, compression and vce at the four crossed corners (benches/crossed.toml)
 make plots          # the datasheet's curves from doc/data
 ```
 
