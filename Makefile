@@ -39,7 +39,7 @@ mismatch50: extract
 	$(PYTHON) -m hagmix.sampling doc/mismatch50.rst build/mismatch50/slow_hot build/mismatch50/fast_cold
 
 # mixer, compression and vce at the four corners that cross the locked ones (benches/crossed.toml),
-# nominal runs only, logs in build/crossed; about 40 minutes on 8 cores
+# nominal runs only, logs in build/crossed; about 15 minutes on 8 cores beside a sign-off run
 CROSSED := fast_hot_low slow_cold_high fast_wcs_hot slow_bcs_cold
 crossed: extract
 	@mkdir -p build/crossed

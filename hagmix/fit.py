@@ -9,6 +9,10 @@ from scipy.optimize import least_squares
 from hagmix.measure import MeasureError, imbalance
 
 
+class NoCompression(MeasureError):
+    """A block run that compresses by 0.05 dB at fewer than two of its points."""
+
+
 def _finite(values, what):
     values = np.asarray(values, dtype=complex if np.iscomplexobj(values) else float)
     if values.size == 0 or not np.all(np.isfinite(values)):
@@ -79,7 +83,7 @@ def limit_fit(linear, measured, shape=knee):
         raise MeasureError("a compression fit needs three positive amplitudes or more of each, one measured per linear")
     drop = 20 * np.log10(measured / linear)
     if np.count_nonzero(drop < -0.05) < 2:
-        raise MeasureError("the run compresses at fewer than two points, so no knee can be fitted")
+        raise NoCompression("the run compresses at fewer than two points, so no knee can be fitted")
 
     def residuals(logs):
         return 20 * np.log10(fundamental(shape, linear, *np.exp(logs)) / linear) - drop
@@ -180,3 +184,12 @@ def curve_agreement(power_dbm, gain_db, model_power_dbm, model_gain_db):
     difference = np.interp(points, model_power_dbm, model_gain_db) - transistors
     worst = int(np.argmax(np.abs(difference)))
     return p1db, float(difference[worst]), float(points[worst])
+
+
+def limit_or_none(linear, measured, shape=knee):
+    """limit_fit(), or None for a run that does not compress at two of its points or more: that
+    mechanism does not limit within the levels the run covers. Other faults still raise."""
+    try:
+        return limit_fit(linear, measured, shape)
+    except NoCompression:
+        return None

@@ -90,6 +90,16 @@ def if_path(folder):
     return abs(h0), pole
 
 
+def limit(name, linear, measured, shape=fit.knee):
+    """A block's knee; a run that does not compress gets none, a limit a thousand times above
+    its largest linear amplitude, which the model passes straight."""
+    found = fit.limit_or_none(linear, measured, shape)
+    if found is None:
+        print(f"note: {name} does not compress within its run, so the model gives it no knee")
+        return float(np.max(linear)) * 1e3, 2.0
+    return found
+
+
 def core_large(folder):
     """Saturating differential current of the rf stage, quad held switched: its limit and knee."""
     emf, current = [], []
@@ -100,7 +110,7 @@ def core_large(folder):
         current.append(abs(tone(time, column(waves, "i(vhold_p)") - column(waves, "i(vhold_n)"), RF_HZ, *CORE_WINDOW)))
     emf, current = np.array(emf), np.array(current)
     small = current[0] / emf[0]
-    return fit.limit_fit(small * emf, current)
+    return limit("core_large", small * emf, current)
 
 
 def if_buffer_large(folder):
@@ -119,8 +129,8 @@ def if_buffer_large(folder):
             common = float(np.mean(column(waves, "v(out_p)")[inside] + column(waves, "v(out_n)")[inside]) / 2)
     drive, output = np.array(drive), np.array(output)
     small = output[0] / drive[0]
-    limit, sharpness = fit.limit_fit(small * drive, output)
-    return {"afol": small, "isink": limit / LOAD_OHMS, "nsink": sharpness, "vcm": common}
+    knee_limit, sharpness = limit("if_buffer_large", small * drive, output)
+    return {"afol": small, "isink": knee_limit / LOAD_OHMS, "nsink": sharpness, "vcm": common}
 
 
 def if_path_large(folder):
@@ -136,7 +146,7 @@ def if_path_large(folder):
         swing.append(abs(tone(time, column(waves, "v(if_p)") - column(waves, "v(if_n)"), IF_HZ, *IF_WINDOW, also=also)))
     current, swing = np.array(current), np.array(swing)
     small = swing[0] / current[0]
-    return fit.limit_fit(small * current, swing, fit.rise_held)
+    return limit("if_path_large", small * current, swing, fit.rise_held)
 
 
 def model_card(parameters, corner, vdd):

@@ -94,6 +94,19 @@ def test_limit_fit_needs_compression():
         fit.limit_fit(LINEAR, np.full(LINEAR.size, 1e-5))
 
 
+def test_a_run_that_does_not_compress_gets_no_knee():
+    assert fit.limit_or_none(LINEAR, LINEAR) is None
+    few = np.array([0.02, 0.04, 0.3])
+    assert fit.limit_or_none(few, fit.fundamental(fit.knee, few, 0.3, 6.0)) is None
+    # an expanding run, as followers starved of sink current give, is no knee either
+    assert fit.limit_or_none(LINEAR, LINEAR * 1.02) is None
+    assert fit.limit_or_none(LINEAR, fit.fundamental(fit.knee, LINEAR, 0.3, 6.0)) == pytest.approx((0.3, 6.0), rel=1e-3)
+    with pytest.raises(MeasureError):
+        fit.limit_or_none(LINEAR, np.where(LINEAR > 0.5, np.nan, LINEAR))
+    with pytest.raises(MeasureError):
+        fit.limit_or_none(LINEAR, np.full(LINEAR.size, 1e-5))
+
+
 def test_limit_fit_rejects_garbled_and_missing_input():
     measured = fit.fundamental(fit.knee, LINEAR, 0.3, 6.0)
     for bad in (np.where(LINEAR > 0.5, np.nan, measured), np.where(LINEAR > 0.5, -measured, measured), measured[:-1],
