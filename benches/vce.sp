@@ -9,9 +9,6 @@ rlo lo_src lo_in 50
 rload out_p out_n 100
 xdut rf_in lo_in out_p out_n vcc 0 hagmix
 
-* klu, as in the mixer bench
-.option klu
-
 .control
 set filetype=binary
 * every node from t = 0, so the lo turn-on from the lo-off operating point is covered

@@ -187,17 +187,19 @@ quad's VCE there, and the release run gives the figures of that design.
 
 Where the row stands
 --------------------
-The row is met at fast_cold and missed at slow_hot on the extracted core. Its
-best figure is given in ``signoff/pending`` from the sign-off run. The 50
-sample record (``make mismatch50``, in "Mixer branch balance over 50
-mismatch samples") reads at slow_hot a mean of -0.36 dB and a sigma of 0.28 dB, so mean
-less three sigma is -1.20 dB, and at fast_cold a mean of 0.23 dB and a sigma
-of 0.11 dB. The plan's budget (mean within 0.35 dB, sigma at most 0.14 dB) is
-met at fast_cold and missed at slow_hot in both figures. The same
-ten samples at slow_hot with the supply at 3.3 V instead of 3.0 V read a
-sigma of 0.22 dB (against 0.26 dB) and -0.93 to 0.36 dB, which meets the row,
-so part of the spread at slow_hot comes from the headroom of Q1 and the quad
-at the LO crest. Reaching the plan's sigma of 0.14 dB there needs more units
-(eight a device, with a new layout of the array) or more headroom for Q1 and
-the quad at 3.0 V and 125 C without losing the IF-node sources' saturation.
-Neither was done.
+
+The row is met at every corner on the extracted core. The release run of
+2026-12-20 (``signoff run signoff/hagmix.toml --release``) reads, as mean less
+and plus three sigma of ten samples, -0.87 to 0.81 dB at slow_hot, -0.27 to
+0.77 dB at tt, -0.32 to 0.83 dB at slow_cold and -0.09 to 0.62 dB at
+fast_cold. The fifty-sample record (``make mismatch50``, in "Mixer branch
+balance over 50 mismatch samples") reads at slow_hot a mean of -0.01 dB and
+a sigma of 0.26 dB (-0.77 to 0.76 dB), and at fast_cold 0.26 dB and
+0.12 dB. The plan's budget is met for the mean (within 0.15 dB at both
+corners of the record) and missed for the sigma at slow_hot (0.2 dB asked),
+and ``signoff/pending`` lists it. The slow_hot sigma did not move over
+attempts 8 to 11 (0.26 to 0.28 dB in ten samples). Bias and IF-level
+changes move the mean, not the spread, which comes from the units, the
+quad and the replica (attempt 4), so a lower sigma needs more unit devices
+in the quad or the replica, or a larger unit array with the gain that it
+costs (PR3-2).

@@ -145,25 +145,24 @@ Typical curves
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the figures
 recorded in ``doc/data``. The transistor points come from the sweeps of
-``make sweeps`` at tt on the extracted core, and the model curves from the
-model bench at tt (``signoff sim signoff/hagmix.toml model --corner tt``).
-Each table in ``doc/data`` names the run that made it.
+``make sweeps`` on the extracted core, at tt and, for compression, also at
+slow_cold, and the model curves from the model bench at the same corners
+(``signoff sim signoff/hagmix.toml model``). Each table in ``doc/data`` names
+the run that made it.
 
 In the sweeps of ``make sweeps`` of 2026-12-20 (transistors, extracted
-core) at tt, the mixer reads 9.26 dB of conversion gain at 76 GHz and
-9.11 dB at 81 GHz with the IF at 500 MHz, and an input reflection of -19.4 to
--18.8 dB over the band with the LO off. The gain falls 0.14 dB at -15 dBm and
-1 dB near -7.3 dBm of RF input (interpolated between the points at -8 and
--6 dBm). The model's 1 dB point at tt is -9.2 dBm (model bench at tt of the
-same day). Its tanh shapes, fitted to the core and to the followers over the
-whole range of each run, compress earlier
-and more gradually than the whole mixer in transistors, whose drop steepens
-past -8 dBm, so the model errs low.
+core) at tt, the mixer reads 9.32 dB of conversion gain at 76 GHz and
+9.10 dB at 81 GHz with the IF at 500 MHz, and an input reflection of -19.5 to
+-18.9 dB over the band with the LO off. The gain falls 0.16 dB at -15 dBm,
+and 1 dB at -7.37 dBm of RF input at tt and -9.56 dBm at slow_cold
+(interpolated between sweep points). Up to those points the model's gain
+stays within 0.054 dB (tt) and 0.080 dB (slow_cold) of the transistors', as
+``python3 -m hagmix.sweeps compare`` reads from the recorded tables.
 
 Against IF, with the LO at 77 GHz and -30 dBm of RF, the transistors read
-9.52 dB at 10 MHz, 9.22 dB at 500 MHz and 8.75 dB at 1 GHz, a spread of
-0.30 dB from 10 to 500 MHz. The model's one-pole IF response (pole at
-2.6 GHz) spreads 0.15 dB over the same range at tt. The transistors' gain
+9.59 dB at 10 MHz, 9.26 dB at 500 MHz and 8.69 dB at 1 GHz, a spread of
+0.33 dB from 10 to 500 MHz. The model's one-pole IF response (pole at
+2.4 GHz) spreads 0.19 dB over the same range at tt. The transistors' gain
 rises further toward low IF than that pole gives, which the one-pole fit does
 not follow.
 
@@ -173,7 +172,8 @@ not follow.
 
 .. figure:: compression.png
 
-   Conversion gain against available RF power, model and transistors.
+   Conversion gain against available RF power at tt and slow_cold, model
+   and transistors.
 
 .. figure:: rf_band.png
 
@@ -224,6 +224,6 @@ Notes
 
 The RF band sweep and the transistor compression and IF curves are too long
 for CI. They are made by ``make sweeps`` and recorded in ``doc/data``, failed
-points included. The amplitude row with mismatch is missed at slow_hot. Its
-attempts are recorded in "Attempts on unmet rows", and its 50-sample record
-in "Mixer branch balance over 50 mismatch samples".
+points included. The amplitude row with mismatch, its attempts and its
+50-sample record are in "Attempts on unmet rows" and "Mixer branch balance
+over 50 mismatch samples".

@@ -335,10 +335,11 @@ core, other blocks schematic, unless they say otherwise. "Release run" is
      - if_buffer holds the IF level with a common-mode loop: the follower
        outputs are averaged by two 5 kohm resistors, an NMOS pair compares
        that with a replica of the wanted drop and sets the gates of the
-       IF-node sources. The drop reads 0.461 V (slow_cold) to 0.481 V
-       (fast_cold) in the ``if_cm`` bench, the loop gain is 37 to 42 dB and
-       its margin 82 to 86 degrees. The gain sigma at slow_hot fell from
-       0.50 dB to 0.16 dB (ten samples, mixer bench).
+       IF-node sources. In the release run the IF nodes sit 0.46 to 0.49 V
+       below vcc, the loop gain is 37 to 42 dB and its margin 82.6 to
+       85.3 degrees. At slow_hot the IF common mode's sigma over fifty
+       samples is 22 mV (against 57 mV), because the reference drop follows
+       the bias core's mismatch, and the gain's 0.26 dB (against 0.50 dB).
      - Project rows ``if_cm_loop_phase_margin``,
        ``if_source_saturation_margin`` and ``if_cm_startup``; ``if_cm_v``
        beside the mixer figures; the fifty-sample record; ``make crossed``.
@@ -348,16 +349,18 @@ core, other blocks schematic, unless they say otherwise. "Release run" is
      - high
      - The mean is centred on the extraction (Q1's unit resistors 199 ohm,
        2.4 fF on each Q4 emitter) and Q1 gets more VCE at slow_hot from a
-       flatter vqb. The sigma at slow_hot stays near 0.28 dB (see Attempts on
-       unmet rows, attempts 8 to 11).
+       flatter vqb. The fifty-sample mean at slow_hot is -0.01 dB and the
+       sigma 0.26 dB, over the plan's 0.2 dB (see Attempts on unmet rows,
+       attempts 8 to 11, and ``signoff/pending``).
      - ``imbalance_amplitude_mismatch`` and ``make mismatch50``.
    * - BM3
      - Peak VCE reached 1.4998 V (Q4 units at LO turn-on, fast_cold).
      - medium
      - vqb follows vcc at 0.38 of its change instead of 0.45, the balun's
        pair bases sit 10 mV higher and the IF followers' shared collector
-       resistor is 24 ohm. At fast_cold the vce bench reads 1.467 V (balun
-       Q1), 1.461 V on the Q4 units.
+       resistor is 24 ohm. In the release run the balun's Q1 peaks highest
+       at every corner, 1.467 V at fast_cold, with the Q4 units at 1.461 V
+       there.
      - ``vce_peak``, every device's peak printed.
    * - BM4
      - The model's soft tanh knees put its 1 dB point at -12.1 dBm at
@@ -369,7 +372,10 @@ core, other blocks schematic, unless they say otherwise. "Release run" is
        followers' sink current and the IF-node sources' headroom, each a knee
        x/(1+|x/L|^n)^(1/n) fitted to a large-signal block run, with the RF
        stage's current limit above them. Block runs showed that the RF stage
-       with the LO on loses 0.03 dB or less at the 1 dB point.
+       with the LO on loses 0.03 dB or less at the 1 dB point. In the sweeps
+       of 2026-12-20 the model stays within 0.054 dB (tt) and 0.080 dB
+       (slow_cold) of the transistors up to their 1 dB points (-7.37 and
+       -9.56 dBm).
      - ``make compression-sweeps`` (part of ``make sweeps``): compression
        sweep and model bench at tt and slow_cold, compared by ``python3 -m
        hagmix.sweeps compare``; the fault ``if_sink_narrow.patch``.
@@ -422,10 +428,13 @@ Review of plan revision 3
    * - PR3-4
      - The start-up rows could not see the loop.
      - high
-     - The start-up bench reads the IF common mode 1 us after the supply
-       reaches 3.0 V and 1 us after the held case's release, against the
-       conducting copy's value, and reads 100 % when that copy's load drop
-       is more than 0.15 V off 0.5 V.
+     - The start-up bench reads the IF load drop below vcc 1 us after the
+       supply reaches 3.0 V and 1 us after the held case's release, against
+       the conducting copy's, and reads 100 % when that copy's drop is more
+       than 0.15 V off 0.5 V. The release run reads at most 0.90 %
+       (fast_cold). The IF common mode as a voltage reads 7.6 % there,
+       because the ramp to 3.6 V is still at 3.36 V, and is listed in
+       ``signoff/pending``.
      - Project row ``if_cm_startup`` at every corner.
    * - PR3-5
      - A follower-sink fault patched into an if_buffer layout script would be
@@ -510,3 +519,44 @@ What failed:
 Three vce runs and three compression runs first stopped at the 30-minute
 limit of a run while the machine was overloaded. They were run again alone,
 and the table gives those runs.
+
+The table above is of the design before plan revision 3. On this design the
+mixer, compression and vce benches were run again at the same four corners
+by ``make crossed`` (``benches/crossed.toml``, nominal runs, 2026-12-20,
+extracted core, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - fast_hot_low
+     - slow_cold_high
+     - fast_wcs_hot
+     - slow_bcs_cold
+   * - mixer: gain, amplitude, phase
+     - 8.61 dB, 0.32 dB, 0.9 deg
+     - 8.86 dB, 0.23 dB, -0.2 deg
+     - 9.63 dB, -0.04 dB, -4.8 deg
+     - 8.08 dB, 0.60 dB, 6.5 deg
+   * - mixer: IF common mode
+     - 2.50 V
+     - 3.12 V
+     - 2.50 V
+     - 3.13 V
+   * - compression: gain drop at -15 dBm
+     - 0.22 dB
+     - 0.18 dB
+     - 0.27 dB
+     - 0.13 dB
+   * - vce: peak at 3.6 V, +3 dBm LO, and its device
+     - 1.414 V, Q4 units
+     - 1.391 V, balun Q1
+     - 1.404 V, Q4 units
+     - 1.436 V, balun Q1
+
+The gain drop at fast_wcs_hot is 0.27 dB, so the crossed compression is no
+longer open. The phase keeps at least 3.5 degrees inside 10 degrees at every
+crossing, the least at slow_bcs_cold (6.5 degrees, slow HBTs with the
+delay capacitors at their smallest). The vce run at fast_hot_low first
+stopped with KLU in its deck (see the failure notes) and was run again
+without it.

@@ -381,3 +381,40 @@ the LO switching loses 0.03 dB or less there, and holding both IF nodes
 0.3 V low changes the quad's efficiency by under 0.03 dB. The model now has
 one knee x/(1+|x/L|^n)^(1/n) for each of these mechanisms, each fitted to a
 large-signal run of its block.
+
+IF common mode at start-up read against a rising supply
+-------------------------------------------------------
+The first form of the ``if_cm_startup`` row compared the IF common mode as a
+voltage with its final value, and read 7.56 % at fast_cold in the release
+run of 2026-12-20. At 3.6 V the 10 us ramp passes 3.0 V at 8.33 us, so 1 us
+later the supply is at 3.36 V, and the IF nodes sit a load drop below vcc.
+The loop had settled (a drop of 0.477 V against 0.481 V). The row now reads
+the load drop against the conducting copy's (0.90 % there), and the bench
+prints the voltage's error as ``if_cm_voltage_error_pct``, which is listed in
+``signoff/pending``.
+
+Model bench without its packages
+--------------------------------
+A release run started from a shell without ``build/venv/bin`` on the PATH
+ran the model bench with the system's python3, which has no scipy, and every
+model row read no value. ``make test`` puts the project's environment first,
+and the release run was repeated that way.
+
+Follower-sink fault stopped the model bench
+-------------------------------------------
+With the follower sinks drawn 40 um wide, the IF nodes' swing in the IF path
+run grew by 0.18 dB before it fell 0.5 dB at the last point, so the IF-node
+sources' knee had one compressed point, the fit stopped, and the model bench
+gave no value at tt and fast_cold. signoff counts that as no catch. A block
+run that compresses at fewer than two points now gives its mechanism no knee
+(its limit a thousand times above the run's largest amplitude), and the
+fault reads an input 1 dB point of -23.5 dBm at tt on a patched copy.
+
+KLU lost the vce bench's operating point at a crossed corner
+------------------------------------------------------------
+With ``.option klu`` in the vce deck, ``make crossed`` stopped at
+fast_hot_low (ff, bcs, 125 C, 3.6 V) with "Transient op failed, timestep too
+small", where the same deck without KLU had run. The four locked corners ran
+with it. KLU was taken out of the vce deck, which runs once a corner, and
+stays in the mixer, compression and chain decks, whose figures it left
+unchanged.

@@ -45,59 +45,83 @@ over the corners tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C), slow_cold
 rows give the lowest mean less three sigma and the highest mean plus three
 sigma of ten fixed-seed samples a corner. The noise figure is an estimate from
 .noise with the quad held switched and balanced, weighted by LO duty. The
-sign-off command labels every row of this configuration "on the schematic",
-while the core netlist in its run folder (`netlists/core.spice`) is the
-extraction.
+sign-off command labels the rows of this configuration "on the schematic",
+because three of its four listed cells are schematics. The core netlist in
+its run folder (`netlists/core.spice`) is the extraction.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Down-conversion at the typical corner: LO 77.0 GHz at 0 dBm, RF 77.5 GHz, IF 500 MHz into 100 ohm differential | at least 6 | 9.221 | 9.221 | 9.221 | dB | extracted core | met |
-| Available-power conversion gain: LO 77.0 GHz at 0 dBm, RF 77.5 GHz from 50 ohm, IF 500 MHz into 100 ohm differential | at least 6 | 7.476 | 9.221 | 9.653 | dB | extracted core | met |
-| Conversion gain at -15 dBm available RF input, below the small-signal gain | at most 1 | 0.09728 | 0.1414 | 0.2101 | dB | extracted core | met |
-| Amplitude imbalance of the two RF currents into the quad at 77.5 GHz | at least -1, at most 1 | -0.3113 | 0.168 | 0.2721 | dB | extracted core | met |
-| Phase of the two RF currents into the quad at 77.5 GHz, less 180 degrees | at least -10, at most 10 | -2.423 | -1.107 | 0.8952 | deg | extracted core | met |
-| Amplitude imbalance with mismatch, mean plus and minus three sigma at each corner | at least -1, at most 1 | -1.157 |  | 0.8204 | dB | extracted core, mismatch | not met |
-| Phase imbalance with mismatch, mean plus and minus three sigma at each corner | at least -10, at most 10 | -5.631 |  | 7.234 | deg | extracted core, mismatch | met |
-| Available LO power less the 77.0 GHz power delivered into the 50 ohm RF source | at least 30 | 51.11 | 58.88 | 58.88 | dB | extracted core | met |
-| Peak collector-emitter voltage of every HBT at 3.6 V supply, +3 dBm LO and -15 dBm RF | at most 1.5 | 1.347 | 1.404 | 1.4998 | V | extracted core | met |
-| Bias current error against its final value 1 us after the supply reaches 3.0 V on a 10 us ramp | at most 5 | 0.0001438 | 0.04981 | 1.079 | % | extracted core | met |
-| Peak-to-peak bias current over the last 5 us of the start-up run, against its final value | at most 1 | 6.998e-10 | 6.998e-10 | 5.342e-09 | % | extracted core | met |
-| Supply power while mixing with 0 dBm LO | at most 200 | 125.7 | 125.7 | 125.7 | mW | extracted core | met |
-| Model conversion gain against the transistors at the same corner, absolute difference | at most 1 | 0.01674 | 0.01674 | 0.1359 | dB | model, fitted to the extracted core | met |
-| Model conversion gain spread from 10 MHz to 500 MHz IF | at most 1 | 0.1125 | 0.1522 | 0.2061 | dB | model, fitted to the extracted core | met |
-| Model input 1 dB compression point | at least -15 | -12.13 | -9.16 | -5.966 | dBm | model, fitted to the extracted core | met |
-| SSB noise figure, an estimate from .noise with the quad held switched and balanced, weighted by LO duty | at most 18 | 17.6 | 18.45 | 19.75 | dB | estimate from .noise, extracted core | not met (stretch) |
-| RF port reflection at 77.5 GHz, RF stage loaded by the quad with the LO off | at most -10 | -19.64 | -19.23 | -18.46 | dB | extracted core | met |
-| Branch currents into the quad at 77.5 GHz, less 180 degrees, LO off, from a -30 dBm tone | at least -10, at most 10 | -3.631 | -1.032 | 2.254 | deg | extracted core | met (stretch) |
-| IF transimpedance spread from 10 to 500 MHz, quad held switched and balanced, weighted by LO duty | at most 0.4 | 0.1182 | 0.1634 | 0.2432 | dB | extracted core | met |
-| Phase margin of the vqb shunt regulator loop, broken at the shunt gate, whole macro as load | at least 45 | 77.33 | 77.59 | 77.89 | deg | extracted core | met |
+| Down-conversion at the typical corner: LO 77.0 GHz at 0 dBm, RF 77.5 GHz, IF 500 MHz into 100 ohm differential | at least 6 | 9.259 | 9.259 | 9.259 | dB | extracted core | met |
+| Available-power conversion gain: LO 77.0 GHz at 0 dBm, RF 77.5 GHz from 50 ohm, IF 500 MHz into 100 ohm differential | at least 6 | 6.989 | 9.259 | 9.973 | dB | extracted core | met |
+| Conversion gain at -15 dBm available RF input, below the small-signal gain | at most 1 | 0.09303 | 0.1587 | 0.2006 | dB | extracted core | met |
+| Amplitude imbalance of the two RF currents into the quad at 77.5 GHz | at least -1, at most 1 | 0.06312 | 0.3126 | 0.3343 | dB | extracted core | met |
+| Phase of the two RF currents into the quad at 77.5 GHz, less 180 degrees | at least -10, at most 10 | -0.5705 | 0.585 | 2.981 | deg | extracted core | met |
+| Amplitude imbalance with mismatch, mean plus and minus three sigma at each corner | at least -1, at most 1 | -0.8683 |  | 0.8327 | dB | extracted core, mismatch | met |
+| Phase imbalance with mismatch, mean plus and minus three sigma at each corner | at least -10, at most 10 | -3.512 |  | 7.372 | deg | extracted core, mismatch | met |
+| Available LO power less the 77.0 GHz power delivered into the 50 ohm RF source | at least 30 | 51.9 | 59.36 | 59.36 | dB | extracted core | met |
+| Peak collector-emitter voltage of every HBT at 3.6 V supply, +3 dBm LO and -15 dBm RF | at most 1.5 | 1.326 | 1.392 | 1.467 | V | extracted core | met |
+| Bias current error against its final value 1 us after the supply reaches 3.0 V on a 10 us ramp | at most 5 | 8.733e-05 | 0.1076 | 0.8596 | % | extracted core | met |
+| Peak-to-peak bias current over the last 5 us of the start-up run, against its final value | at most 1 | 1.758e-09 | 1.758e-09 | 5.049e-09 | % | extracted core | met |
+| Supply power while mixing with 0 dBm LO | at most 200 | 126.1 | 126.1 | 126.1 | mW | extracted core | met |
+| Model conversion gain against the transistors at the same corner, absolute difference | at most 1 | 0.0321 | 0.0321 | 0.376 | dB | model, fitted to the extracted core | met |
+| Model conversion gain spread from 10 MHz to 500 MHz IF | at most 1 | 0.1384 | 0.1912 | 0.2452 | dB | model, fitted to the extracted core | met |
+| Model input 1 dB compression point | at least -15 | -9.563 | -7.46 | -5.121 | dBm | model, fitted to the extracted core | met |
+| SSB noise figure, an estimate from .noise with the quad held switched and balanced, weighted by LO duty | at most 18 | 17.73 | 18.4 | 19.74 | dB | estimate from .noise, extracted core | not met (stretch) |
+| RF port reflection at 77.5 GHz, RF stage loaded by the quad with the LO off | at most -10 | -19.68 | -19.33 | -18.76 | dB | extracted core | met |
+| Branch currents into the quad at 77.5 GHz, less 180 degrees, LO off, from a -30 dBm tone | at least -10, at most 10 | -1.36 | 1.689 | 4.532 | deg | extracted core | met (stretch) |
+| IF transimpedance spread from 10 to 500 MHz, quad held switched and balanced, weighted by LO duty | at most 0.4 | 0.1435 | 0.1971 | 0.2827 | dB | extracted core | met |
+| Phase margin of the vqb shunt regulator loop, broken at the shunt gate, whole macro as load | at least 45 | 75.79 | 75.81 | 75.88 | deg | extracted core | met |
+| Phase margin of the IF common-mode loop, broken at the IF-node source gates, whole macro as load | at least 45 | 82.61 | 83.85 | 85.28 | deg | extracted core | met |
+| Source-drain voltage of the IF-node PMOS sources above their saturation voltage, the lower side | at least 0.1 | 0.1557 | 0.1938 | 0.2064 | V | extracted core | met |
+| IF load drop below vcc 1 us after the supply reaches 3.0 V on a 10 us ramp, and 1 us after release from zero, against its final value | at most 5 | 0.0002059 | 0.06834 | 0.8982 | % | extracted core | met |
 
-The release run ended SIGNOFF FAIL: every binding row is met at every corner
-but the amplitude imbalance with mismatch, which reads -1.16 dB at slow_hot (mean
--0.37 dB, sigma 0.26 dB) after seven recorded attempts, and a release admits
-no open row. Both circuit faults were caught (the start-up device left
+The release run ended SIGNOFF PASS: every row of the specification is met at
+every corner, and both circuit faults were caught (the start-up device left
 unconnected, by the held-at-zero case; the IF follower sinks a decade
-narrow, by the model's input P1dB), and the peak VCE is met with 0.2 mV to
-spare. The 50-sample record at slow_hot reads -1.20 dB (mean -0.36 dB, sigma
-0.28 dB). The run `signoff run signoff/core.toml` of the same day passed DRC
-(the kit's KLayout deck), LVS (Magic and netgen), the core's own row and its
-layout fault (a quad device drawn with three emitters, caught by LVS).
+narrow, by the model's input P1dB, -23.5 dBm at tt on a patched copy). The
+run `signoff run signoff/core.toml` of the same day passed DRC (the kit's
+KLayout deck), LVS (Magic and netgen), the core's own row and its layout
+fault (a quad device drawn with three emitters, caught by LVS). The stretch
+noise estimate (17.7 to 19.7 dB) is over its 18 dB and gates nothing.
 
-The sweeps of `make sweeps` (tt, extracted core, 2026-12-20, recorded in
-`doc/data` and plotted in the datasheet) read a conversion gain of 9.26 dB
-at 76 GHz and 9.11 dB at 81 GHz with an input reflection of -19.4 to -18.8 dB
-over the band (LO off), a gain 1 dB down near -7.3 dBm of RF input, and
-9.52 dB at 10 MHz IF against 8.75 dB at 1 GHz. No point of these sweeps
-failed.
+The amplitude imbalance with mismatch reads, as mean less and plus three
+sigma of ten samples: -0.87 to 0.81 dB at slow_hot (sigma 0.28 dB), -0.27 to
+0.77 dB at tt, -0.32 to 0.83 dB at slow_cold and -0.09 to 0.62 dB at
+fast_cold. That keeps 0.15 dB or more inside the specification's 1 dB at
+three corners and 0.13 dB at slow_hot, where the ten-sample sigma did not
+fall below 0.28 dB (Attempts on unmet rows, attempts 8 to 11). The nominal amplitude lies
+between 0.06 dB (slow_hot) and 0.33 dB (slow_cold), and the nominal phase
+between -0.6 and 3.0 degrees. The fifty-sample record of `make mismatch50` is
+in "Mixer branch balance over 50 mismatch samples".
 
-The release run (spec and faults of the models configuration) took 28.5
-minutes on 8 cores. In it a mixer bench run with its post step took 128 s
-(tt) to 176 s (fast_cold) with eight runs at a time, and a model bench run
-237 to 317 s. Run alone as `signoff sim signoff/hagmix.toml model --corner
-fast_cold` (2026-12-20, extracted core) beside a four-point sweep on the same
-machine, the model bench took 290 s on one thread (282 s of user time), about
-half of it the comparison transient of the whole mixer. The run of
-`signoff/core.toml` took 44 s.
+The IF common-mode loop holds the IF nodes at 2.82 V (tt), 2.51 V (slow_hot),
+2.54 V (slow_cold) and 3.12 V (fast_cold), a load drop of 0.46 to 0.49 V, with
+the IF-node sources at least 0.156 V above saturation. The conversion gain at
+slow_hot is 6.99 dB. The peak VCE is on the LO balun's Q1 at every corner,
+1.467 V at fast_cold, 33 mV inside the specification's 1.5 V (the Q4 units of
+the RF stage reach 1.461 V there at LO turn-on). The release run's vce deck
+solved with KLU, since taken out of that deck, and a run without it at
+fast_cold on the same day read the same 1.467 V and 1.460 V.
+
+The sweeps of `make sweeps` (extracted core, 2026-12-20, recorded in
+`doc/data` and plotted in the datasheet) read a conversion gain of 9.32 dB
+at 76 GHz and 9.10 dB at 81 GHz at tt, with an input reflection of -19.5 to
+-18.9 dB over the band (LO off), 9.59 dB at 10 MHz IF against 8.69 dB at
+1 GHz, and a gain 1 dB down at -7.37 dBm of RF input at tt and -9.56 dBm at
+slow_cold. Up to those points the model's gain stays within 0.054 dB (tt)
+and 0.080 dB (slow_cold) of the transistors'. No point of these sweeps
+failed. `make crossed` ran the mixer, compression and vce benches at the four
+crossed corners (Crossed corners in the design review).
+
+The mixer and compression decks solve with KLU. Run side by side on the
+extracted core (`signoff sim signoff/hagmix.toml mixer --corner tt
+--samples 0`, 2026-12-20, 8-core machine, two runs at a time), the mixer run
+took 66.0 s of CPU (66.9 s wall) against 78.3 s (79.2 s) for the previous
+deck, and the compression bench 133.2 s (135.7 s) against 161.0 s (163.4 s).
+Alone on a lightly loaded machine the mixer run took 52.7 s against 69.0 s.
+Every figure of both benches at tt and slow_hot was unchanged to 1e-5. The
+release run (spec and faults) took 29 minutes on 8 cores while the
+fifty-sample record ran beside it.
 
 ## Ports
 
@@ -179,7 +203,8 @@ The model bench (`python3 -m hagmix.model`, decks in `benches/model/`)
 compiles `model/hagmix.va` with OpenVAF, fits the model to block runs of the
 transistors at the corner judged (the core's AC branch currents, its
 switching efficiency driven by the LO balun, the IF path's transimpedance,
-the core's large-signal current and the followers' output limit), runs the
+and the large-signal limits of the core, of the IF-node sources and of the
+followers' sink current, each a knee fitted to its block's run), runs the
 model in ngspice, and only then runs one conversion gain of the whole mixer in
 transistors to compare. It prints the fitted parameters, `gain_error_db`,
 `if_flatness_db` and `input_p1db_dbm`, and leaves the fitted model card in its
