@@ -134,17 +134,24 @@ def flatness(gain_db):
     return float(gain_db.max() - gain_db.min())
 
 
-def input_p1db(power_dbm, gain_db):
-    """Available input power where the gain has fallen 1 dB below its value at the lowest power,
-    by linear interpolation between the two powers that bracket the first such fall."""
-    power_dbm = _finite(power_dbm, "powers")
-    gain_db = _finite(gain_db, "gains")
+def _curve(power_dbm, gain_db, what):
+    """A gain curve sorted by power; fails on a missing value, a power given twice or fewer than
+    two points."""
+    power_dbm = _finite(power_dbm, f"{what} powers")
+    gain_db = _finite(gain_db, f"{what} gains")
     if power_dbm.shape != gain_db.shape or power_dbm.size < 2:
-        raise MeasureError("a compression curve needs two points or more, one gain per power")
+        raise MeasureError(f"a {what} needs two points or more, one gain per power")
     order = np.argsort(power_dbm)
     power_dbm, gain_db = power_dbm[order], gain_db[order]
     if np.any(np.diff(power_dbm) == 0):
-        raise MeasureError("a power is given twice")
+        raise MeasureError(f"a power of the {what} is given twice")
+    return power_dbm, gain_db
+
+
+def input_p1db(power_dbm, gain_db):
+    """Available input power where the gain has fallen 1 dB below its value at the lowest power,
+    by linear interpolation between the two powers that bracket the first such fall."""
+    power_dbm, gain_db = _curve(power_dbm, gain_db, "compression curve")
     drop = gain_db[0] - gain_db
     above = np.nonzero(drop >= 1)[0]
     if above.size == 0:
@@ -167,14 +174,7 @@ def curve_agreement(power_dbm, gain_db, model_power_dbm, model_gain_db):
     p1db = input_p1db(power_dbm, gain_db)
     power_dbm = np.asarray(power_dbm, float)
     gain_db = np.asarray(gain_db, float)
-    model_power_dbm = _finite(model_power_dbm, "model powers")
-    model_gain_db = _finite(model_gain_db, "model gains")
-    if model_power_dbm.shape != model_gain_db.shape or model_power_dbm.size < 2:
-        raise MeasureError("a model curve needs two points or more, one gain per power")
-    order = np.argsort(model_power_dbm)
-    model_power_dbm, model_gain_db = model_power_dbm[order], model_gain_db[order]
-    if np.any(np.diff(model_power_dbm) == 0):
-        raise MeasureError("a model power is given twice")
+    model_power_dbm, model_gain_db = _curve(model_power_dbm, model_gain_db, "model curve")
     below = power_dbm < p1db
     points = np.append(power_dbm[below], p1db)
     transistors = np.append(gain_db[below], gain_db[np.argmin(power_dbm)] - 1)

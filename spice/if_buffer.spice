@@ -37,13 +37,13 @@ xr_sense_p out_p sense vss rppd w=1e-6 l=19e-6
 xr_sense_n out_n sense vss rppd w=1e-6 l=19e-6
 
 * reference: the load drop wanted, less a follower vbe at lower density
-* the flat ib_cm and a quarter of the ptat ib through one rppd hold the drop near 0.45 V at
-* -40 c and 0.53 V at 125 c, whatever the sheet resistance
+* the flat ib_cm and about a third of the ptat ib through one rppd hold the drop near 0.46 V
+* at -40 c and 0.49 V at 125 c, whatever the sheet resistance
 xr_ref vcc ib_cm vss rppd w=1e-6 l=15.7e-6
 xm_ref_ptat ib_cm gate vss vss sg13_hv_nmos w=2.4e-6 l=1e-6 ng=1 as=0.72e-12 ad=0.72e-12 ps=5.4e-6 pd=5.4e-6
 xq_ref col ib_cm ref vss npn13G2 Nx=1
 xm_ref_sink ref gate vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
-* 25 uA each, a twelfth of the followers' density
+* 30 uA through the resistor, 25 uA in the replica, a twelfth of the followers' density
 
 * error amplifier: nmos pair, pmos mirror load, output on the reference side
 xm_amp_sense amp_d sense amp_s vss sg13_hv_nmos w=10e-6 l=1e-6 ng=2 as=2.4e-12 ad=1.4e-12 ps=12.4e-6 pd=7.4e-6

@@ -78,7 +78,7 @@ xmrep vb ib vcc vcc sg13_hv_pmos w=150e-6 l=1e-6 ng=30 as=45e-12 ad=45e-12 ps=30
 * about 0.7 mA at every temperature
 xmbla bla vbl vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=480.6e-6 pd=480.6e-6
 xmblb blb vbl vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=480.6e-6 pd=480.6e-6
-* 1.6 mA at 27 c, 0.8 mA at slow_cold, 2.2 mA at slow_hot
+* 1.6 mA at 27 c, 0.8 mA at slow_cold, 2.1 mA at slow_hot
 xrbla bla a vss rppd w=1e-6 l=0.9e-6
 xrblb blb b vss rppd w=1e-6 l=0.9e-6
 * 300 ohm hides the pmos drain capacitance from a and b
