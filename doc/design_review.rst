@@ -109,7 +109,12 @@ this project. No limit of the specification was eased.
        one thermal time constant, with the ramp fitted out; in a run at tt
        on the extracted core (2026-12-20) the efficiency read after 5 ns was
        0.2 % (0.02 dB) below its value after 15 ns. Its comparison transient
-       of the whole mixer keeps 15 ns.
+       of the whole mixer keeps 15 ns. Runs of the mixer to 41 ns on the
+       extracted core (design before plan revision 3, 2026-12-20) showed the
+       Q4 units still warming after 15 ns with about 11 ns of time constant:
+       the gain rose from 9.221 to 9.258 dB at tt and from 7.476 to 7.492 dB
+       at slow_hot, and the compression drop stayed within 0.006 dB of its
+       15 ns value.
    * - 2R1
      - A capacitor from X to a injects +jwC v_X into a, the opposite sign of
        the Cmu term of b, so it doubles the phase error. An AC run at tt with

@@ -78,7 +78,8 @@ its run folder (`netlists/core.spice`) is the extraction.
 The release run ended SIGNOFF PASS: every row of the specification is met at
 every corner, and both circuit faults were caught (the start-up device left
 unconnected, by the held-at-zero case; the IF follower sinks a decade
-narrow, by the model's input P1dB, -23.5 dBm at tt on a patched copy). The
+narrow, by the model's input P1dB, which the fault's runs put at -26.6 to
+-20.6 dBm over the corners). The
 run `signoff run signoff/core.toml` of the same day passed DRC (the kit's
 KLayout deck), LVS (Magic and netgen), the core's own row and its layout
 fault (a quad device drawn with three emitters, caught by LVS). The stretch
@@ -121,7 +122,11 @@ deck, and the compression bench 133.2 s (135.7 s) against 161.0 s (163.4 s).
 Alone on a lightly loaded machine the mixer run took 52.7 s against 69.0 s.
 Every figure of both benches at tt and slow_hot was unchanged to 1e-5. The
 release run (spec and faults) took 29 minutes on 8 cores while the
-fifty-sample record ran beside it.
+fifty-sample record ran beside it. `.ci/run` on a clean clone with an empty
+HOME (2026-12-20, commit 449b5a5) passed in 17.0 minutes on 8 cores, with
+SIGNOFF PASS for both configurations and every figure of the models
+configuration equal to the release run's. The clean-clone runs before this
+work took 28.7 to 32.4 minutes.
 
 ## Ports
 
