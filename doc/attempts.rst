@@ -146,12 +146,16 @@ slow_cold in this first setting). At slow_hot the ten samples read -1.02 to
 gain sigma fell from 0.50 to 0.19 dB and the IF level no longer moves with
 mismatch, but the amplitude sigma did not fall.
 
-Analysis: a run with the bleed of branch a 3 % wider moved the nominal
-balance by -0.07 dB, and one with Q1's resistors 2 % shorter by +0.125 dB.
-Lifting the quad's common emitters by 40 mV through vqb (more VCE for Q1,
-less for the quad) moved the balance by +0.05 dB and lowering them by 40 mV
-by -0.07 dB, so at slow_hot Q1's headroom sets the balance more than the
-quad's. In a schematic transient Q1's least VCE was 0.56 V there.
+Analysis: nominal runs of the mixer bench at slow_hot on trial copies of the
+netlists (``signoff sim`` with a configuration naming the copies, extracted
+core, 2026-12-20; copies not kept) gave these moves. The bleed of branch a
+3 % wider moved the nominal balance by -0.07 dB, and Q1's resistors 2 %
+shorter by +0.125 dB. Lifting the quad's common emitters by 40 mV through vqb
+(more VCE for Q1, less for the quad) moved the balance by +0.05 dB and
+lowering them by 40 mV by -0.07 dB, so at slow_hot Q1's headroom sets the
+balance more than the quad's. In a 3 ns transient of the whole macro in
+schematic (a deck run apart from the project's benches, not kept) Q1's least
+VCE was 0.56 V there.
 
 Attempt 9: Q1's headroom at slow_hot
 -------------------------------------
@@ -164,7 +168,8 @@ units. At slow_hot the samples read -0.90 to 0.67 dB (mean -0.12 dB, sigma
 
 Attempt 10: re-trim on the extraction
 -------------------------------------
-Runs with the Q1 emitter capacitors 1 fF smaller moved the nominal balance
+Nominal runs on trial copies, as in attempt 8, with the Q1 emitter
+capacitors 1 fF smaller moved the nominal balance
 by +0.11 dB and +2.5 degrees at slow_hot and +0.04 dB and +1.3 degrees at
 fast_cold, and with the Q4 emitter capacitors 1 fF larger by -0.42 dB and
 -3.6 degrees at slow_hot and -0.28 dB and -3.0 degrees at fast_cold. Both

@@ -26,9 +26,9 @@ this project. No limit of the specification was eased.
        1.68 V with a PTAT balun tail.
      - high
      - Q1 and Q4 run at a low DC VCE, the quad takes the rest, and the balun
-       tail is flat over temperature. vqb follows vcc at 0.45 of its change
+       tail is flat over temperature. vqb follows vcc at 0.38 of its change
        with a flattened temperature slope, since Q4 reached 1.565 V at
-       fast_cold with a slope of 0.5.
+       fast_cold with a slope of 0.5 and 1.4998 V with 0.45 (BM3).
      - ``vce`` bench at 3.6 V, +3 dBm LO and -15 dBm RF at every corner, with
        every HBT's peak printed beside ``vce_max``.
    * - DR2
@@ -44,9 +44,10 @@ this project. No limit of the specification was eased.
        branch's full RF current. With 0.62 mA at -40 C the pair nearly cuts
        off on every trough at -15 dBm.
      - high
-     - Each pair carries 1.8 mA at 27 C (1.4 mA at -40 C), at least twice its
-       branch peak at -15 dBm. The bleeds are 1.2 mA, and HV PMOS sources at
-       the IF nodes carry the quad current that the loads do not.
+     - Each pair carries a near-flat 1.5 mA (1.33 mA at slow_cold), at least
+       twice its branch peak at -15 dBm. The bleeds take the rest of Q1's
+       current (PR3-1), and HV PMOS sources at the IF nodes carry the quad
+       current that the loads do not.
      - ``compression`` at every corner, slow_cold and fast_cold included.
    * - DR4
      - A correction for the mirror's fT/2 pole would leave b leading by about
@@ -162,13 +163,18 @@ dissipates under 0.1 mW, and the thermal node of the kit's model returned NaN
 at the zero-current operating point at -40 C.
 
 The balancing delay is a MIM from each Q1 unit's emitter to ground (6 fF)
-instead of the plan's capacitor from X to a (2R1), with 3 fF on each Q4
+instead of the plan's capacitor from X to a (2R1), with 2.4 fF on each Q4
 unit's emitter for the part of the lag that does not follow fT, and Q1's unit
-resistors are trimmed to 193 ohm against 208 ohm on Q3 and Q4 (FC1).
+resistors are trimmed to 199 ohm against 208 ohm on Q3 and Q4 (FC1, BM2).
 
 vqb follows vcc at 0.38 of its change instead of half, and its temperature
 slope is flatter than two VBE, so that Q4 stays under 1.47 V at fast_cold and
-Q1 keeps about 0.6 V of VCE at slow_hot.
+Q1 keeps about 0.6 V of VCE at slow_hot (PR3-1). The quad's least VCE at the
+LO crest is then 0.58 V at slow_hot, short of the plan's 0.6 V, because the
+balance there needs Q1's headroom more than the quad's (attempt 8).
+
+The plan asks at least 7 dB of gain at slow_hot on the extraction. The
+release run reads 6.99 dB, and ``signoff/pending`` lists it.
 
 The bias cell's output mirrors run from a degenerated copy of the core current
 with 0.2 V of emitter drop. The IF-node DC level is the difference of the
@@ -199,9 +205,9 @@ core (``make extract``) unless they say schematic.
      - high
      - Q1, Q3 and Q4 are four Nx = 1 units each, every unit with its own
        emitter resistor, and Q6 is four units. The branch delay is split
-       between 6 fF on each Q1 emitter, which follows fT, and 3 fF on each Q4
-       emitter, which leads the mirror branch by the part of the lag that
-       stays put. Q1's unit resistors are trimmed on the extraction (193 ohm
+       between 6 fF on each Q1 emitter, which follows fT, and 2.4 fF on each
+       Q4 emitter, which leads the mirror branch by the part of the lag that
+       stays put. Q1's unit resistors are trimmed on the extraction (199 ohm
        against 208 ohm). See Attempts on unmet rows for the figures.
      - ``imbalance_amplitude_mismatch`` and ``imbalance_phase_mismatch`` on
        the extracted core, and ``make mismatch50``.
@@ -412,13 +418,18 @@ Review of plan revision 3
      - The bleeds take Q1's current less a flat 1.5 mA, from their own gate
        line ``vbl`` whose reference in bias_ptat is a PTAT sink less a VBE
        current. The quad pairs carry 1.33 to 1.68 mA over the corners and the
-       sources 0.7 to 0.9 mA. The sources stay 0.14 V (slow_hot) to 0.21 V
-       above saturation. Below about 0.15 V the IF impedance falls (909 ohm
-       at 0.11 V against 975 ohm at 0.17 V at slow_hot), so the drop is held
-       near 0.47 V rather than lowered for the quad. The quad's least VCE at
-       the LO crest is 0.58 V at slow_hot and 0.60 V at slow_cold (schematic
-       transient, -30 dBm RF), and Q1's 0.61 and 0.63 V, because a flatter
-       vqb gives Q1 the headroom that the balance needs more.
+       sources 0.7 to 0.9 mA. In the release run the sources stay 0.156 V
+       (slow_hot) to 0.206 V above saturation. Below about 0.15 V the IF
+       impedance falls (``if_ac`` runs at slow_hot on trial settings of
+       if_buffer, 2026-12-20, extracted core: 909 ohm at 0.11 V against
+       975 ohm at 0.17 V), so the drop is held near 0.49 V rather than
+       lowered for the quad. In a transient of the whole macro in schematic
+       (3 ns with the LO at 0 dBm and -30 dBm RF, a deck run apart from the
+       project's benches and not kept), the quad's least VCE at the LO crest
+       was 0.58 V at slow_hot and 0.60 V at slow_cold, and Q1's 0.61 and
+       0.63 V, because a flatter vqb gives Q1 the headroom that the balance
+       needs more. The plan's 0.6 V at slow_hot is not reached and
+       ``signoff/pending`` lists it.
      - ``if_source_saturation_margin``, ``conversion_gain``, ``vce_peak``.
    * - PR3-2
      - Eight units a device would cost more gain than slow_hot has.
@@ -564,4 +575,4 @@ longer open. The phase keeps at least 3.5 degrees inside 10 degrees at every
 crossing, the least at slow_bcs_cold (6.5 degrees, slow HBTs with the
 delay capacitors at their smallest). The vce run at fast_hot_low first
 stopped with KLU in its deck (see the failure notes) and was run again
-without it.
+without it. The other three vce runs of the table had KLU in the deck.

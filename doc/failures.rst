@@ -314,7 +314,8 @@ IF impedance lost at a low source margin
 ----------------------------------------
 A first setting of the common-mode loop held the load drop at 0.456 V at
 slow_hot, which left the IF-node sources 0.112 V above saturation, inside the
-0.1 V that the plan asks. The ``if_ac`` bench read 909 ohm at 10 MHz against
+0.1 V that the plan asks. The ``if_ac`` bench (2026-12-20, trial copies of
+if_buffer) read 909 ohm at 10 MHz against
 975 ohm with 0.17 V of margin, and the mixer's gain at slow_hot fell from
 7.02 to 6.76 dB. The sources are 0.4 um long, so their output resistance
 falls well before they leave saturation. The drop was raised to about 0.47 V
@@ -361,8 +362,9 @@ Too much PTAT current drawn from the vqb tap
 --------------------------------------------
 Trials that drew 27 to 30 uA of PTAT current from the tap of the vqb
 regulator's VBE multiplier, to lift vqb at 125 C only, lifted it by 80 to
-240 mV at every corner (operating points of the schematic). The setting kept
-draws 18 uA.
+240 mV at every corner (operating points of the whole macro in schematic,
+from a deck run apart from the project's benches and not kept, 2026-12-20).
+The setting kept draws 18 uA.
 
 Model compressed earlier than the transistors
 ---------------------------------------------

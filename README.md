@@ -98,7 +98,7 @@ in "Mixer branch balance over 50 mismatch samples".
 The IF common-mode loop holds the IF nodes at 2.82 V (tt), 2.51 V (slow_hot),
 2.54 V (slow_cold) and 3.12 V (fast_cold), a load drop of 0.46 to 0.49 V, with
 the IF-node sources at least 0.156 V above saturation. The conversion gain at
-slow_hot is 6.99 dB. The peak VCE is on the LO balun's Q1 at every corner,
+slow_hot is 6.99 dB, short of the plan's 7 dB, which `signoff/pending` lists. The peak VCE is on the LO balun's Q1 at every corner,
 1.467 V at fast_cold, 33 mV inside the specification's 1.5 V (the Q4 units of
 the RF stage reach 1.461 V there at LO turn-on). The release run's vce deck
 solved with KLU, since taken out of that deck, and a run without it at
