@@ -1,0 +1,306 @@
+"""Power-down structure and HBT stress through the mode changes, from ngspice raw records."""
+
+import math
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+
+from hagmix.figures import crest
+from hagmix.measure import MeasureError, column, read_raw
+from hagmix.netlist import flatten, read_deck
+
+RAILS = ("vcc", "0")
+SWITCH_ON_V = 1.0
+TIED_STRESS_VCE_V = 1.5
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# the sample at which each record is active, the reference for its conduction test
+RECORDS = {"supply": -1, "wake": -1, "shut": 0, "lo": 0}
+WORST_LISTED = 5
+ERRORS = (MeasureError, OSError, ValueError)
+
+
+def read_operating_point(path):
+    """Node voltages of a binary ngspice raw file of one operating point ({name: value})."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+        names = [header[start + index].split()[1].lower() for index in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: unreadable header") from None
+    if any("complex" in line.lower() for line in header if line.startswith("Flags:")):
+        raise MeasureError(f"{path}: complex data, not an operating point")
+    if points != 1 or "time" in names:
+        raise MeasureError(f"{path}: {points} points of {names[0] if names else 'nothing'}, not one operating point")
+    body = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if body.size < count:
+        raise MeasureError(f"{path}: {body.size} values where {count} were announced")
+    if not np.all(np.isfinite(body[:count])):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: float(body[index]) for index, name in enumerate(names)}
+
+
+def voltage(values, node, user):
+    """A node's voltage (a number, or an array over a record); user names who needs it."""
+    if node == "0":
+        return 0.0
+    for name in (f"v({node})", node):
+        if name in values:
+            return values[name]
+    raise MeasureError(f"{user}: no voltage for node {node}")
+
+
+def switch_on(element, values):
+    drain, gate, source = (voltage(values, node, element.path) for node in element.nodes[:3])
+    if element.kind == "nmos":
+        return gate - min(drain, source) > SWITCH_ON_V
+    return max(drain, source) - gate > SWITCH_ON_V
+
+
+class Structure:
+    """Conducting paths of the flattened deck at an operating point, the nodes they hold to a
+    rail, and the HBTs whose base they join to the emitter."""
+
+    def __init__(self, elements, values):
+        self.hbts = [element for element in elements if element.kind == "hbt"]
+        if "vcc" not in {node for element in elements for node in element.nodes}:
+            raise MeasureError("the netlist has no node vcc")
+        if not self.hbts:
+            raise MeasureError("the netlist holds no HBT")
+
+        # a voltage source holds the node it drives but is no path, so vcc and vss stay apart
+        self.paths, sources = {}, {}
+        for element in elements:
+            switch = element.kind in ("nmos", "pmos")
+            if element.kind in ("resistor", "inductor") or (switch and switch_on(element, values)):
+                ends, graph = ((element.nodes[0], element.nodes[2]) if switch else element.nodes), self.paths
+            elif element.kind == "vsource":
+                ends, graph = element.nodes, sources
+            else:
+                continue
+            for one, other in (ends, ends[::-1]):
+                graph.setdefault(one, []).append((other, element.path))
+        self.held = self._reach(RAILS, (self.paths, sources))
+
+        users = {}
+        for element in elements:
+            if element.kind in ("nmos", "pmos", "hbt"):
+                role = "gate" if element.kind != "hbt" else "base"
+                users.setdefault(element.nodes[1], []).append(f"{role} of {element.path}")
+        self.floating = {node: names for node, names in sorted(users.items()) if node not in self.held}
+        self.ties = {hbt.path: self.route(hbt.nodes[1], hbt.nodes[2]) for hbt in self.hbts}
+
+    @staticmethod
+    def _reach(starts, graphs):
+        seen, queue = set(starts), deque(starts)
+        while queue:
+            node = queue.popleft()
+            for graph in graphs:
+                for other, _ in graph.get(node, ()):
+                    if other not in seen:
+                        seen.add(other)
+                        queue.append(other)
+        return seen
+
+    def route(self, start, stop):
+        """Element names of a shortest chain of conducting paths from start to stop, or None."""
+        if start == stop:
+            return []
+        came = {start: None}
+        queue = deque([start])
+        while queue:
+            node = queue.popleft()
+            for other, name in self.paths.get(node, ()):
+                if other in came:
+                    continue
+                came[other] = (node, name)
+                if other == stop:
+                    chain = []
+                    while came[other]:
+                        other, name = came[other]
+                        chain.append(name)
+                    return chain[::-1]
+                queue.append(other)
+        return None
+
+
+def _when(seconds):
+    if seconds is None:
+        return "in the operating point"
+    if abs(seconds) >= 1e-6:
+        return f"at {seconds * 1e6:.4f} us"
+    return f"at {seconds * 1e9:.3f} ns"
+
+
+def pd_stress(folder):
+    """Figures and plain lines of the power-down operating point (pd_op.raw) and of the short LO
+    transient from it (pd_lo.raw)."""
+    folder = Path(folder)
+    names = ("pd_floating_nodes", "pd_vce_untied_max_v", "pd_vce_tied_max_v", "pd_tied_vbe_max_v")
+    try:
+        elements = flatten(read_deck(folder / "run.sp"))
+        operating = read_operating_point(folder / "pd_op.raw")
+        structure = Structure(elements, operating)
+    except ERRORS as error:
+        return {name: MeasureError(str(error)) for name in (*names, "pd_a_v", "pd_b_v")}, []
+
+    found, lines = {"pd_floating_nodes": len(structure.floating)}, []
+    for node, users in structure.floating.items():
+        lines.append(f"note: floating node {node} ({', '.join(users)})")
+    for hbt in structure.hbts:
+        chain = structure.ties[hbt.path]
+        if chain is not None:
+            lines.append(f"tied {hbt.path}: base {hbt.nodes[1]} to emitter {hbt.nodes[2]} through "
+                         + (", ".join(chain) if chain else "one node"))
+
+    # operating point first, then every sample of the lo record
+    try:
+        record = read_raw(folder / "pd_lo.raw")
+        time = column(record, "time")
+        untied, tied, tied_vbe = [], [], []
+        for hbt in structure.hbts:
+            collector, base, emitter = (voltage(operating, node, hbt.path) for node in hbt.nodes[:3])
+            waves = [np.broadcast_to(voltage(record, node, hbt.path), time.shape) for node in hbt.nodes[:3]]
+            vce, vbe = waves[0] - waves[2], waves[1] - waves[2]
+            peak = max((collector - emitter, None), (crest(time, vce), float(time[np.argmax(vce)])), key=lambda item: item[0])
+            if structure.ties[hbt.path] is None:
+                untied.append((peak, hbt.path))
+                continue
+            tied.append((peak, hbt.path))
+            standing = [(abs(base - emitter), None)] if collector - emitter > TIED_STRESS_VCE_V else []
+            standing += [(abs(float(vbe[at])), float(time[at])) for at in np.flatnonzero(vce > TIED_STRESS_VCE_V)]
+            if standing:
+                tied_vbe.append((max(standing, key=lambda item: item[0]), hbt.path))
+    except ERRORS as error:
+        for name in names[1:]:
+            found[name] = MeasureError(str(error))
+    else:
+        for name, group, what in (("pd_vce_untied_max_v", untied, "VCE"), ("pd_vce_tied_max_v", tied, "VCE"),
+                                  ("pd_tied_vbe_max_v", tied_vbe, "|VBE|")):
+            if not group:
+                continue
+            (value, when), path = max(group, key=lambda item: item[0][0])
+            found[name] = value
+            lines.append(f"worst for {name}: {path}, {value:.4f} V of {what} {_when(when)}")
+        if not untied:
+            found["pd_vce_untied_max_v"] = MeasureError("every HBT is tied")
+        if not tied:
+            found["pd_vce_tied_max_v"] = MeasureError("no HBT is tied")
+        if not tied_vbe:
+            found["pd_tied_vbe_max_v"] = 0.0
+            lines.append(f"no tied HBT stands above {TIED_STRESS_VCE_V} V of VCE, so pd_tied_vbe_max_v reads 0")
+
+    nodes = {node for element in elements for node in element.nodes}
+    for name, node in (("pd_a_v", "xdut.a"), ("pd_b_v", "xdut.b")):
+        if node in nodes:
+            try:
+                found[name] = voltage(operating, node, name)
+            except MeasureError as error:
+                found[name] = error
+    return found, lines
+
+
+def _conducting(vbe, active, celsius):
+    """Samples at which an HBT carries at least a tenth of its active current, read from its VBE."""
+    threshold = vbe[active] - BOLTZMANN * (celsius + 273.15) / CHARGE * math.log(10)
+    return vbe >= threshold
+
+
+def _record(folder, name, hbts):
+    waves = read_raw(folder / f"stress_{name}.raw")
+    time = column(waves, "time")
+    found = {}
+    for hbt in hbts:
+        collector, base, emitter = (np.broadcast_to(voltage(waves, node, f"{hbt.path} in stress_{name}.raw"), time.shape)
+                                    for node in hbt.nodes[:3])
+        found[hbt.path] = (collector - emitter, base - emitter)
+    return time, found
+
+
+def stress(folder, celsius, records=()):
+    """Figures and plain lines of HBT stress while conducting, over the records that a bench
+    lists (all four when it lists none)."""
+    folder = Path(folder)
+    records = list(records) or list(RECORDS)
+    unknown = [name for name in records if name not in RECORDS]
+    try:
+        if unknown:
+            raise MeasureError(f"no record named {', '.join(unknown)} (known: {', '.join(RECORDS)})")
+        if not math.isfinite(celsius):
+            raise MeasureError("the temperature is not known")
+        hbts = [element for element in flatten(read_deck(folder / "run.sp")) if element.kind == "hbt"]
+        if not hbts:
+            raise MeasureError("the netlist holds no HBT")
+    except ERRORS as error:
+        names = ["stress_vce_max_v"] + [f"stress_{name}_vce_max_v" for name in records if name in RECORDS]
+        return {name: MeasureError(str(error)) for name in names}, []
+
+    found, lines = {}, []
+    lift = {hbt.path: 0.0 for hbt in hbts}
+    lift_error = None
+    if "lo" in records:
+        try:
+            time, waves = _record(folder, "lo", hbts)
+            lift = {path: max(crest(time, vce) - float(vce[0]), 0.0) for path, (vce, _) in waves.items()}
+            peaks = []
+            for path, (vce, vbe) in waves.items():
+                inside = _conducting(vbe, RECORDS["lo"], celsius)
+                at = int(np.argmax(np.where(inside, vce, -np.inf)))
+                peaks.append((float(vce[at]), path, float(time[at])))
+            value, path, when = max(peaks)
+            found["stress_lo_vce_max_v"] = value
+            lines.append(f"worst in the lo record: {path}, {value:.4f} V of VCE while conducting {_when(when)}")
+        except ERRORS as error:
+            lift_error = MeasureError(f"no LO crest lift: {error}")
+            found["stress_lo_vce_max_v"] = MeasureError(str(error))
+    else:
+        lines.append("no lo record, so the stress figures carry no LO crest lift")
+
+    # each device's worst conducting sample in every record without the lo
+    worst = {}
+    failed = lift_error
+    for name in records:
+        if name == "lo":
+            continue
+        try:
+            if lift_error:
+                raise lift_error
+            time, waves = _record(folder, name, hbts)
+            figure = None
+            for path, (vce, vbe) in waves.items():
+                inside = _conducting(vbe, RECORDS[name], celsius)
+                at = int(np.argmax(np.where(inside, vce, -np.inf)))
+                entry = (float(vce[at]) + lift[path], name, float(time[at]), float(vce[at]), lift[path])
+                if figure is None or entry[0] > figure[0]:
+                    figure = entry
+                if path not in worst or entry[0] > worst[path][0]:
+                    worst[path] = entry
+            found[f"stress_{name}_vce_max_v"] = figure[0]
+        except ERRORS as error:
+            found[f"stress_{name}_vce_max_v"] = MeasureError(str(error))
+            failed = failed or MeasureError(f"stress_{name}.raw: {error}")
+
+    if failed:
+        found["stress_vce_max_v"] = failed
+    elif not worst:
+        found["stress_vce_max_v"] = MeasureError("no record without the LO to take conduction from")
+    else:
+        ranked = sorted(worst.items(), key=lambda item: -item[1][0])
+        path, (value, name, when, vce, crest_lift) = ranked[0]
+        found = {"stress_vce_max_v": value} | found
+        lines.append(f"worst stress: {path} in the {name} record {_when(when)}")
+        for rank, (path, (value, name, when, vce, crest_lift)) in enumerate(ranked[:WORST_LISTED], start=1):
+            lines.append(f"stress {rank}: {path}, {name} {_when(when)}, VCE {vce:.4f} V, lift {crest_lift:.4f} V, "
+                         f"stress {value:.4f} V")
+    return found, lines
