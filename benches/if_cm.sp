@@ -5,7 +5,9 @@ vcc vcc 0 {vdd}
 rrf rf_in 0 50
 rlo lo_in 0 50
 rload out_p out_n 100
-xdut rf_in lo_in out_p out_n vcc 0 hagmix
+ven en_src 0 1.2
+ren en_src en 1k
+xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 * loop break
 * middlebrook's double injection across the rsil link, as in the vqb loop bench, keeps the

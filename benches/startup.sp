@@ -7,7 +7,9 @@ hagmix bias start-up with every block as the reference's load
 .param ramp=1 copy=0
 
 vsup vcc 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
-xdut rf_in lo_in out_p out_n vcc 0 hagmix
+ven en_src 0 1.2
+ren en_src en 1k
+xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 * idle ports
 rrf rf_in 0 50

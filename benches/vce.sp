@@ -7,7 +7,9 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 0.8933 77g)
 rlo lo_src lo_in 50
 rload out_p out_n 100
-xdut rf_in lo_in out_p out_n vcc 0 hagmix
+ven en_src 0 1.2
+ren en_src en 1k
+xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 .control
 set filetype=binary

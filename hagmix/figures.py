@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from hagmix.measure import MeasureError, available_dbm, average, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
+from hagmix.measure import MeasureError, available_dbm, read_point, average, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
 from hagmix.netlist import core_rf_stage, hbts, read_deck
 
 LO_HZ = 77.0e9
@@ -237,3 +237,97 @@ def vce_peaks(folder):
     peaks = {path: crest(time, _node(waves, collector, path) - _node(waves, emitter, path))
              for path, collector, emitter in hbts(read_deck(folder / "run.sp"))}
     return peaks, worst(peaks.values(), key=lambda value: value)
+
+
+EN_EDGE = 101e-9
+SETTLE = 1e-6
+QUAD_DEVICES = {"a": QUAD_A, "b": QUAD_B}
+BRANCH_UNITS = {"a": "xq1", "b": "xq4"}
+REFERENCES = {"ib_lo": "@n.xdut.xlo.xmpr.nsg13_hv_pmos[ids]", "ib_if": "@n.xdut.xif.xm_ref.nsg13_hv_pmos[ids]"}
+
+
+def _sample(waves, name, at):
+    time, values = column(waves, "time"), column(waves, name)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the record of {name}")
+    return float(np.interp(at, time, values))
+
+
+def wake_state(waves, at):
+    """Bias state of the macro at one time of a wake-up record: the quad's pair currents, the bleed
+    currents (each RF branch's collector current less its quad pair's), the blocks' reference
+    currents, vqb and the IF load drop."""
+    state = {}
+    for side, devices in QUAD_DEVICES.items():
+        quad = -sum(_sample(waves, f"@q.xdut.xcore.xquad_{device}.qnpn13g2[ie]", at) for device in devices)
+        branch = sum(_sample(waves, f"@q.xdut.xcore.xrf_{BRANCH_UNITS[side]}{unit}.qnpn13g2[ic]", at) for unit in "abcd")
+        state[f"quad_{side}"] = quad
+        state[f"bleed_{side}"] = branch - quad
+    for name, probe in REFERENCES.items():
+        state[name] = abs(_sample(waves, probe, at))
+    state["vqb"] = _sample(waves, "v(xdut.vqb)", at)
+    state["drop"] = _sample(waves, "v(vcc)", at) - (_sample(waves, "v(xdut.if_p)", at) + _sample(waves, "v(xdut.if_n)", at)) / 2
+    return state
+
+
+def wakeup(folder):
+    """Bias state 1 us after en rises against the mixing operating point, and the supply current
+    1 us after en falls."""
+    found = {}
+    try:
+        waking = read_waveforms(folder / "edge_1")
+        final = wake_state(read_waveforms(folder / "edge_0"), 0.0)
+        settled = wake_state(waking, EN_EDGE + SETTLE)
+        errors = {}
+        for name, value in final.items():
+            if name == "vqb":
+                continue
+            if abs(value) < 1e-12:
+                raise MeasureError(f"the final {name} is zero")
+            errors[name] = 100 * abs(settled[name] - value) / abs(value)
+        for name in ("quad_a", "quad_b", "bleed_a", "bleed_b", "ib_lo", "ib_if"):
+            found[f"wake_{name}_error_pct"] = errors[name]
+        found["wake_current_error_pct"] = worst(errors[name] for name in errors if name != "drop")
+        found["wake_drop_error_pct"] = errors["drop"]
+        found["wake_vqb_error_mv"] = 1e3 * abs(settled["vqb"] - final["vqb"])
+        found["final_quad_ma"] = 1e3 * (final["quad_a"] + final["quad_b"])
+        found["final_bleed_ma"] = 1e3 * (final["bleed_a"] + final["bleed_b"])
+    except (MeasureError, OSError, ValueError) as error:
+        for name in ("wake_current_error_pct", "wake_drop_error_pct", "wake_vqb_error_mv"):
+            found[name] = MeasureError(str(error))
+    try:
+        shutting = read_waveforms(folder / "edge_0")
+        found["shut_supply_ua"] = -1e6 * _sample(shutting, "i(vcc)", EN_EDGE + SETTLE)
+    except (MeasureError, OSError, ValueError) as error:
+        found["shut_supply_ua"] = MeasureError(str(error))
+    return found
+
+
+POWERDOWN_SUPPLIES = {"core": "i(vcc_core)", "lo_balun": "i(vcc_lo)", "if_buffer": "i(vcc_if)",
+                      "bias_ptat": "i(vcc_bias)", "enable": "i(vcc_enable)"}
+LO_WINDOW = (0.3e-9, 1.3e-9)
+
+
+def powerdown(folder):
+    """Power-down supply current at the operating point in uA, of the macro and of each block."""
+    try:
+        still = read_point(folder / "dc_currents")
+        found = {"pd_current_ua": -1e6 * still["i(vcc)"]}
+        for block, name in POWERDOWN_SUPPLIES.items():
+            if name not in still:
+                raise MeasureError(f"no {name} at the operating point")
+            found[f"pd_{block}_ua"] = -1e6 * still[name]
+        found["pd_shares_ua"] = sum(found[f"pd_{block}_ua"] for block in POWERDOWN_SUPPLIES)
+        return found
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        return {"pd_current_ua": MeasureError(str(error)), "pd_enable_ua": MeasureError(str(error))}
+
+
+def powerdown_lo(folder):
+    """Power-down supply current in uA with the LO at +3 dBm, the mean over whole LO periods of a
+    short run from the power-down operating point."""
+    try:
+        driven = read_waveforms(folder / "lo_current")
+        return {"pd_current_lo_ua": -1e6 * average(column(driven, "time"), column(driven, "i(vcc)"), *LO_WINDOW)}
+    except (MeasureError, OSError, ValueError) as error:
+        return {"pd_current_lo_ua": MeasureError(str(error))}

@@ -1,4 +1,4 @@
-.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb vcc vss
+.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_rf on_bleed vcc vss
 
 * core mirror
 xmp1 pgate pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit, long channel for a steady ratio
@@ -19,7 +19,10 @@ xr1 top2 base2 vss rppd w=2e-6 l=10.37e-6 ; 1.37 kohm, delta-vbe of 55 mV at 40 
 * start-up
 xmsense sense pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA once the core runs
 xrsense sense vss vss rhigh w=0.5e-6 l=150e-6 ; about 480 kohm, 7 uA standing current
-xmstart ngate sense vcc vcc sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; lifts ngate within 0.1 us
+xmstart ngate sense start vcc sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; lifts ngate within 0.1 us
+* the start-up is stopped in power-down by a switch in series, not by holding sense high,
+* so the sense resistor carries nothing
+xmstart_off start off vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * degenerated copy of the core current
 * the output mirrors carry 0.2 V of emitter drop, which cuts the 14 % sigma of the
@@ -68,7 +71,10 @@ xmpbl vbl ctatd vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=5 as=3p ad=3p ps=20.6u pd
 
 * v2 regulator
 xmdrive drive pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA ptat into xqsense
-xqsense drive tap vss vss npn13G2 Nx=4 selft=0 ; 5 uA per nx, where k vbe best fits the vqb temperature slope
+xqsense sense_c tap vss vss npn13G2 Nx=4 selft=0 ; 5 uA per nx, where k vbe best fits the vqb temperature slope
+* cascode at the core's nmos gate level holds xqsense near one vbe of vce while drive rises to vcc
+* before the loop closes (supply start-up, wake-up). in regulation it sits in triode.
+xmcasc drive ngate sense_c vss sg13_hv_nmos w=10u l=4u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; density of xmn3
 xrtop v2 tap vss rppd w=1e-6 l=138e-6 ; 36 kohm, 2.36 vbe with xrbot plus the ptat drop
 xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
 * a ptat current drawn from the tap adds its drop on xrtop to v2, which flattens the
@@ -83,11 +89,37 @@ xccomp drive vss cap_cmim w=26e-6 l=26e-6 ; 1 pF, dominant pole of the v2 loop
 xrlink drive shunt_gate vss rsil w=1e-6 l=0.5e-6 ; 12 ohm
 
 * vqb divider
-xrvcc vcc vqb vss rppd w=4e-6 l=9.96e-6 ; 668 ohm, source impedance near 250 ohm
+* the series switch cuts the divider in power-down; its 10 ohm is taken off xrvcc
+xmdiv_off top off vcc vcc sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=60p ad=60p ps=400.6u pd=400.6u
+xrvcc top vqb vss rppd w=4e-6 l=9.48e-6 ; 652 ohm, with the switch the 668 ohm that puts the source impedance near 250 ohm
 xrv2 vqb v2 vss rppd w=4e-6 l=6.07e-6 ; 410 ohm, a vcc slope of 0.38 holds q4 near 1.47 V at 3.6 V and -40 c
 xcvqb vqb vss cap_cmim w=80e-6 l=80e-6 ; 10 pF decoupling
 
+* bias line of the sequencer, 20 uA once the core runs
+xmseq ib_seq pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u
+
+* power-down: core, regulator and their diode references held at their off rails
+xmoff_pgate pgate on vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmoff_ctatd ctatd on vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmoff_ngate ngate off vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmoff_base1 base1 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmoff_base2 base2 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmoff_refb refb off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmoff_ctatb ctatb off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmoff_drive drive off vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 10 pF of vqb down in about 10 ns, ahead of the weak pull-downs of a and b
+xmoff_vqb vqb off vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+
+* bias lines held at vcc until their stage of the wake-up; each carries up to 0.25 mA of its sink
+xmoff_ib_lo ib_lo on vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+xmoff_ib_if ib_if on_if vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+xmoff_ib_rf ib_rf on_rf vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+xmoff_vbl vbl on_bleed vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+
 * wire-load estimates
+cw_start start vss 2f
+cw_sense_c sense_c vss 2f
+cw_top top vss 2f
 cw_ib_rf ib_rf vss 2f
 cw_ib_lo ib_lo vss 2f
 cw_ib_if ib_if vss 2f

@@ -6,4 +6,7 @@
 .include lo_balun.spice
 .include if_buffer.spice
 .include bias_ptat.spice
+.include enable_input.spice
+.include sequencer.spice
+.include enable.spice
 .include hagmix_top.spice

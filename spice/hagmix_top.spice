@@ -18,7 +18,7 @@ xl near far inductor_q15 l=40p
 cfar far vss 7.5f
 .ends lo_route
 
-.subckt hagmix rf_in lo_in out_p out_n vcc vss
+.subckt hagmix rf_in lo_in out_p out_n en vcc vss
 xport rf_in rf vss rf_port
 xroute_p lo_pb lo_p vss lo_route
 xroute_n lo_nb lo_n vss lo_route
@@ -32,9 +32,17 @@ cib_if ib_if vss 30f
 cib_cm ib_cm vss 30f
 cvbl vbl vss 30f
 cvqb vqb vss 15f
+cib_seq ib_seq vss 30f
+con on vss 30f
+coff off vss 30f
+con_if on_if vss 30f
+coff_if off_if vss 30f
+con_rf on_rf vss 30f
+con_bleed on_bleed vss 30f
 
 xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vcc vss core
-xlo lo_in lo_pb lo_nb ib_lo vcc vss lo_balun
-xif if_p if_n out_p out_n ib_if ib_cm vcc vss if_buffer
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb vcc vss bias_ptat
+xlo lo_in lo_pb lo_nb ib_lo off vcc vss lo_balun
+xif if_p if_n out_p out_n ib_if ib_cm on_if off_if vcc vss if_buffer
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_rf on_bleed vcc vss bias_ptat
+xen en ib_seq on off on_if off_if on_rf on_bleed vcc vss enable
 .ends hagmix

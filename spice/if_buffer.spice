@@ -1,6 +1,6 @@
 * if_buffer: emitter-follower pair from the quad collectors into 100 ohm differential
 
-.subckt if_buffer in_p in_n out_p out_n ib ib_cm vcc vss
+.subckt if_buffer in_p in_n out_p out_n ib ib_cm on off vcc vss
 
 * followers
 * nx 16 at 5 mA (0.31 mA per emitter): nx 8 reads 0.82 at 10 MHz, below the 0.85 gain
@@ -62,6 +62,14 @@ xr_link amp_out feed vss rsil w=1e-6 l=0.5e-6
 xm_sink_p out_p gate vss vss sg13_hv_nmos w=400e-6 l=1e-6 ng=100 as=1.2e-10 ad=1.2e-10 ps=800.6e-6 pd=800.6e-6
 * 50 x xm_diode
 xm_sink_n out_n gate vss vss sg13_hv_nmos w=400e-6 l=1e-6 ng=100 as=1.2e-10 ad=1.2e-10 ps=800.6e-6 pd=800.6e-6
+
+* power-down: sinks and loop held off, the if-node sources and the amplifier's nodes at vcc
+* ref and sense go to vcc, not vss, because the replica and the followers have their bases at vcc
+xmoff_gate gate off vss vss sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
+xmoff_feed feed on vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
+xmoff_amp_d amp_d on vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
+xmoff_ref ref on vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
+xmoff_sense sense on vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 
 * wire-load estimates
 cw_in_p in_p vss 2f

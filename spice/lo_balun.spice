@@ -1,6 +1,6 @@
 * lo active balun with terminated single-ended input, hbt pair and emitter followers
 
-.subckt lo_balun lo_in lo_p lo_n ib vcc vss
+.subckt lo_balun lo_in lo_p lo_n ib off vcc vss
 
 * reference from ib
 xmpr ib ib vcc vcc sg13_hv_pmos w=8e-6 l=1e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=16.6e-6 pd=16.6e-6
@@ -8,6 +8,8 @@ xmpm ref ib vcc vcc sg13_hv_pmos w=8e-6 l=1e-6 ng=2 as=2.4e-12 ad=2.4e-12 ps=16.
 * 100 uA, 1:1 into the nmos reference
 xmnr ref ref vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 * one 2 um finger, the unit of every sink below
+xmoff_ref ref off vss vss sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
+* holds every sink off in power-down, since ib then carries no current
 * l = 1 um keeps the sink ratio steady against their higher vds
 
 * pair base bias

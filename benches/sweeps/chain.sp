@@ -13,7 +13,9 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 {vlo} $FLO)
 rlo lo_src lo_in 50
 rload out_p out_n 100
-xdut rf_in lo_in out_p out_n vcc 0 hagmix
+ven en_src 0 1.2
+ren en_src en 1k
+xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 * klu, as in the mixer bench
 .option klu

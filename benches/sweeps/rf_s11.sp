@@ -8,7 +8,9 @@ vrf rf_src 0 dc 0 ac 1
 rrf rf_src rf_in 50
 rlo lo_in 0 50
 rload out_p out_n 100
-xdut rf_in lo_in out_p out_n vcc 0 hagmix
+ven en_src 0 1.2
+ren en_src en 1k
+xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 .control
 set wr_singlescale
