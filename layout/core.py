@@ -100,6 +100,15 @@ BLA_VERTICAL = (A_BLEED - 0.3, A_BLEED + 0.3)
 CVB_X, CVB_TOP, VB_CAPACITOR_SLOT = 20.0, -36.0, 37.5
 EDGE_WEST, EDGE_EAST = -14.3, 66.2
 
+# power-down switches: x and vb in the west column, xr between the replica's resistors, the bleed
+# pull-downs east of the replica on a shared tie, and the off line on Metal2 under all of them
+OFF_LINE = (-33.2, -32.9)
+X_PULL_DOWN = (-7.3, -25.265)
+X_SWITCH, VB_SWITCH, XR_SWITCH = (-7.35, -27.6), (-11.2, -27.85), (9.2, -29.5)
+WEST_VSS, VB_TAP = (-29.3, -28.9), (-8.6, -7.8)
+BLEED_SWITCH_Y, BLEED_SWITCH_X, BLEED_TIE = -30.6, (24.5, 37.4), 35.9
+BLA_HOP = (-33.45, -32.65)
+
 
 # schematic sizes
 
@@ -692,6 +701,115 @@ def vb_capacitor():
     via("m3", "m5", CVB_X + 1.8, REPLICA_VSS[0], CVB_X + 2.6, REPLICA_VSS[1])
 
 
+# power-down switches
+
+def switch(name, x, y):
+    """An HV NMOS with its gate vertical; returns its west and east Metal1 strips and its gate."""
+    cell = device("nmosHV", w=um(microns(name, "w")), l=um(microns(name, "l")), ng=1)
+    west, east = sorted(place(cell, x, y), key=lambda box: box[0])
+    gate = moved(boxes(cell, "gatpoly")[0], (x, y), 0, False)
+    return west, east, gate
+
+
+def gate_contact(gate, x, side):
+    """Poly from the gate's end below (side -1) or above (side 1) to a contact at x; returns its Metal1 pad."""
+    edge = gate[1] if side < 0 else gate[3]
+    far = edge + side * 0.5
+    rect("gatpoly", x - 0.225, edge, x + 0.225, far)
+    low, high = sorted((far - side * 0.07, far - side * 0.23))
+    rect("cont", x - 0.08, low, x + 0.08, high)
+    rect("m1", x - 0.13, low, x + 0.13, high)
+    return x - 0.13, low, x + 0.13, high
+
+
+def onto_off_line(pad):
+    """Metal1 from a gate pad down to the off line."""
+    rect("m1", pad[0], OFF_LINE[0], pad[2], pad[3])
+    via("m1", "m2", pad[0] - 0.02, OFF_LINE[0], pad[2] + 0.02, OFF_LINE[1])
+
+
+def x_pull_down():
+    """x through its 10 kohm resistor to a switch, the resistor hung from the west end of xrin's x contact."""
+    x, y = X_PULL_DOWN
+    low, high = sorted(place(rppd("xrpdx"), x, y), key=lambda box: box[1])
+    rect("m1", high[2], high[1], RF_X + 0.02, high[3])
+
+    drain, source, gate = switch("xmpdx", *X_SWITCH)
+    rect("m1", drain[0], drain[1], drain[2], low[3])
+    rect("m1", source[0], source[1], TIES[0][0] + 0.64, source[3])
+    onto_off_line(gate_contact(gate, (gate[0] + gate[2]) / 2, -1))
+
+
+def vb_pull_down():
+    """vb switch beside the vb line, its source on a Metal2 bar to the replica's tie."""
+    source, drain, gate = switch("xmpdvb", *VB_SWITCH)
+    rect("m1", drain[0], drain[1], VB_TAP[1], drain[3])
+    via("m1", "m4", VB_TAP[0], drain[1], VB_TAP[1], drain[3])
+    rect("m1", source[0] - 0.93, source[1], source[2], source[3])
+    via("m1", "m2", source[0] - 0.93, source[1], source[0] - 0.43, source[3])
+    rect("m2", source[0] - 0.93, WEST_VSS[0], source[0] - 0.43, source[3])
+    rect("m2", source[0] - 0.93, WEST_VSS[0], TIES[0][0] + 0.64, WEST_VSS[1])
+    onto_off_line(gate_contact(gate, (gate[0] + gate[2]) / 2, -1))
+
+
+def xr_pull_down():
+    """xr switch between the replica's two resistors: drain onto the xr strap, source to xrr3's far contact."""
+    drain, source, gate = switch("xmpdxr", *XR_SWITCH)
+    body = REPLICA_Y - microns("xrr1", "l") + RESISTOR_TOP
+    low, high = body - 0.43, body - 0.13
+    rect("m1", drain[0], low, drain[2], drain[3])
+    via("m1", "m2", drain[0] - 0.07, low, drain[0] + 0.23, high)
+    rect("m1", source[0], low, source[0] + 0.3, source[3])
+    rect("m1", source[0], low, 2 * PITCH - 1.0, high)
+
+    # gate over the switch, then west of it down to the off line
+    pad = gate_contact(gate, (gate[0] + gate[2]) / 2, 1)
+    x = XR_SWITCH[0] - 1.0
+    rect("m1", x, pad[1] - 0.05, pad[2], pad[3] + 0.05)
+    onto_off_line((x, pad[1], x + 0.26, pad[3]))
+
+
+def bleed_pull_downs():
+    """Long-channel pull-downs of bla and blb in one row, sources on a shared tie that stacks down to the
+    vb capacitor's vss plate; bla hops under the replica's vss bar onto its Metal4 line."""
+    drain_a, source_a, gate_a = switch("xmpda", BLEED_SWITCH_X[0], BLEED_SWITCH_Y)
+    source_b, drain_b, gate_b = switch("xmpdb", BLEED_SWITCH_X[1], BLEED_SWITCH_Y)
+    bottom, top = BLEED_SWITCH_Y, BLEED_SWITCH_Y + 0.5
+
+    # shared source and tie
+    place(device("ptap1", w="0.78u", l="1.5u"), BLEED_TIE, bottom - 0.5)
+    rect("m1", source_a[0], bottom, source_b[2], top)
+    via("m1", "m5", BLEED_TIE, bottom - 0.5, BLEED_TIE + 0.78, top + 0.5)
+    rect("m5", BLEED_TIE, CVB_TOP + 0.5, BLEED_TIE + 0.78, top + 0.5)
+
+    # bla: west under the replica's vss bar, then up its line
+    x = BLEED_SWITCH_X[0]
+    rect("m1", x - 0.6, bottom, drain_a[2], top)
+    via("m1", "m3", x - 0.6, bottom, x, top)
+    rect("m3", x - 0.6, BLA_HOP[0], x, top)
+    rect("m3", BLA_VERTICAL[0], BLA_HOP[0], x, BLA_HOP[1])
+    via("m3", "m4", BLA_VERTICAL[0], BLA_HOP[0], BLA_VERTICAL[1], BLA_HOP[1])
+
+    # blb: east on Metal5 to its line
+    x = drain_b[2]
+    rect("m1", drain_b[0], bottom, x + 0.6, top)
+    via("m1", "m5", x, bottom, x + 0.6, top)
+    rect("m5", x, bottom, BLB_VERTICAL[1], top)
+
+    for gate in (gate_a, gate_b):
+        onto_off_line(gate_contact(gate, (gate[0] + gate[2]) / 2, -1))
+    return gate_b
+
+
+def power_down():
+    x_pull_down()
+    vb_pull_down()
+    xr_pull_down()
+    gate = bleed_pull_downs()
+    rect("m2", EDGE_WEST, OFF_LINE[0], (gate[0] + gate[2]) / 2 + 0.15, OFF_LINE[1])
+    label("m2", "off", EDGE_WEST + 0.4, sum(OFF_LINE) / 2)
+
+
 def main():
     CELLS.mkdir(parents=True, exist_ok=True)
     array()
@@ -702,6 +820,7 @@ def main():
     pmos_bank()
     bleed_lines(bla_bottom)
     vb_capacitor()
+    power_down()
     library.write_gds(str(OUTPUT))
 
 

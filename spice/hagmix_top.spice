@@ -33,7 +33,7 @@ cib_cm ib_cm vss 30f
 cvbl vbl vss 30f
 cvqb vqb vss 15f
 
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vcc vss core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vss vcc vss core
 xlo lo_in lo_pb lo_nb ib_lo vcc vss lo_balun
 xif if_p if_n out_p out_n ib_if ib_cm vcc vss if_buffer
 xbias ib_rf ib_lo ib_if ib_cm vbl vqb vcc vss bias_ptat

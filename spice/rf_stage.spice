@@ -1,6 +1,6 @@
 * micromixer rf stage with diode-connected mirror branch
 
-.subckt rf_stage rf a b ib vbl vcc vss
+.subckt rf_stage rf a b ib vbl off vcc vss
 
 * input and split node x
 xrin rf x vss rppd w=10e-6 l=0.6e-6
@@ -82,5 +82,18 @@ xmblb blb vbl vcc vcc sg13_hv_pmos w=240e-6 l=1e-6 ng=48 as=72e-12 ad=72e-12 ps=
 xrbla bla a vss rppd w=1e-6 l=0.9e-6
 xrblb blb b vss rppd w=1e-6 l=0.9e-6
 * 300 ohm hides the pmos drain capacitance from a and b
+
+* power-down pull-downs, gates on off
+xmpda bla off vss vss sg13_hv_nmos w=0.5e-6 l=10e-6 ng=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
+xmpdb blb off vss vss sg13_hv_nmos w=0.5e-6 l=10e-6 ng=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
+* long and weak, since they turn on while vqb still falls at shut-down: 1 ua of leakage leaves
+* a and b at 0.12 v (slow_hot), and 2 v across passes 28 ua (fast_cold)
+xmpdvb vb off vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
+* 0.3 ma at 1.8 v (slow_hot) takes xcvb to 0.1 v in 12 ns
+xrpdx x xpd vss rppd w=0.5e-6 l=19.5e-6
+xmpdx xpd off vss vss sg13_hv_nmos w=0.5e-6 l=0.45e-6 ng=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
+* 10 kohm keeps the switch's drain off the split node
+xmpdxr xr off vss vss sg13_hv_nmos w=0.5e-6 l=0.45e-6 ng=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
+* small, since xr carries only leakage once vb is down
 
 .ends rf_stage

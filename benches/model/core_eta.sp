@@ -13,7 +13,7 @@ rlo lo_src lo_in 50
 xport rf_in rf 0 rf_port
 xroute_p lo_pb lo_p 0 lo_route
 xroute_n lo_nb lo_n 0 lo_route
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vcc 0 core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb 0 vcc 0 core
 xlo lo_in lo_pb lo_nb ib_lo vcc 0 lo_balun
 xif if_p if_n out_p out_n ib_if ib_cm vcc 0 if_buffer
 rload out_p out_n 100

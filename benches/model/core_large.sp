@@ -9,7 +9,7 @@ vcc vcc 0 {vdd}
 vrf rf_src 0 dc 0 sin(0 {vrf} 77.5g)
 rrf rf_src rf_in 50
 xport rf_in rf 0 rf_port
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vcc 0 core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb 0 vcc 0 core
 xif if_p if_n out_p out_n ib_if ib_cm vcc 0 if_buffer
 rload out_p out_n 100
 xbias ib_rf ib_lo ib_if ib_cm vbl vqb vcc 0 bias_ptat

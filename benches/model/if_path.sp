@@ -6,7 +6,7 @@ hagmix model fit: if transimpedance from the quad collectors to the 100 ohm load
 vcc vcc 0 {vdd}
 rrf rf_in 0 50
 xport rf_in rf 0 rf_port
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vcc 0 core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb 0 vcc 0 core
 cif_p if_p 0 15f
 cif_n if_n 0 15f
 xif if_p if_n out_p out_n ib_if ib_cm vcc 0 if_buffer
