@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test signoff mixer mismatch50 crossed char clean model sweeps compression-sweeps plots
+.PHONY: all venv test signoff mixer mismatch50 crossed char clean model sweeps compression-sweeps plots wakeup
 
 all: venv
 
@@ -89,6 +89,12 @@ endef
 
 plots: venv
 	$(PYTHON) doc/plots.py
+
+# the wake-up record at tt on the extracted core, into doc/data/wakeup.csv and the datasheet's plot
+wakeup: extract
+	-signoff sim signoff/hagmix.toml wakeup --corner tt --out build/wakeup
+	$(PYTHON) -m hagmix.sweeps record wakeup build/wakeup doc/data/wakeup.csv
+	$(PYTHON) doc/plots.py wakeup
 
 char: venv
 	$(PYTHON) char/npn13g2_table.py

@@ -10,7 +10,7 @@ ven en_src 0 0
 ren en_src en 1k
 xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-4 rshunt=1e12 gmin=1e-11
 
 .control
 option noinit

@@ -23,12 +23,12 @@ rload_share out_p_share out_n_share 100
 ren_share en_src en_share 1k
 xport rf_in_share rf 0 rf_port
 xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb off vcc_core 0 core
-xlo lo_in_share lo_p lo_n ib_lo off vcc_lo 0 lo_balun
+xlo lo_in_share lo_p lo_n ib_lo off_lo vcc_lo 0 lo_balun
 xif if_p if_n out_p_share out_n_share ib_if ib_cm on_if off_if vcc_if 0 if_buffer
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_rf on_bleed vcc_bias 0 bias_ptat
-xen en_share ib_seq on off on_if off_if on_rf on_bleed vcc_enable 0 enable
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc_bias 0 bias_ptat
+xen en_share ib_seq on off on_if off_if soft on_lo off_lo lift_on vcc_enable 0 enable
 
-.option reltol=1e-4
+.option reltol=1e-4 rshunt=1e12 gmin=1e-11
 
 .control
 option noinit

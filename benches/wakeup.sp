@@ -1,20 +1,25 @@
 hagmix wake-up from power-down and shut-down, lo and rf idle
 .include ../spice/hagmix.spice
 
-* en from 1.2 V logic through 1 kohm with 1 ns edges; up runs the wake-up, down the shut-down
-.param up=1
-ven en_src 0 pwl(0 {1.2*(1-up)} 100n {1.2*(1-up)} 101n {1.2*up})
+* en from 1.2 V logic through 1 kohm with 1 ns edges. up runs the wake-up, from the power-down
+* state that a 1 us supply ramp with en low leaves by 2 us, and down the shut-down from the mixing
+* operating point. the leakage-set state itself is the power-down benches' operating point, which
+* converges only with a larger gmin than these transients need.
+.param up=1 edge={100n + 1.9u*up}
+vcc vcc 0 pwl(0 {vdd*(1-up)} 1u {vdd})
+ven en_src 0 pwl(0 {1.2*(1-up)} {edge} {1.2*(1-up)} {edge + 1n} {1.2*up})
 ren en_src en 1k
-vcc vcc 0 {vdd}
 rrf rf_in 0 50
 rlo lo_in 0 50
 rload out_p out_n 100
 xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-4 gmin=1e-11
 
 .control
 option noinit
+* a failed operating point stops the run instead of falling back to a transient one
+optran 1 1 1 0 1u 0
 set wr_singlescale
 set wr_vecnames
 
@@ -27,7 +32,7 @@ foreach edge 1 0
   alterparam up=$edge
   reset
   save v(vcc) i(vcc) v(en) v(xdut.vqb) v(xdut.if_p) v(xdut.if_n) v(xdut.a) v(xdut.b)
-  save v(xdut.on) v(xdut.on_if) v(xdut.on_rf) v(xdut.on_bleed) v(xdut.xen.xsequence.ramp)
+  save v(xdut.on) v(xdut.on_if) v(xdut.soft) v(xdut.on_lo) v(xdut.xen.xsequence.ramp)
   save @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie]
   save @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie]
   save @q.xdut.xcore.xrf_xq1a.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1b.qnpn13g2[ic]
@@ -35,8 +40,8 @@ foreach edge 1 0
   save @q.xdut.xcore.xrf_xq4a.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4b.qnpn13g2[ic]
   save @q.xdut.xcore.xrf_xq4c.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4d.qnpn13g2[ic]
   save @n.xdut.xlo.xmpr.nsg13_hv_pmos[ids] @n.xdut.xif.xm_ref.nsg13_hv_pmos[ids]
-  tran 1n 1.2u 0 1n
-  wrdata edge_$edge i(vcc) v(vcc) v(xdut.vqb) v(xdut.if_p) v(xdut.if_n) v(xdut.a) v(xdut.b) @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie] @q.xdut.xcore.xrf_xq1a.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1b.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1c.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1d.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4a.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4b.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4c.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4d.qnpn13g2[ic] @n.xdut.xlo.xmpr.nsg13_hv_pmos[ids] @n.xdut.xif.xm_ref.nsg13_hv_pmos[ids] v(xdut.on) v(xdut.on_if) v(xdut.on_rf) v(xdut.on_bleed) v(xdut.xen.xsequence.ramp)
+  tran 1n 3.2u 0 1n
+  wrdata edge_$edge i(vcc) v(vcc) v(xdut.vqb) v(xdut.if_p) v(xdut.if_n) v(xdut.a) v(xdut.b) @q.xdut.xcore.xquad_xqa1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqa2.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb1.qnpn13g2[ie] @q.xdut.xcore.xquad_xqb2.qnpn13g2[ie] @q.xdut.xcore.xrf_xq1a.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1b.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1c.qnpn13g2[ic] @q.xdut.xcore.xrf_xq1d.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4a.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4b.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4c.qnpn13g2[ic] @q.xdut.xcore.xrf_xq4d.qnpn13g2[ic] @n.xdut.xlo.xmpr.nsg13_hv_pmos[ids] @n.xdut.xif.xm_ref.nsg13_hv_pmos[ids] v(xdut.on) v(xdut.on_if) v(xdut.soft) v(xdut.on_lo) v(xdut.xen.xsequence.ramp)
 end
 .endc
 .end

@@ -129,8 +129,32 @@ def imbalance():
     save(figure, "imbalance.png")
 
 
+def wakeup():
+    rows = table("wakeup.csv")
+    time = [float(row["time_ns"]) for row in rows]
+    figure, (currents, voltages) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 4.4), dpi=110)
+    finals = rows[-1]
+    for key, label in (("quad_ma", "quad"), ("bleed_ma", "bleeds"), ("ib_lo_ua", "ib_lo"), ("ib_if_ua", "ib_if")):
+        final = float(finals[key])
+        currents.plot(time, [100 * float(row[key]) / final for row in rows], label=label)
+    currents.set_ylabel("current (% of final)")
+    currents.axvline(1000, color="grey", lw=0.8, ls="--")
+    currents.legend(fontsize=8, ncol=2)
+    currents.grid(True, alpha=0.3)
+    currents.set_title("Wake-up at tt, en rising at 0 ns", fontsize=9)
+    voltages.plot(time, [float(row["drop_v"]) for row in rows], label="IF load drop")
+    voltages.plot(time, [float(row["vqb_v"]) - 2.0 for row in rows], label="vqb less 2 V")
+    voltages.axvline(1000, color="grey", lw=0.8, ls="--")
+    voltages.set_xlabel("time after en rises (ns)")
+    voltages.set_ylabel("voltage (V)")
+    voltages.legend(fontsize=8)
+    voltages.grid(True, alpha=0.3)
+    save(figure, "wakeup.png")
+
+
 def main(names):
-    plots = {"gain_if": gain_against_if, "compression": gain_against_power, "rf_band": rf_band, "imbalance": imbalance}
+    plots = {"gain_if": gain_against_if, "compression": gain_against_power, "rf_band": rf_band, "imbalance": imbalance,
+             "wakeup": wakeup}
     failed = 0
     for name in names or plots:
         try:

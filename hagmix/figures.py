@@ -239,7 +239,8 @@ def vce_peaks(folder):
     return peaks, worst(peaks.values(), key=lambda value: value)
 
 
-EN_EDGE = 101e-9
+WAKE_EDGE = 2.001e-6
+SHUT_EDGE = 101e-9
 SETTLE = 1e-6
 QUAD_DEVICES = {"a": QUAD_A, "b": QUAD_B}
 BRANCH_UNITS = {"a": "xq1", "b": "xq4"}
@@ -270,6 +271,20 @@ def wake_state(waves, at):
     return state
 
 
+def wake_table(folder, points=121):
+    """Rows of the wake-up record from 100 ns before en rises to 1.1 us after, for the datasheet:
+    time from the en edge, the quad and bleed currents of both sides, the reference currents of the
+    balun and the IF buffer, vqb and the IF load drop."""
+    waves = read_waveforms(folder / "edge_1")
+    rows = []
+    for at in np.linspace(WAKE_EDGE - 100e-9, WAKE_EDGE + 1.1e-6, points):
+        state = wake_state(waves, at)
+        rows.append({"time_ns": 1e9 * (at - WAKE_EDGE), "quad_ma": 1e3 * (state["quad_a"] + state["quad_b"]),
+                     "bleed_ma": 1e3 * (state["bleed_a"] + state["bleed_b"]), "ib_lo_ua": 1e6 * state["ib_lo"],
+                     "ib_if_ua": 1e6 * state["ib_if"], "vqb_v": state["vqb"], "drop_v": state["drop"]})
+    return rows
+
+
 def wakeup(folder):
     """Bias state 1 us after en rises against the mixing operating point, and the supply current
     1 us after en falls."""
@@ -277,7 +292,7 @@ def wakeup(folder):
     try:
         waking = read_waveforms(folder / "edge_1")
         final = wake_state(read_waveforms(folder / "edge_0"), 0.0)
-        settled = wake_state(waking, EN_EDGE + SETTLE)
+        settled = wake_state(waking, WAKE_EDGE + SETTLE)
         errors = {}
         for name, value in final.items():
             if name == "vqb":
@@ -297,7 +312,7 @@ def wakeup(folder):
             found[name] = MeasureError(str(error))
     try:
         shutting = read_waveforms(folder / "edge_0")
-        found["shut_supply_ua"] = -1e6 * _sample(shutting, "i(vcc)", EN_EDGE + SETTLE)
+        found["shut_supply_ua"] = -1e6 * _sample(shutting, "i(vcc)", SHUT_EDGE + SETTLE)
     except (MeasureError, OSError, ValueError) as error:
         found["shut_supply_ua"] = MeasureError(str(error))
     return found

@@ -16,9 +16,12 @@ TIED_STRESS_VCE_V = 1.5
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# the sample at which each record is active, the reference for its conduction test
-RECORDS = {"supply": -1, "wake": -1, "shut": 0, "lo": 0}
+# records of the stress bench; each one's active sample is the reference for its conduction test
+RECORDS = ("supply", "wake", "shut", "lo")
 WORST_LISTED = 5
+# the LO reaches the quad only through the balun's pair; while neither conducts the quad bases see
+# the LO's leakage alone (millivolts in the power-down record), so no crest lift is added
+LO_DRIVERS = ("xdut.xlo.xq1", "xdut.xlo.xq2")
 ERRORS = (MeasureError, OSError, ValueError)
 
 
@@ -217,20 +220,36 @@ def _conducting(vbe, active, celsius):
     return vbe >= threshold
 
 
+EN_HIGH_V = 0.6
+
+
+def _active(waves, name):
+    """The record's active sample: for the LO record its first (the LO-off operating point), for
+    the others the last sample at which en is high."""
+    if name == "lo":
+        return 0
+    high = np.flatnonzero(column(waves, "v(en)") >= EN_HIGH_V)
+    if high.size == 0:
+        raise MeasureError(f"en is never high in stress_{name}.raw, so it has no active sample")
+    return int(high[-1])
+
+
 def _record(folder, name, hbts):
     waves = read_raw(folder / f"stress_{name}.raw")
     time = column(waves, "time")
+    active = _active(waves, name)
     found = {}
     for hbt in hbts:
         collector, base, emitter = (np.broadcast_to(voltage(waves, node, f"{hbt.path} in stress_{name}.raw"), time.shape)
                                     for node in hbt.nodes[:3])
         found[hbt.path] = (collector - emitter, base - emitter)
-    return time, found
+    return time, found, active
 
 
-def stress(folder, celsius, records=()):
+def stress(folder, celsius, records=(), drivers=None):
     """Figures and plain lines of HBT stress while conducting, over the records that a bench
-    lists (all four when it lists none)."""
+    lists (all four when it lists none). A device's LO crest lift is added at the samples where
+    one of the LO drivers conducts."""
     folder = Path(folder)
     records = list(records) or list(RECORDS)
     unknown = [name for name in records if name not in RECORDS]
@@ -251,11 +270,11 @@ def stress(folder, celsius, records=()):
     lift_error = None
     if "lo" in records:
         try:
-            time, waves = _record(folder, "lo", hbts)
+            time, waves, active = _record(folder, "lo", hbts)
             lift = {path: max(crest(time, vce) - float(vce[0]), 0.0) for path, (vce, _) in waves.items()}
             peaks = []
             for path, (vce, vbe) in waves.items():
-                inside = _conducting(vbe, RECORDS["lo"], celsius)
+                inside = _conducting(vbe, active, celsius)
                 at = int(np.argmax(np.where(inside, vce, -np.inf)))
                 peaks.append((float(vce[at]), path, float(time[at])))
             value, path, when = max(peaks)
@@ -276,12 +295,21 @@ def stress(folder, celsius, records=()):
         try:
             if lift_error:
                 raise lift_error
-            time, waves = _record(folder, name, hbts)
+            time, waves, active = _record(folder, name, hbts)
+            named = LO_DRIVERS if drivers is None else drivers
+            present = [path for path in named if path in waves]
+            if not present:
+                raise MeasureError(f"none of the LO drivers {', '.join(named)} is in the netlist")
+            driven = np.zeros(time.shape, dtype=bool)
+            for path in present:
+                driven |= _conducting(waves[path][1], active, celsius)
             figure = None
             for path, (vce, vbe) in waves.items():
-                inside = _conducting(vbe, RECORDS[name], celsius)
-                at = int(np.argmax(np.where(inside, vce, -np.inf)))
-                entry = (float(vce[at]) + lift[path], name, float(time[at]), float(vce[at]), lift[path])
+                inside = _conducting(vbe, active, celsius)
+                stressed = vce + np.where(driven, lift[path], 0.0)
+                at = int(np.argmax(np.where(inside, stressed, -np.inf)))
+                added = lift[path] if driven[at] else 0.0
+                entry = (float(vce[at]) + added, name, float(time[at]), float(vce[at]), added)
                 if figure is None or entry[0] > figure[0]:
                     figure = entry
                 if path not in worst or entry[0] > worst[path][0]:

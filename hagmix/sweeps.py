@@ -1,7 +1,8 @@
 """Sweeps too long for CI, run as command benches of benches/sweeps.toml by make targets.
 
 python3 -m hagmix.sweeps rf_band|compression_sweep|if_response   (in the run folder that signoff gives)
-python3 -m hagmix.sweeps record NAME RUN_FOLDER CSV         (copies a sweep's table into doc/data)
+python3 -m hagmix.sweeps record NAME RUN_FOLDER CSV         (copies a sweep's table, or the wakeup
+                                                           bench's record, into doc/data)
 python3 -m hagmix.sweeps compare COMPRESSION_CSV MODEL_CSV  (the model's compression against the transistors')
 
 Each sweep point is a whole-mixer transient in a folder of its own. Points run JOBS at a time
@@ -15,6 +16,7 @@ import time
 from datetime import date
 from pathlib import Path
 
+from hagmix import figures
 from hagmix.figures import conversion
 from hagmix.fit import curve_agreement
 from hagmix.measure import MeasureError, column, read_waveforms
@@ -137,8 +139,28 @@ def main(arguments):
     return 1 if failed else 0
 
 
+def record_wakeup(run_folder, table):
+    """The wake-up record of a wakeup bench run as a table, with a header naming the run."""
+    folder = next(iter(sorted(Path(run_folder, "spec", "wakeup").glob("*/edge_1"))), None)
+    if folder is None:
+        print(f"record: no wake-up record under {run_folder}/spec/wakeup")
+        return 1
+    rows = figures.wake_table(folder.parent)
+    netlist = (folder.parent / "cells.spice").read_text(errors="replace").splitlines()[:3]
+    core = "extracted core" if any("extracted" in line for line in netlist) else "schematic core"
+    lines = [",".join(rows[0])] + [",".join(f"{value:.6g}" for value in row.values()) for row in rows]
+    Path(table).write_text(
+        f"# written by python3 -m hagmix.sweeps record wakeup from 'signoff sim signoff/hagmix.toml wakeup"
+        f" --corner {folder.parent.name}' of {date.today().isoformat()}; transistors, {core}, other blocks"
+        " schematic\n" + "\n".join(lines) + "\n")
+    print(f"recorded {table}")
+    return 0
+
+
 def record(name, run_folder, table):
     """Copy a sweep's table with a header naming the run that made it; failed points stay in."""
+    if name == "wakeup":
+        return record_wakeup(run_folder, table)
     corner_folder = next(iter(sorted(Path(run_folder, "spec", name).glob("*/sweep.csv"))), None)
     if corner_folder is None:
         print(f"record: no sweep.csv under {run_folder}/spec/{name}")

@@ -1,4 +1,4 @@
-.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_rf on_bleed vcc vss
+.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc vss
 
 * core mirror
 xmp1 pgate pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit, long channel for a steady ratio
@@ -19,7 +19,7 @@ xr1 top2 base2 vss rppd w=2e-6 l=10.37e-6 ; 1.37 kohm, delta-vbe of 55 mV at 40 
 * start-up
 xmsense sense pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA once the core runs
 xrsense sense vss vss rhigh w=0.5e-6 l=150e-6 ; about 480 kohm, 7 uA standing current
-xmstart ngate sense start vcc sg13_hv_pmos w=2u l=1u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; lifts ngate within 0.1 us
+xmstart ngate sense start vcc sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a gentle kick: a stronger one overshoots ngate by 0.3 V at wake-up, and the sinks' cascodes with it
 * the start-up is stopped in power-down by a switch in series, not by holding sense high,
 * so the sense resistor carries nothing
 xmstart_off start off vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -81,6 +81,12 @@ xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
 * temperature slope of vqb: q1 keeps more vce at 125 c and q4 less at -40 c
 xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 18 uA ptat
 xreinj einj vss vss rppd w=1e-6 l=45e-6 ; 11.8 kohm
+* until the lo stage of the wake-up, a second injection holds vqb about 0.15 V higher, so the quad
+* keeps its vce in hand while its current is small and the if load drop not yet built up. its
+* switch is in the emitter, so the collector never stands open while the device conducts.
+xqlift tap refb elift vss npn13G2 Nx=1 selft=0 ; 7 uA ptat
+xrelift elift lift vss rppd w=1e-6 l=114e-6 ; 30 kohm
+xmlift lift lift_on vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; a few hundred ohm against 30 kohm
 * the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
 * which saturates xqsense at 3.6 V and 125 c.
 xmshunt vss shunt_gate v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
@@ -110,16 +116,21 @@ xmoff_drive drive off vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p 
 * 10 pF of vqb down in about 10 ns, ahead of the weak pull-downs of a and b
 xmoff_vqb vqb off vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
 
-* bias lines held at vcc until their stage of the wake-up; each carries up to 0.25 mA of its sink
-xmoff_ib_lo ib_lo on vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+* bias lines held at vcc until their stage of the wake-up
+xmoff_ib_lo ib_lo on_lo vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
 xmoff_ib_if ib_if on_if vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
-xmoff_ib_rf ib_rf on_rf vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
-xmoff_vbl vbl on_bleed vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+* the rf stage's current and the bleeds are let go as soft rises, so the quad current arrives over
+* many time constants of the if common-mode loop. the clamps are sized to pass their line's whole
+* current with the diode still off, and the larger bleed clamp lets go later
+xmsoft_ib_rf ib_rf soft vcc vcc sg13_hv_pmos w=3u l=1u ng=1 m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmsoft_vbl vbl soft vcc vcc sg13_hv_pmos w=10u l=1u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u
 
 * wire-load estimates
 cw_start start vss 2f
 cw_sense_c sense_c vss 2f
 cw_top top vss 2f
+cw_lift lift vss 2f
+cw_elift elift vss 2f
 cw_ib_rf ib_rf vss 2f
 cw_ib_lo ib_lo vss 2f
 cw_ib_if ib_if vss 2f

@@ -37,12 +37,14 @@ con on vss 30f
 coff off vss 30f
 con_if on_if vss 30f
 coff_if off_if vss 30f
-con_rf on_rf vss 30f
-con_bleed on_bleed vss 30f
+csoft soft vss 30f
+con_lo on_lo vss 30f
+coff_lo off_lo vss 30f
+clift_on lift_on vss 30f
 
 xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb off vcc vss core
-xlo lo_in lo_pb lo_nb ib_lo off vcc vss lo_balun
+xlo lo_in lo_pb lo_nb ib_lo off_lo vcc vss lo_balun
 xif if_p if_n out_p out_n ib_if ib_cm on_if off_if vcc vss if_buffer
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_rf on_bleed vcc vss bias_ptat
-xen en ib_seq on off on_if off_if on_rf on_bleed vcc vss enable
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc vss bias_ptat
+xen en ib_seq on off on_if off_if soft on_lo off_lo lift_on vcc vss enable
 .ends hagmix

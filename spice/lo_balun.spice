@@ -10,11 +10,14 @@ xmnr ref ref vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.
 * one 2 um finger, the unit of every sink below
 xmoff_ref ref off vss vss sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 * holds every sink off in power-down, since ib then carries no current
+xrslow ref sink_gate vss rhigh w=0.5e-6 l=20e-6
+* about 55 kohm into the sinks' 0.9 pF of gate: the balun's currents come and go over some 50 ns,
+* so the followers' step does not kick the quad bases through the coupling capacitors
 * l = 1 um keeps the sink ratio steady against their higher vds
 
 * pair base bias
 xrbias vcc bias vss rsil w=1e-6 l=126e-6
-xmbias bias ref vss vss sg13_hv_nmos w=4e-6 l=1e-6 ng=2 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
+xmbias bias sink_gate vss vss sg13_hv_nmos w=4e-6 l=1e-6 ng=2 as=1.2e-12 ad=1.2e-12 ps=8.6e-6 pd=8.6e-6
 * 0.88 kohm at 0.2 mA puts the bases 0.18 V below vcc at 27 C, which holds q1 under 1.47 V at fast_cold
 * rsil for its +3100 ppm/K, whose drop grows as vbe falls and holds the pair's vce level over temperature
 xcbias bias vss cap_cmim w=26e-6 l=26e-6
@@ -36,7 +39,7 @@ xq2 collector_p bias emitter vss npn13G2 Nx=2
 * tail
 xltail emitter tail inductor_q15 l=800p
 * 390 ohm at 77 GHz, so the emitter node leaks little common mode
-xmtail tail ref vss vss sg13_hv_nmos w=118e-6 l=1e-6 ng=59 as=35.4e-12 ad=35.4e-12 ps=236.6e-6 pd=236.6e-6
+xmtail tail sink_gate vss vss sg13_hv_nmos w=118e-6 l=1e-6 ng=59 as=35.4e-12 ad=35.4e-12 ps=236.6e-6 pd=236.6e-6
 * 59 fingers against the reference, 6 mA flat over temperature
 
 * peaked loads
@@ -68,8 +71,8 @@ xlk_p out_p sink_p inductor_q15 l=80p
 xck_n sink_n vss cap_cmim w=14e-6 l=14e-6
 xck_p sink_p vss cap_cmim w=14e-6 l=14e-6
 * 0.3 pF, ac ground at the sink end of the inductors
-xmk_n sink_n ref vss vss sg13_hv_nmos w=118e-6 l=1e-6 ng=59 as=35.4e-12 ad=35.4e-12 ps=236.6e-6 pd=236.6e-6
-xmk_p sink_p ref vss vss sg13_hv_nmos w=118e-6 l=1e-6 ng=59 as=35.4e-12 ad=35.4e-12 ps=236.6e-6 pd=236.6e-6
+xmk_n sink_n sink_gate vss vss sg13_hv_nmos w=118e-6 l=1e-6 ng=59 as=35.4e-12 ad=35.4e-12 ps=236.6e-6 pd=236.6e-6
+xmk_p sink_p sink_gate vss vss sg13_hv_nmos w=118e-6 l=1e-6 ng=59 as=35.4e-12 ad=35.4e-12 ps=236.6e-6 pd=236.6e-6
 * 6 mA each
 
 * output coupling
@@ -79,6 +82,7 @@ xco_p out_p lo_p cap_cmim w=14e-6 l=14e-6
 
 * wire-load estimates
 cw_ref ref vss 2f
+cw_sink_gate sink_gate vss 2f
 cw_bias bias vss 2f
 cw_input input vss 2f
 cw_base base vss 2f

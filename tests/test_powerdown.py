@@ -204,11 +204,15 @@ def test_pd_garbled_netlist_fails(tmp_path):
 # stress through the changes
 
 STRESS_RECORDS = ("supply", "wake", "shut", "lo")
+# q1 stands for the LO balun's pair: the lift is added where it conducts
+DRIVER = ("xdut.xq1",)
 
 
 def stress_case(folder, records=STRESS_RECORDS, supply=(2.1, 1.3), lo_crest=(1.3, 1.0), edge=0.0):
     """q1 and q2 of the figures deck. In every record but the lo, q1 stands at supply[0] while it
-    conducts and q2 at supply[1]; both stand at 3.0 V earlier, while they do not."""
+    conducts and q2 at supply[1]; both stand at 3.0 V earlier, while they do not. en falls after
+    the active sample (the last for supply and wake, the first for shut), and q3 conducts there
+    alone."""
     (folder / "run.sp").write_text((CASES / "pd_figures.sp").read_text())
     time = np.arange(100) * 10e-9
     base = {"time": time, "v(vcc)": 3.6, "v(xdut.b3)": 0.0, "v(xdut.e3)": 0.0, "v(xdut.c3)": 1.0}
@@ -217,6 +221,10 @@ def stress_case(folder, records=STRESS_RECORDS, supply=(2.1, 1.3), lo_crest=(1.3
             continue
         active = -1 if name != "shut" else 0
         columns = dict(base)
+        index = np.arange(time.size)
+        columns["v(en)"] = np.where(index <= index[active], 1.2, 0.0)
+        # q3 conducts only at the active sample
+        columns["v(xdut.b3)"] = np.where(index == index[active], 0.85, 0.5)
         for device, stand in (("1", supply[0]), ("2", supply[1])):
             vbe = np.full_like(time, 0.5)
             vbe[active] = 0.85
@@ -238,7 +246,7 @@ def stress_case(folder, records=STRESS_RECORDS, supply=(2.1, 1.3), lo_crest=(1.3
 
 def test_stress_adds_the_lo_crest_lift(tmp_path):
     stress_case(tmp_path)
-    found, lines = powerdown.stress(tmp_path, 27.0)
+    found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert found["stress_vce_max_v"] == pytest.approx(2.1 + 0.3, abs=2e-4)
     for name in ("supply", "wake", "shut"):
         assert found[f"stress_{name}_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
@@ -249,10 +257,31 @@ def test_stress_adds_the_lo_crest_lift(tmp_path):
     assert lines[4].startswith("stress 3: xdut.xq3") and len(lines) == 5
 
 
+def test_stress_needs_en_high_somewhere(tmp_path):
+    stress_case(tmp_path, records=("supply",))
+    columns = {"time": np.arange(10) * 1e-9, "v(en)": 0.0, "v(vcc)": 3.6}
+    for device in "123":
+        columns |= {f"v(xdut.c{device})": 1.0, f"v(xdut.b{device})": 0.8, f"v(xdut.e{device})": 0.0}
+    write_raw(tmp_path / "stress_supply.raw", columns)
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["supply"])
+    assert "en is never high" in str(found["stress_vce_max_v"])
+
+
+def test_stress_adds_no_lift_while_the_lo_driver_is_off(tmp_path):
+    stress_case(tmp_path)
+    found, lines = powerdown.stress(tmp_path, 27.0, drivers=("xdut.xq3",))
+    assert found["stress_vce_max_v"] == pytest.approx(2.1, abs=2e-4)
+    assert "stress 1: xdut.xq1, supply at 400.000 ns, VCE 2.1000 V, lift 0.0000 V, stress 2.1000 V" in lines
+
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=("xdut.xq9",))
+    assert isinstance(found["stress_vce_max_v"], MeasureError)
+    assert "none of the LO drivers" in str(found["stress_supply_vce_max_v"])
+
+
 @pytest.mark.parametrize("supply, device", [((2.1, 1.3), "xdut.xq1"), ((1.3, 2.1), "xdut.xq2")])
 def test_stress_picks_the_worst_in_both_orders(tmp_path, supply, device):
     stress_case(tmp_path, records=("supply",), supply=supply)
-    found, lines = powerdown.stress(tmp_path, 27.0, ["supply"])
+    found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["supply"])
     assert found["stress_vce_max_v"] == pytest.approx(2.1)
     assert f"worst stress: {device} in the supply record at 400.000 ns" in lines
     assert "no lo record, so the stress figures carry no LO crest lift" in lines
@@ -261,19 +290,19 @@ def test_stress_picks_the_worst_in_both_orders(tmp_path, supply, device):
 @pytest.mark.parametrize("edge, conducting", [(-1e-3, True), (1e-3, False)])
 def test_conduction_at_the_vt_ln10_edge(tmp_path, edge, conducting):
     stress_case(tmp_path, records=("supply",), edge=edge)
-    found, _ = powerdown.stress(tmp_path, 27.0, ["supply"])
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["supply"])
     assert found["stress_vce_max_v"] == pytest.approx(2.1 if conducting else 1.0)
-    found, _ = powerdown.stress(tmp_path, -40.0, ["supply"])
+    found, _ = powerdown.stress(tmp_path, -40.0, drivers=DRIVER, records=["supply"])
     assert found["stress_vce_max_v"] == pytest.approx(1.0)
 
 
 def test_stress_records_that_are_not_listed_may_be_absent(tmp_path):
     stress_case(tmp_path, records=("supply", "lo"))
-    found, _ = powerdown.stress(tmp_path, 27.0, ["supply", "lo"])
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["supply", "lo"])
     assert found["stress_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
     assert "stress_wake_vce_max_v" not in found
 
-    found, _ = powerdown.stress(tmp_path, 27.0)
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert isinstance(found["stress_vce_max_v"], MeasureError)
     assert isinstance(found["stress_wake_vce_max_v"], MeasureError)
     assert found["stress_supply_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
@@ -282,22 +311,22 @@ def test_stress_records_that_are_not_listed_may_be_absent(tmp_path):
 def test_stress_missing_inputs_fail(tmp_path):
     stress_case(tmp_path)
     (tmp_path / "stress_lo.raw").unlink()
-    found, _ = powerdown.stress(tmp_path, 27.0)
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert all(isinstance(value, MeasureError) for value in found.values())
 
     stress_case(tmp_path)
-    assert all(isinstance(value, MeasureError) for value in powerdown.stress(tmp_path, math.nan)[0].values())
-    assert all(isinstance(value, MeasureError) for value in powerdown.stress(tmp_path, 27.0, ["supply", "startup"])[0].values())
+    assert all(isinstance(value, MeasureError) for value in powerdown.stress(tmp_path, math.nan, drivers=DRIVER)[0].values())
+    assert all(isinstance(value, MeasureError) for value in powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["supply", "startup"])[0].values())
 
-    columns = {"time": np.arange(10) * 1e-9, "v(xdut.c1)": 1.0, "v(xdut.b1)": 0.8, "v(xdut.e1)": 0.0}
+    columns = {"time": np.arange(10) * 1e-9, "v(en)": 1.2, "v(xdut.c1)": 1.0, "v(xdut.b1)": 0.8, "v(xdut.e1)": 0.0}
     write_raw(tmp_path / "stress_wake.raw", columns)
-    found, _ = powerdown.stress(tmp_path, 27.0)
+    found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert "no voltage for node" in str(found["stress_wake_vce_max_v"])
     assert isinstance(found["stress_vce_max_v"], MeasureError)
     assert found["stress_shut_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
 
     (tmp_path / "run.sp").write_text("garbled\nxdut vcc 0 three\n.end\n")
-    assert all(isinstance(value, MeasureError) for value in powerdown.stress(tmp_path, 27.0)[0].values())
+    assert all(isinstance(value, MeasureError) for value in powerdown.stress(tmp_path, 27.0, drivers=DRIVER)[0].values())
 
 
 # post script
@@ -324,6 +353,7 @@ def test_post_prints_the_power_down_figures(tmp_path, monkeypatch, capsys):
 
 def test_post_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
     stress_case(tmp_path, records=("supply", "lo"))
+    monkeypatch.setattr(powerdown, "LO_DRIVERS", DRIVER)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert post.main("stress", "supply", "lo") == 0
