@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from hagmix.measure import MeasureError, available_dbm, read_point, average, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
+from hagmix.measure import MeasureError, available_dbm, average, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
 from hagmix.netlist import core_rf_stage, hbts, read_deck
 
 LO_HZ = 77.0e9
@@ -320,29 +320,41 @@ def wakeup(folder):
 
 POWERDOWN_SUPPLIES = {"core": "i(vcc_core)", "lo_balun": "i(vcc_lo)", "if_buffer": "i(vcc_if)",
                       "bias_ptat": "i(vcc_bias)", "enable": "i(vcc_enable)"}
-LO_WINDOW = (0.3e-9, 1.3e-9)
+LO_START = 0.0
+LO_WINDOW = (LO_START + 0.3e-9, LO_START + 1.3e-9)
 
 
 def powerdown(folder):
-    """Power-down supply current at the operating point in uA, of the macro and of each block."""
+    """Power-down supply current in uA at the last point of the supply sweeps: of the macro, and of
+    each block of the macro's blocks on ammeters of their own."""
     try:
-        still = read_point(folder / "dc_currents")
-        found = {"pd_current_ua": -1e6 * still["i(vcc)"]}
+        total = read_waveforms(folder / "pd_current")
+        share = read_waveforms(folder / "pd_share")
+        found = {"pd_current_ua": -1e6 * float(column(total, "i(vcc)")[-1])}
         for block, name in POWERDOWN_SUPPLIES.items():
-            if name not in still:
-                raise MeasureError(f"no {name} at the operating point")
-            found[f"pd_{block}_ua"] = -1e6 * still[name]
+            found[f"pd_{block}_ua"] = 1e6 * float(column(share, name)[-1])
         found["pd_shares_ua"] = sum(found[f"pd_{block}_ua"] for block in POWERDOWN_SUPPLIES)
         return found
-    except (MeasureError, OSError, ValueError, KeyError) as error:
+    except (MeasureError, OSError, ValueError) as error:
         return {"pd_current_ua": MeasureError(str(error)), "pd_enable_ua": MeasureError(str(error))}
 
 
 def powerdown_lo(folder):
-    """Power-down supply current in uA with the LO at +3 dBm, the mean over whole LO periods of a
-    short run from the power-down operating point."""
+    """Power-down supply current in uA with the LO at +3 dBm, the mean over 77 whole LO periods of
+    the short run from the power-down operating point."""
     try:
-        driven = read_waveforms(folder / "lo_current")
-        return {"pd_current_lo_ua": -1e6 * average(column(driven, "time"), column(driven, "i(vcc)"), *LO_WINDOW)}
+        waves = read_raw(folder / "pd_lo.raw")
+        name = next((key for key in ("i(vcc)", "vcc#branch") if key in waves), None)
+        if name is None:
+            raise MeasureError("no supply current in pd_lo.raw")
+        time, current = column(waves, "time"), waves[name]
+        if time[0] > LO_WINDOW[0] or time[-1] < LO_WINDOW[1] - 1e-15:
+            raise MeasureError(f"pd_lo.raw does not cover {LO_WINDOW[0]:g} to {LO_WINDOW[1]:g} s")
+        inside = (time >= LO_WINDOW[0]) & (time <= LO_WINDOW[1])
+        if inside.sum() < 8 * 77:
+            raise MeasureError("fewer than eight samples a period in the LO window")
+        grid = np.linspace(*LO_WINDOW, 20 * 77 + 1)
+        mean = float(np.trapezoid(np.interp(grid, time, current), grid) / (LO_WINDOW[1] - LO_WINDOW[0]))
+        return {"pd_current_lo_ua": -1e6 * mean}
     except (MeasureError, OSError, ValueError) as error:
         return {"pd_current_lo_ua": MeasureError(str(error))}

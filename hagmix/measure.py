@@ -32,23 +32,6 @@ def read_waveforms(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
-def read_point(path):
-    """{name: value} of an ngspice wrdata file of one operating point (a header and one row)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasureError(f"{path}: not one header and one row")
-    try:
-        values = [float(word) for word in lines[1]]
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable row ({error})") from None
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: a value is not finite")
-    return {name.lower(): value for name, value in zip(lines[0], values)}
-
-
 def column(waves, name):
     try:
         return waves[name.lower()]

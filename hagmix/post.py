@@ -33,10 +33,8 @@ def main(bench, *arguments):
         "noise": lambda: figures.noise(folder, number("SIGNOFF_TEMP")),
         "vce": lambda: vce(folder),
         "rf_ac": lambda: figures.rf_ac(folder),
-        "pd_stress": lambda: with_lines(powerdown.pd_stress(folder)) | figures.powerdown_lo(folder),
         "stress": lambda: with_lines(powerdown.stress(folder, number("SIGNOFF_TEMP"), arguments)),
         "wakeup": lambda: figures.wakeup(folder),
-        "powerdown": lambda: figures.powerdown(folder),
     }
     if bench not in benches:
         print(f"note: no figures are defined for a bench named {bench}")

@@ -26,7 +26,9 @@ ERRORS = (MeasureError, OSError, ValueError)
 
 
 def read_operating_point(path):
-    """Node voltages of a binary ngspice raw file of one operating point ({name: value})."""
+    """Node voltages of a binary ngspice raw file of one operating point ({name: value}), or of the
+    last point of a dc sweep of the supply, which reaches the power-down state by continuation
+    where a lone operating point may not converge."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such raw file")
@@ -44,14 +46,16 @@ def read_operating_point(path):
         raise MeasureError(f"{path}: unreadable header") from None
     if any("complex" in line.lower() for line in header if line.startswith("Flags:")):
         raise MeasureError(f"{path}: complex data, not an operating point")
-    if points != 1 or "time" in names:
+    sweep = bool(names) and names[0] in ("v-sweep", "v(v-sweep)")
+    if points < 1 or "time" in names or (points != 1 and not sweep):
         raise MeasureError(f"{path}: {points} points of {names[0] if names else 'nothing'}, not one operating point")
     body = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if body.size < count:
-        raise MeasureError(f"{path}: {body.size} values where {count} were announced")
-    if not np.all(np.isfinite(body[:count])):
+    if body.size < count * points:
+        raise MeasureError(f"{path}: {body.size} values where {count * points} were announced")
+    last = body[count * (points - 1): count * points]
+    if not np.all(np.isfinite(last)):
         raise MeasureError(f"{path}: a value is not finite")
-    return {name: float(body[index]) for index, name in enumerate(names)}
+    return {name: float(last[index]) for index, name in enumerate(names)}
 
 
 def voltage(values, node, user):
@@ -146,13 +150,13 @@ def _when(seconds):
     return f"at {seconds * 1e9:.3f} ns"
 
 
-def pd_stress(folder):
+def pd_stress(folder, deck="run.sp"):
     """Figures and plain lines of the power-down operating point (pd_op.raw) and of the short LO
-    transient from it (pd_lo.raw)."""
+    run (pd_lo.raw), on the netlist of the deck named."""
     folder = Path(folder)
     names = ("pd_floating_nodes", "pd_vce_untied_max_v", "pd_vce_tied_max_v", "pd_tied_vbe_max_v")
     try:
-        elements = flatten(read_deck(folder / "run.sp"))
+        elements = flatten(read_deck(folder / deck))
         operating = read_operating_point(folder / "pd_op.raw")
         structure = Structure(elements, operating)
     except ERRORS as error:

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from hagmix import figures
-from hagmix.measure import MeasureError, read_point
+from hagmix.measure import MeasureError
+
+from raw_files import write_raw
 
 QUAD = [f"@q.xdut.xcore.xquad_{device}.qnpn13g2[ie]" for device in ("xqa1", "xqa2", "xqb1", "xqb2")]
 BRANCH = [f"@q.xdut.xcore.xrf_{device}{unit}.qnpn13g2[ic]" for device in ("xq1", "xq4") for unit in "abcd"]
@@ -82,29 +84,40 @@ def test_wake_table_is_taken_from_the_en_edge(tmp_path):
     assert rows[-1]["quad_ma"] == pytest.approx(3.0) and rows[-1]["ib_if_ua"] == pytest.approx(100.0)
 
 
-def test_powerdown_currents_and_shares(tmp_path):
-    (tmp_path / "dc_currents").write_text(
-        "vcc i(vcc) i(vcc_core) i(vcc_lo) i(vcc_if) i(vcc_bias) i(vcc_enable)\n"
-        "3.3 -5e-6 -1e-6 -0.5e-6 -2e-6 -1e-6 -0.5e-6\n")
+def sweep(path, columns):
+    supply = np.linspace(0.1, 3.3, 5)
+    table = {"v-sweep": supply} | {name: value * supply / 3.3 for name, value in columns.items()}
+    lines = [" ".join(table)] + [" ".join(f"{table[name][index]:.12e}" for name in table) for index in range(supply.size)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+SHARES = {"i(vcc_core)": 1e-6, "i(vcc_lo)": 0.5e-6, "i(vcc_if)": 2e-6, "i(vcc_bias)": 1e-6, "i(vcc_enable)": 0.5e-6}
+
+
+def test_powerdown_currents_and_shares_at_the_sweeps_end(tmp_path):
+    sweep(tmp_path / "pd_current", {"i(vcc)": -5.5e-6})
+    sweep(tmp_path / "pd_share", SHARES)
     found = figures.powerdown(tmp_path)
-    assert found["pd_current_ua"] == pytest.approx(5.0)
+    assert found["pd_current_ua"] == pytest.approx(5.5)
     assert found["pd_if_buffer_ua"] == pytest.approx(2.0) and found["pd_enable_ua"] == pytest.approx(0.5)
     assert found["pd_shares_ua"] == pytest.approx(5.0)
 
 
-def test_powerdown_missing_share_or_rows_fail(tmp_path):
-    (tmp_path / "dc_currents").write_text("vcc i(vcc) i(vcc_core)\n3.3 -5e-6 -1e-6\n")
+def test_powerdown_missing_share_or_file_fails(tmp_path):
+    sweep(tmp_path / "pd_current", {"i(vcc)": -5.5e-6})
+    sweep(tmp_path / "pd_share", {"i(vcc_core)": 1e-6})
     assert isinstance(figures.powerdown(tmp_path)["pd_enable_ua"], MeasureError)
-    (tmp_path / "dc_currents").write_text("vcc i(vcc)\n3.3 -5e-6\n3.3 -5e-6\n")
-    with pytest.raises(MeasureError):
-        read_point(tmp_path / "dc_currents")
-    assert isinstance(figures.powerdown(tmp_path / "none")["pd_current_ua"], MeasureError)
+    (tmp_path / "pd_current").unlink()
+    assert isinstance(figures.powerdown(tmp_path)["pd_current_ua"], MeasureError)
 
 
 def test_powerdown_with_the_lo_is_a_mean_over_whole_periods(tmp_path):
-    time = np.arange(0, 1.3e-9 + 0.25e-12, 0.5e-12)
-    current = -3e-6 + 2e-4 * np.sin(2 * np.pi * 77e9 * time)
-    write(tmp_path / "lo_current", {"time": time, "i(vcc)": current})
+    time = np.concatenate([np.linspace(0, figures.LO_START, 50)[:-1], figures.LO_START + np.arange(0, 1.31e-9, 0.37e-12)])
+    current = -3e-6 + 2e-4 * np.sin(2 * np.pi * 77e9 * (time - figures.LO_START)) * (time >= figures.LO_START)
+    write_raw(tmp_path / "pd_lo.raw", {"time": time, "i(vcc)": current})
     assert figures.powerdown_lo(tmp_path)["pd_current_lo_ua"] == pytest.approx(3.0, abs=0.05)
-    write(tmp_path / "lo_current", {"time": time[:1000], "i(vcc)": current[:1000]})
+    short = time < figures.LO_START + 1e-9
+    write_raw(tmp_path / "pd_lo.raw", {"time": time[short], "i(vcc)": current[short]})
     assert isinstance(figures.powerdown_lo(tmp_path)["pd_current_lo_ua"], MeasureError)
+    write_raw(tmp_path / "pd_lo.raw", {"time": time, "v(vcc)": 3.3})
+    assert "no supply current" in str(figures.powerdown_lo(tmp_path)["pd_current_lo_ua"])

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from raw_files import write_operating_point, write_raw
 
-from hagmix import post, powerdown
+from hagmix import modes, post, powerdown
 from hagmix.measure import MeasureError, read_raw
 from hagmix.netlist import flatten, read_deck
 
@@ -66,7 +66,8 @@ def test_flattened_names_match_an_ngspice_operating_point(tmp_path):
     deck = tmp_path / "names.sp"
     deck.write_text("names\n.subckt leg top bottom\nr1 top mid 1k\nr2 mid bottom 1k\n.ends leg\n"
                     ".subckt pair top\nxu top mid leg\nxd mid 0 leg\n.ends pair\nv1 vcc 0 2\nxdut vcc pair\n"
-                    ".control\nset filetype=binary\nop\nwrite names_op.raw\ntran 1n 10n\nwrite names_tran.raw\n.endc\n.end\n")
+                    ".control\nset filetype=binary\nop\nwrite names_op.raw\ntran 1n 10n\nwrite names_tran.raw\n"
+                    "dc v1 0 4 0.5\nwrite names_dc.raw\n.endc\n.end\n")
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
     values = powerdown.read_operating_point(tmp_path / "names_op.raw")
     nodes = {node for element in flatten(read_deck(deck)) for node in element.nodes} - {"0"}
@@ -76,6 +77,9 @@ def test_flattened_names_match_an_ngspice_operating_point(tmp_path):
     assert read_raw(tmp_path / "names_tran.raw")["v(xdut.mid)"][-1] == pytest.approx(1.0)
     with pytest.raises(MeasureError, match="not one operating point"):
         powerdown.read_operating_point(tmp_path / "names_tran.raw")
+    # a supply sweep's last point, at 4 V
+    swept = powerdown.read_operating_point(tmp_path / "names_dc.raw")
+    assert powerdown.voltage(swept, "xdut.xu.mid", "test") == pytest.approx(3.0)
 
 
 # holding and ties
@@ -335,20 +339,40 @@ def printed_values(lines):
     return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines) if value}
 
 
-def test_post_prints_the_power_down_figures(tmp_path, monkeypatch, capsys):
+def test_modes_prints_the_power_down_figures(tmp_path, monkeypatch, capsys):
     figure_case(tmp_path)
+    (tmp_path / "pd_dc.sp").write_text((tmp_path / "run.sp").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main("pd_stress") == 0
+    monkeypatch.setattr(modes, "signoff_values", lambda: {})
+    monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
+    assert modes.main() == 0
     printed = capsys.readouterr().out.splitlines()
     values = printed_values(printed)
     assert values["pd_floating_nodes"] == 0 and values["pd_vce_untied_max_v"] == pytest.approx(1.4, abs=2e-4)
     assert "tied xdut.xq3: base xdut.b3 to emitter xdut.e3 through xdut.xrb3, xdut.xre3" in printed
-    assert not any(" = " in line for line in printed if not line.startswith("pd_"))
+    assert "pd_dc.sp converged with .option reltol=1e-4" in printed
+    assert "note: pd_current_ua not computed" in "\n".join(printed)
 
     (tmp_path / "pd_op.raw").unlink()
-    assert post.main("pd_stress") == 1
+    modes.main()
     printed = capsys.readouterr().out
     assert "note: pd_floating_nodes not computed" in printed and "pd_floating_nodes =" not in printed
+
+
+def test_modes_tries_the_solvers_in_order(tmp_path, monkeypatch):
+    tried = []
+
+    def simulate(deck, folder, values):
+        tried.append(values["SOLVER"])
+        if len(tried) < 3:
+            raise MeasureError("no convergence")
+
+    monkeypatch.setattr(modes, "simulate", simulate)
+    assert modes.converge("pd_dc.sp", tmp_path, {}) == modes.SOLVERS[2]
+    assert tried == list(modes.SOLVERS[:3])
+    monkeypatch.setattr(modes, "simulate", lambda deck, folder, values: (_ for _ in ()).throw(MeasureError("never")))
+    with pytest.raises(MeasureError, match="no solver option set"):
+        modes.converge("pd_dc.sp", tmp_path, {})
 
 
 def test_post_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
