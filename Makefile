@@ -21,6 +21,7 @@ venv: $(PYTHON)
 test: extract
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hagmix.toml
+	signoff run signoff/powerdown_hot.toml
 	signoff run signoff/core.toml
 
 # the nominal bench only: it fails when the simulation did not run, never on a missed row,

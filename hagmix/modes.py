@@ -1,4 +1,5 @@
-"""Command bench of the power-down state: python3 -m hagmix.modes, run by signoff in the project root.
+"""Command benches of the power-down state and the LO port: python3 -m hagmix.modes powerdown|lo_port,
+run by signoff in the project root.
 
 The power-down operating point has many nodes that only leakage defines, and ngspice's newton steps
 from its first guess sometimes run the HBT thermal nodes to nan there. Each deck is therefore run
@@ -6,6 +7,7 @@ with a fixed list of solver options, in order, until one converges; every run th
 full dc solution, and the options used are printed."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,24 +38,44 @@ def converge(deck, folder, values):
     raise MeasureError(f"{deck} converged with no solver option set ({'; '.join(failures)})")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def lo_port(folder, values):
+    """LO input return loss at 77 GHz in both modes, as the decks print it."""
     found, lines = {}, []
+    for mode in ("on", "off"):
+        deck = f"lo_{mode}.sp"
+        lines.append(f"{deck} converged with .option {converge(deck, folder, values)}")
+        name = f"lo_return_loss_{mode}_db"
+        match = re.search(rf"^{name} = (\S+)$", (folder / f"lo_{mode}.log").read_text(errors="replace"), re.M)
+        try:
+            found[name] = float(match[1]) if match else MeasureError(f"{deck} printed no {name}")
+        except ValueError:
+            found[name] = MeasureError(f"{deck} printed {name} as {match[1]}")
+    return found, lines
+
+
+def powerdown_state(folder, values):
+    lines = [f"{deck} converged with .option {converge(deck, folder, values)}" for deck in ("pd_dc.sp", "pd_share.sp", "pd_lo.sp")]
+    structure, notes = powerdown.pd_stress(folder, "pd_dc.sp")
+    return structure | figures.powerdown(folder) | figures.powerdown_lo(folder), lines + notes
+
+
+BENCHES = {"powerdown": powerdown_state, "lo_port": lo_port}
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench not in BENCHES:
+        print(f"note: no command bench named {bench}")
+        return 1
     try:
-        values = signoff_values()
-        for deck in ("pd_dc.sp", "pd_share.sp", "pd_lo.sp"):
-            lines.append(f"{deck} converged with .option {converge(deck, folder, values)}")
+        found, lines = BENCHES[bench](folder, signoff_values())
     except MeasureError as error:
-        print(f"note: the power-down decks did not run: {error}")
+        print(f"note: the {bench} decks did not run: {error}")
         return 1
     for line in lines:
         print(line)
-    structure, notes = powerdown.pd_stress(folder, "pd_dc.sp")
-    for line in notes:
-        print(line)
-    found |= structure | figures.powerdown(folder) | figures.powerdown_lo(folder)
     return figures.report(found)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else ""))

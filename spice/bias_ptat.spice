@@ -81,12 +81,13 @@ xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
 * temperature slope of vqb: q1 keeps more vce at 125 c and q4 less at -40 c
 xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 18 uA ptat
 xreinj einj vss vss rppd w=1e-6 l=45e-6 ; 11.8 kohm
-* until the lo stage of the wake-up, a second injection holds vqb about 0.15 V higher, so the quad
-* keeps its vce in hand while its current is small and the if load drop not yet built up. its
-* switch is in the emitter, so the collector never stands open while the device conducts.
-xqlift tap refb elift vss npn13G2 Nx=1 selft=0 ; 7 uA ptat
-xrelift elift lift vss rppd w=1e-6 l=114e-6 ; 30 kohm
-xmlift lift lift_on vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; a few hundred ohm against 30 kohm
+* until the lo stage of the wake-up, a second injection holds vqb about 0.14 V higher, so the quad
+* keeps its vce in hand while its current is small and the if load drop not yet built up. it is a
+* copy of the vbe current, so the lift is smallest hot, where q4 has the least room. its switch is
+* in the emitter, so the collector never stands open while the device conducts.
+xqlift tap ctatb elift vss npn13G2 Nx=1 selft=0 ; 5 uA at 27 c
+xrelift elift lift vss rppd w=1e-6 l=181e-6 ; 47 kohm
+xmlift lift lift_on vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; a few hundred ohm against 47 kohm
 * the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
 * which saturates xqsense at 3.6 V and 125 c.
 xmshunt vss shunt_gate v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V

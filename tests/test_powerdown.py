@@ -345,7 +345,7 @@ def test_modes_prints_the_power_down_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(modes, "signoff_values", lambda: {})
     monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
-    assert modes.main() == 0
+    assert modes.main("powerdown") == 0
     printed = capsys.readouterr().out.splitlines()
     values = printed_values(printed)
     assert values["pd_floating_nodes"] == 0 and values["pd_vce_untied_max_v"] == pytest.approx(1.4, abs=2e-4)
@@ -354,7 +354,7 @@ def test_modes_prints_the_power_down_figures(tmp_path, monkeypatch, capsys):
     assert "note: pd_current_ua not computed" in "\n".join(printed)
 
     (tmp_path / "pd_op.raw").unlink()
-    modes.main()
+    modes.main("powerdown")
     printed = capsys.readouterr().out
     assert "note: pd_floating_nodes not computed" in printed and "pd_floating_nodes =" not in printed
 
@@ -388,3 +388,17 @@ def test_post_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
     assert post.main("stress") == 0
     printed = capsys.readouterr().out
     assert "note: stress_vce_max_v not computed" in printed and "stress_vce_max_v =" not in printed
+
+
+def test_lo_port_reads_the_printed_return_loss(tmp_path, monkeypatch):
+    monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
+    (tmp_path / "lo_on.log").write_text("Circuit: x\nlo_return_loss_on_db = 15.25\n")
+    (tmp_path / "lo_off.log").write_text("Circuit: x\nlo_return_loss_off_db = 1.7e+01\n")
+    found, lines = modes.lo_port(tmp_path, {})
+    assert found == {"lo_return_loss_on_db": 15.25, "lo_return_loss_off_db": 17.0}
+    assert lines == ["lo_on.sp converged with .option reltol=1e-4", "lo_off.sp converged with .option reltol=1e-4"]
+
+    (tmp_path / "lo_off.log").write_text("lo_return_loss_off_db = nan(x)\n")
+    assert isinstance(modes.lo_port(tmp_path, {})[0]["lo_return_loss_off_db"], MeasureError)
+    (tmp_path / "lo_off.log").write_text("nothing\n")
+    assert "printed no" in str(modes.lo_port(tmp_path, {})[0]["lo_return_loss_off_db"])
