@@ -1,8 +1,9 @@
 """Electrical characteristics of the datasheet from a sign-off run of signoff/hagmix.toml.
 
-python3 doc/characteristics.py RUN_FOLDER "RUN NAME" writes doc/characteristics.inc (the
-datasheet's table), doc/characteristics.md (the README's), doc/model_parameters.inc and
-doc/data/imbalance.csv."""
+python3 doc/characteristics.py RUN_FOLDER "RUN NAME" [HOT_FOLDER] writes doc/characteristics.inc
+(the datasheet's table), doc/characteristics.md (the README's), doc/model_parameters.inc and
+doc/data/imbalance.csv. HOT_FOLDER, a run of signoff/powerdown_hot.toml, adds fast_hot_high to the
+power-down rows."""
 
 import csv
 import sys
@@ -17,7 +18,7 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
 def rows_of_configuration():
     rows = []
-    for name in ("signoff/hagmix.limits.toml", "signoff/hagmix.toml"):
+    for name in ("signoff/hagmix.limits.toml", "signoff/hagmix.toml", "signoff/parts/powerdown.toml"):
         rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return rows
 
@@ -66,8 +67,11 @@ def number(value, row):
     return text
 
 
-def characteristics(folder):
+def characteristics(folder, hot=None):
     values = read_values(folder)
+    if hot:
+        for name, found in read_values(hot).items():
+            values[name] += found
     table = []
     for row in rows_of_configuration():
         found = values.get(row["name"], [])
@@ -147,8 +151,8 @@ def write_model_parameters(folder, run):
     (DOC / "model_parameters.inc").write_text("\n".join(lines) + "\n")
 
 
-def main(folder, run):
-    table = characteristics(folder)
+def main(folder, run, hot=None):
+    table = characteristics(folder, hot)
     write_rst(table, run)
     write_markdown(table, run)
     write_imbalance(folder, run)
@@ -158,7 +162,7 @@ def main(folder, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         print(__doc__)
         sys.exit(2)
     sys.exit(main(*sys.argv[1:]))

@@ -460,6 +460,129 @@ Review of plan revision 3
        if_buffer layout script will take its sizes from the schematic.
      - The fault ``if_sink_narrow.patch`` aimed at ``model_input_p1db``.
 
+Review of the released macro and of plan revision 4
+---------------------------------------------------
+
+The released macro was run apart from the project's benches (every HBT's VCE
+while it conducts through the supply's start-up, and a 100 ns supply step),
+and plan revision 4, which adds the power-down mode, was read against the
+built netlists by hand. The figures in the fix column come from ``signoff
+sim`` runs of the power-down benches of 2026-12-20 on the extracted core, other
+blocks schematic, unless they say otherwise. The power-down rows are the
+project's own (``signoff/parts/powerdown.toml``), run at the four locked
+corners by ``signoff/hagmix.toml`` and at fast_hot_high (ff, 3.6 V, 125 C,
+bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RM1
+     - Through the 10 us supply ramp at fast_cold, bias_ptat's sense HBT
+       xqsense conducted at 2.14 V of VCE before the vqb loop closed.
+     - high
+     - An NMOS cascode whose gate is the core's NMOS gate line (``ngate``)
+       holds xqsense's collector near one VBE; in regulation it sits in
+       triode and the loop is unchanged (phase margin 75.8 deg at tt). The
+       start-up device is gentler (1 um by 4 um), because a stronger kick
+       overshot ngate by 0.3 V at wake-up and put the sinks under its
+       cascodes at 1.57 V (fast_cold). xqsense now reads at most 1.02 V
+       while it conducts.
+     - Project row ``mode_change_stress`` (``stress`` bench, supply record).
+   * - RM2
+     - A 100 ns supply step put the IF followers at 2.33 V and the quad at
+       1.80 V of VCE while they conducted, because the quad current arrived
+       before the IF-node sources took their share.
+     - high
+     - The wake-up order of PR4-2. The first order, with the RF stage's
+       line let go by a switch, still gave the followers 2.44 V at tt.
+     - ``mode_change_stress``, wake-up and shut-down in its ``wake`` record.
+   * - PR4-1
+     - In power-down a and b charge toward vcc through the off bleeds, and
+       Q1 and Q4 stand near 3 V on zero-current diode references. Before the
+       pull-downs were drawn the power-down operating point put a and b at
+       0.50 V (tt) and 0.68 V (fast_cold), and the quad at 2.81 to 3.00 V of
+       VCE with its emitters on no tie.
+     - high
+     - Weak pull-downs behind the bleeds' 300 ohm resistors (0.5 um by
+       10 um, 28 uA at most with 2 V across at fast_cold), vb and xr pulled
+       down, x pulled down behind 10 kohm, vqb pulled down, and in every
+       other block each diode reference's line clamped to its off rail. a
+       and b read 1 uV (tt) to 0.7 mV (fast_hot_high); no gate or base
+       floats; the quad stands at vcc with its base within 0.11 V of its
+       emitter.
+     - Rows ``pd_floating_nodes``, ``pd_untied_vce``, ``pd_tied_vbe``
+       (``powerdown`` bench: operating point and the LO run); the fault
+       ``ab_pulldowns_missing.patch``.
+   * - PR4-2
+     - At wake-up the quad current arrives before the IF-node sources take
+       their share, and Q1 may conduct with a still high.
+     - high
+     - One ramp of the sequencer, charged by the bias core's current, sets
+       the order: bias core, vqb and the release of a and b first, then
+       if_buffer, then the RF stage's current and the bleeds let go over
+       about 100 ns by clamps on a slow node, then the LO balun, whose
+       sinks come up over some 50 ns. vqb stands about 0.14 V higher until
+       the LO stage, so the quad keeps its VCE while its current is small.
+       Shut-down runs backwards, the LO going with en itself. The same order
+       holds at the supply's start-up, because the ramp moves only once the
+       core runs. Worst VCE while conducting, with each device's LO crest
+       lift where the balun conducts: 1.39 V (tt), 1.47 V (fast_cold),
+       1.39 V (slow_cold), 1.42 V (fast_hot_high).
+     - ``mode_change_stress``; ``wake_bias_currents``, ``wake_vqb``,
+       ``wake_if_drop``.
+   * - PR4-3
+     - A start-up stopped by holding its sense node high draws 6.5 to 8 uA;
+       diode mirrors multiply their off reference's leakage; leakage is
+       worst at ff, 125 C and 3.6 V.
+     - medium
+     - The start-up is stopped by a switch in series with its device, every
+       mirror gate line is clamped, and the rows run at fast_hot_high too.
+       Power-down current 3 nA at tt and 82 nA at fast_hot_high (enable's
+       share 6.9 nA there); with the LO at +3 dBm 0.29 to 0.53 uA.
+     - ``pd_supply_current``, ``pd_supply_current_lo``, ``pd_enable_current``
+       with each block's share printed; the fault
+       ``startup_free_in_powerdown.patch``.
+   * - PR4-4
+     - 5 % of vbl or vqb passes bias states far from the final ones.
+     - medium
+     - The wake-up row reads the quad and bleed currents, ib_lo and ib_if
+       within 5 %, vqb within 10 mV and the IF load drop within 5 %, 1 us
+       after en rises, against the mixing operating point. Worst: 0.70 %,
+       3.5 mV and 0.43 % (slow_hot).
+     - ``wake_bias_currents``, ``wake_vqb``, ``wake_if_drop``,
+       ``shut_supply_current``.
+   * - PR4-5
+     - "Some hysteresis" passes any, and the thick-oxide trip point is
+       lowest at ff and 125 C.
+     - medium
+     - A ratioed thick-oxide input with a source resistor that a feedback
+       device shorts once the macro is on: rising trip 0.548 (fast_hot_high)
+       to 0.770 V (slow_cold), falling 0.430 to 0.650 V, hysteresis 116 to
+       132 mV, 3.7 uA into en at 3.6 V at most.
+     - ``en_trip_rising``, ``en_trip_falling``, ``en_hysteresis``,
+       ``en_input_current`` (``enable`` bench, slow ramp of en).
+
+The power-down state's operating point did not converge on its own at every
+corner: leakage defines many of its nodes, and from ngspice's first guess the
+HBTs' thermal nodes ran to nan. The ``powerdown`` and ``lo_port`` benches are
+therefore command benches (``python3 -m hagmix.modes``) that run each deck
+with a fixed list of solver options until one converges, and print the
+options used; the power-down operating point is the last point of a sweep of
+the supply from 0.1 V, each point starting from the last. A run with gmin
+raised to 1e-11 S leaks 10 pA a volt. The wake-up and stress benches take
+their power-down state from a 1 us supply ramp with en low, which reaches
+every held node; only nodes that hold no gate or base can differ from the
+operating point there. A device's LO crest lift (from a run of the LO at
++3 dBm at the mixing operating point) is added only where the balun's pair
+conducts, because with the balun off the quad bases see the LO's leakage
+alone.
+
 Crossed corners
 ---------------
 

@@ -420,3 +420,71 @@ small", where the same deck without KLU had run. The four locked corners ran
 with it. KLU was taken out of the vce deck, which runs once a corner, and
 stays in the mixer, compression and chain decks, whose figures it left
 unchanged.
+
+Power-down: the RF stage's current let go by a switch
+-----------------------------------------------------
+In the first wake-up order the clamp of the RF stage's bias line was a plain
+switch. The quad current arrived within a few ns while the IF common-mode
+loop stood at its rail with the IF-node sources off, the IF nodes fell 1.8 V
+and the IF followers conducted at 2.44 V of VCE (stress bench, tt, 3.6 V).
+The clamps of the RF and bleed lines now let go on a node that follows the
+sequencer's stage with a time constant near 200 ns, so the quad current comes
+up over about 100 ns and the loop tracks it.
+
+Power-down: the quad and Q4 at a tenth of their current
+-------------------------------------------------------
+While the RF stage's current is small the IF load drop and the emitter
+resistors' drops are small too, so the quad and Q1 or Q4 share some 0.6 V
+more than when mixing. With the LO running, its crest lift of 0.41 to 0.55 V
+on Q1 and Q4 took them to 1.55 to 1.57 V, and the quad reached 1.53 V at
+slow_cold. The LO balun now comes up last and goes first, and vqb stands about
+0.14 V higher until the LO stage, which gives the quad its VCE back while Q1
+and Q4 carry no LO lift.
+
+Power-down: the LO and the vqb lift overlapping at shut-down
+------------------------------------------------------------
+With the vqb lift switched by the LO stage's line, vqb rose at shut-down
+while the balun's current was still decaying, and Q4 read 1.55 V (0.99 V
+plus 0.55 V of lift) at fast_cold. The LO now goes with en itself, and the
+lift comes back only when the slow node has fallen, some 100 ns later. A PTAT
+lift then put Q4 at 1.52 V at fast_hot_high, where it is largest; the lift
+is now a copy of the VBE current, smallest hot.
+
+Power-down: the start-up's kick at wake-up
+------------------------------------------
+At wake-up the start-up device (2 um by 1 um) drove ngate 0.3 V past its
+final value for some 20 ns, and the VBE-current sinks under their cascodes
+conducted at 1.57 V (fast_cold). A 1 um by 4 um device starts the core
+without the overshoot; the held-at-zero start-up still settles well inside
+1 us.
+
+Power-down: an open collector and a collector at vcc
+----------------------------------------------------
+The vqb lift's HBT was first switched in its collector, which left the
+collector open while the device conducted, and the transient stopped with
+"timestep too small". Steering its current to vcc instead put 3.4 V across
+it. The switch is now in its emitter leg.
+
+Power-down: operating points that did not converge
+--------------------------------------------------
+The power-down operating point failed at some corners (tt, fast_cold,
+fast_hot_high by turns) and passed at others, and small changes of the
+sequencer moved which ones. From ngspice's first guess the HBTs' thermal
+nodes ran to nan. A pair of inverters that buffered the sequencer's LO-stage
+node was enough to stop the mixing operating point at tt, and is gone (the
+node drives the lift switch itself). The power-down and LO port benches run
+each deck with a fixed list of solver options until one converges, the
+power-down operating point is the end of a sweep of the supply, and the
+wake-up and stress records take the power-down state from a supply ramp.
+
+A failed operating point left an old vector in place
+----------------------------------------------------
+When the power-down operating point of the first LO port deck failed, the
+next ``let`` read the mixing run's vector and printed its return loss as the
+power-down one. signoff voids such a run, but the LO port bench now reads
+each mode's figure from its own deck's log.
+
+A control-block variable before a dot
+-------------------------------------
+``wrdata edge_$edge.dat`` made ngspice look up a variable named
+``edge.dat``. The wake-up bench's records are named without an extension.

@@ -240,7 +240,7 @@ def vce_peaks(folder):
 
 
 WAKE_EDGE = 2.001e-6
-SHUT_EDGE = 101e-9
+SHUT_EDGE = 3.201e-6
 SETTLE = 1e-6
 QUAD_DEVICES = {"a": QUAD_A, "b": QUAD_B}
 BRANCH_UNITS = {"a": "xq1", "b": "xq4"}
@@ -275,7 +275,7 @@ def wake_table(folder, points=121):
     """Rows of the wake-up record from 100 ns before en rises to 1.1 us after, for the datasheet:
     time from the en edge, the quad and bleed currents of both sides, the reference currents of the
     balun and the IF buffer, vqb and the IF load drop."""
-    waves = read_waveforms(folder / "edge_1")
+    waves = read_waveforms(folder / "wake_record")
     rows = []
     for at in np.linspace(WAKE_EDGE - 100e-9, WAKE_EDGE + 1.1e-6, points):
         state = wake_state(waves, at)
@@ -287,12 +287,17 @@ def wake_table(folder, points=121):
 
 def wakeup(folder):
     """Bias state 1 us after en rises against the mixing operating point, and the supply current
-    1 us after en falls."""
+    1 us after en falls, from the wake-up bench's record."""
     found = {}
     try:
-        waking = read_waveforms(folder / "edge_1")
-        final = wake_state(read_waveforms(folder / "edge_0"), 0.0)
-        settled = wake_state(waking, WAKE_EDGE + SETTLE)
+        record = read_waveforms(folder / "wake_record")
+    except (MeasureError, OSError, ValueError) as error:
+        record = MeasureError(str(error))
+    try:
+        if isinstance(record, Exception):
+            raise record
+        final = wake_state(read_waveforms(folder / "wake_final"), 0.0)
+        settled = wake_state(record, WAKE_EDGE + SETTLE)
         errors = {}
         for name, value in final.items():
             if name == "vqb":
@@ -311,8 +316,9 @@ def wakeup(folder):
         for name in ("wake_current_error_pct", "wake_drop_error_pct", "wake_vqb_error_mv"):
             found[name] = MeasureError(str(error))
     try:
-        shutting = read_waveforms(folder / "edge_0")
-        found["shut_supply_ua"] = -1e6 * _sample(shutting, "i(vcc)", SHUT_EDGE + SETTLE)
+        if isinstance(record, Exception):
+            raise record
+        found["shut_supply_ua"] = -1e6 * _sample(record, "i(vcc)", SHUT_EDGE + SETTLE)
     except (MeasureError, OSError, ValueError) as error:
         found["shut_supply_ua"] = MeasureError(str(error))
     return found

@@ -1,5 +1,5 @@
-"""Command benches of the power-down state and the LO port: python3 -m hagmix.modes powerdown|lo_port,
-run by signoff in the project root.
+"""Command benches of the power-down mode: python3 -m hagmix.modes powerdown|lo_port|wakeup|stress, run by
+signoff in the project root.
 
 The power-down operating point has many nodes that only leakage defines, and ngspice's newton steps
 from its first guess sometimes run the HBT thermal nodes to nan there. Each deck is therefore run
@@ -59,7 +59,22 @@ def powerdown_state(folder, values):
     return structure | figures.powerdown(folder) | figures.powerdown_lo(folder), lines + notes
 
 
-BENCHES = {"powerdown": powerdown_state, "lo_port": lo_port}
+def wakeup(folder, values):
+    lines = [f"{deck} converged with .option {converge(deck, folder, values)}" for deck in ("wake_final.sp", "wake_run.sp")]
+    return figures.wakeup(folder), lines
+
+
+def stress(folder, values):
+    """Every HBT's VCE while it conducts through the supply's start-up, the wake-up and the
+    shut-down at 3.6 V, with its LO crest lift where the LO balun's pair conducts."""
+    lines = [f"{deck} converged with .option {converge(deck, folder, values)}"
+             for deck in ("stress_supply.sp", "stress_wake.sp", "stress_lo.sp")]
+    found, notes = powerdown.stress(folder, float(os.environ.get("SIGNOFF_TEMP", "nan")), ("supply", "wake", "lo"),
+                                    deck="stress_lo.sp")
+    return found, lines + notes
+
+
+BENCHES = {"powerdown": powerdown_state, "lo_port": lo_port, "wakeup": wakeup, "stress": stress}
 
 
 def main(bench):

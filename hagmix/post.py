@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hagmix import figures, powerdown
+from hagmix import figures
 from hagmix.measure import MeasureError
 
 
@@ -17,14 +17,7 @@ def vce(folder):
     return found | {"vce_max": highest}
 
 
-def with_lines(result):
-    found, lines = result
-    for line in lines:
-        print(line)
-    return found
-
-
-def main(bench, *arguments):
+def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     number = lambda name: float(os.environ.get(name, "nan"))  # noqa: E731
     benches = {
@@ -33,8 +26,6 @@ def main(bench, *arguments):
         "noise": lambda: figures.noise(folder, number("SIGNOFF_TEMP")),
         "vce": lambda: vce(folder),
         "rf_ac": lambda: figures.rf_ac(folder),
-        "stress": lambda: with_lines(powerdown.stress(folder, number("SIGNOFF_TEMP"), arguments)),
-        "wakeup": lambda: figures.wakeup(folder),
     }
     if bench not in benches:
         print(f"note: no figures are defined for a bench named {bench}")
@@ -43,4 +34,4 @@ def main(bench, *arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*(sys.argv[1:] or [""])))
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else ""))

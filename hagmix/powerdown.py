@@ -250,7 +250,7 @@ def _record(folder, name, hbts):
     return time, found, active
 
 
-def stress(folder, celsius, records=(), drivers=None):
+def stress(folder, celsius, records=(), drivers=None, deck="run.sp"):
     """Figures and plain lines of HBT stress while conducting, over the records that a bench
     lists (all four when it lists none). A device's LO crest lift is added at the samples where
     one of the LO drivers conducts."""
@@ -262,7 +262,7 @@ def stress(folder, celsius, records=(), drivers=None):
             raise MeasureError(f"no record named {', '.join(unknown)} (known: {', '.join(RECORDS)})")
         if not math.isfinite(celsius):
             raise MeasureError("the temperature is not known")
-        hbts = [element for element in flatten(read_deck(folder / "run.sp")) if element.kind == "hbt"]
+        hbts = [element for element in flatten(read_deck(folder / deck)) if element.kind == "hbt"]
         if not hbts:
             raise MeasureError("the netlist holds no HBT")
     except ERRORS as error:

@@ -141,7 +141,7 @@ def main(arguments):
 
 def record_wakeup(run_folder, table):
     """The wake-up record of a wakeup bench run as a table, with a header naming the run."""
-    folder = next(iter(sorted(Path(run_folder, "spec", "wakeup").glob("*/edge_1"))), None)
+    folder = next(iter(sorted(Path(run_folder, "spec", "wakeup").glob("*/wake_record"))), None)
     if folder is None:
         print(f"record: no wake-up record under {run_folder}/spec/wakeup")
         return 1

@@ -19,7 +19,7 @@ xr1 top2 base2 vss rppd w=2e-6 l=10.37e-6 ; 1.37 kohm, delta-vbe of 55 mV at 40 
 * start-up
 xmsense sense pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA once the core runs
 xrsense sense vss vss rhigh w=0.5e-6 l=150e-6 ; about 480 kohm, 7 uA standing current
-xmstart ngate sense start vcc sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a gentle kick: a stronger one overshoots ngate by 0.3 V at wake-up, and the sinks' cascodes with it
+xmstart ngate sense start vcc sg13_hv_pmos w=1u l=2u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a moderate kick: 2 um by 1 um overshoots ngate by 0.3 V at wake-up, and the sinks' cascodes with it
 * the start-up is stopped in power-down by a switch in series, not by holding sense high,
 * so the sense resistor carries nothing
 xmstart_off start off vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u

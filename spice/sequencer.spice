@@ -30,9 +30,9 @@ xmif_on_p on_if if_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4
 xmif_off_n off_if on_if vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmif_off_p off_if on_if vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* rf stage, near 2 V: stronger pmos
-xmrf_n rf_b ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrf_p rf_b ramp vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* rf stage, near 1.6 V
+xmrf_n rf_b ramp vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmrf_p rf_b ramp vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmrf_on_n on_rf rf_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmrf_on_p on_rf rf_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 

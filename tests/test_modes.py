@@ -29,12 +29,11 @@ def record(path, time, scale, vqb=2.7, drop=0.48, supply=-0.03):
 
 
 def wake_case(folder, settled=1.0, vqb=2.7, drop=0.48, supply_after=-2e-6):
-    time = np.linspace(0, 3.2e-6, 321)
+    time = np.linspace(0, 4.4e-6, 441)
     scale = np.where(time < figures.WAKE_EDGE, 0.0, settled)
-    record(folder / "edge_1", time, scale, vqb=vqb, drop=drop)
-    shut_time = np.linspace(0, 3.2e-6, 321)
-    supply = np.where(shut_time < figures.SHUT_EDGE, -0.03, supply_after)
-    record(folder / "edge_0", shut_time, 1.0, supply=supply)
+    supply = np.where(time < figures.SHUT_EDGE, -0.03, supply_after)
+    record(folder / "wake_record", time, scale, vqb=vqb, drop=drop, supply=supply)
+    record(folder / "wake_final", np.linspace(0, 4e-9, 5), 1.0)
 
 
 def test_wakeup_against_the_mixing_point(tmp_path):
@@ -58,19 +57,19 @@ def test_wakeup_error_both_ways(tmp_path, settled):
 
 def test_wakeup_missing_or_garbled_records_fail(tmp_path):
     wake_case(tmp_path)
-    (tmp_path / "edge_1").unlink()
+    (tmp_path / "wake_record").unlink()
     found = figures.wakeup(tmp_path)
     assert isinstance(found["wake_current_error_pct"], MeasureError)
-    assert found["shut_supply_ua"] == pytest.approx(2.0)
+    assert isinstance(found["shut_supply_ua"], MeasureError)
 
     wake_case(tmp_path)
-    text = (tmp_path / "edge_0").read_text().replace(QUAD[0], "@q.other[ie]")
-    (tmp_path / "edge_0").write_text(text)
+    text = (tmp_path / "wake_final").read_text().replace(QUAD[0], "@q.other[ie]")
+    (tmp_path / "wake_final").write_text(text)
     found = figures.wakeup(tmp_path)
     assert isinstance(found["wake_vqb_error_mv"], MeasureError)
 
     wake_case(tmp_path)
-    (tmp_path / "edge_0").write_text("time i(vcc)\n0 oops\n1e-9 0\n2e-9 0\n")
+    (tmp_path / "wake_record").write_text("time i(vcc)\n0 oops\n1e-9 0\n2e-9 0\n")
     found = figures.wakeup(tmp_path)
     assert all(isinstance(value, MeasureError) for value in found.values())
 

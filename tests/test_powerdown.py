@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from raw_files import write_operating_point, write_raw
 
-from hagmix import modes, post, powerdown
+from hagmix import modes, powerdown
 from hagmix.measure import MeasureError, read_raw
 from hagmix.netlist import flatten, read_deck
 
@@ -375,17 +375,22 @@ def test_modes_tries_the_solvers_in_order(tmp_path, monkeypatch):
         modes.converge("pd_dc.sp", tmp_path, {})
 
 
-def test_post_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
-    stress_case(tmp_path, records=("supply", "lo"))
+def test_modes_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
+    stress_case(tmp_path, records=("supply", "wake", "lo"))
+    (tmp_path / "stress_lo.sp").write_text((tmp_path / "run.sp").read_text())
     monkeypatch.setattr(powerdown, "LO_DRIVERS", DRIVER)
+    monkeypatch.setattr(modes, "signoff_values", lambda: {})
+    monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert post.main("stress", "supply", "lo") == 0
+    assert modes.main("stress") == 0
     printed = capsys.readouterr().out.splitlines()
     values = printed_values(printed)
-    assert values["stress_vce_max_v"] == pytest.approx(2.4, abs=2e-4) and "stress_supply_vce_max_v" in values
+    assert values["stress_vce_max_v"] == pytest.approx(2.4, abs=2e-4) and "stress_wake_vce_max_v" in values
+    assert "stress_supply.sp converged with .option reltol=1e-4" in printed
     assert not any(" = " in line for line in printed if not line.startswith("stress_"))
-    assert post.main("stress") == 0
+    (tmp_path / "stress_wake.raw").unlink()
+    modes.main("stress")
     printed = capsys.readouterr().out
     assert "note: stress_vce_max_v not computed" in printed and "stress_vce_max_v =" not in printed
 
