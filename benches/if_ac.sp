@@ -9,7 +9,7 @@ cif_p if_p 0 15f
 cif_n if_n 0 15f
 xif if_p if_n out_p out_n ib_if ib_cm vcc 0 vcc 0 if_buffer
 rload out_p out_n 100
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc vcc vcc 0 bias_ptat
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc 0 vcc vcc 0 bias_ptat
 vref_lo ib_lo vcc 0
 
 * quad state: the lo lines follow vqb with an offset, zero for balanced

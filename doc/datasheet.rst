@@ -12,7 +12,10 @@ II.C. The diode keeps the mirror transistor a VBE further from avalanche and
 balances the two RF currents into the quad. Every HBT stack is partitioned so
 that no collector-emitter voltage exceeds 1.5 V at 3.6 V.
 
-The macro contains no logic.
+A power-down mode, beyond the specification, switches the macro off between
+radar frames while the LO keeps running. It is controlled by ``en`` from
+1.2 V logic, and its sequencer is analog circuitry on the bias core's
+current. The macro contains no logic.
 
 Block diagram
 -------------
@@ -79,6 +82,11 @@ Ports
    * - out_p, out_n
      - output
      - IF, DC-coupled emitter followers, for a 100 ohm differential load
+       (both at vcc in power-down)
+   * - en
+     - input
+     - high (0.9 V or more) for mixing, low (0.3 V or less) or open for
+       power-down; 1.2 V logic, any level up to vcc
    * - vcc
      - supply
      - 3.0 to 3.6 V
@@ -185,6 +193,79 @@ not follow.
    Amplitude imbalance of the RF branch currents into the quad at each
    corner, nominal and over mismatch.
 
+Power-down
+----------
+
+With ``en`` low the macro draws its leakage alone: the bias core is held off,
+its start-up is cut by a series switch, every bias line sits at its off rail,
+vqb and the RF stage's nodes a and b are pulled to vss, and the quad stands
+at vcc with its bases tied to its emitters. The LO input keeps its match.
+When ``en`` rises, the sequencer, a ramp charged by the bias core's current,
+brings the blocks up in order: the bias core, vqb and the release of a and
+b, then the IF buffer, then the RF stage's current and the bleeds over about
+100 ns, and the LO balun last. Shut-down runs backwards, the LO going first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Conditions
+   * - Supply current in power-down
+     - POWERDOWN_MIN
+     - POWERDOWN_MAX
+     - uA
+     - en at 0 V, LO and RF idle
+   * - Supply current in power-down, LO at +3 dBm
+     - POWERDOWN_LO_MIN
+     - POWERDOWN_LO_MAX
+     - uA
+     - mean over 77 LO periods
+   * - Wake-up: bias currents 1 us after en rises, from their final values
+     -
+     - WAKE_MAX
+     - %
+     - quad and bleed currents, ib_lo, ib_if
+   * - Shut-down: supply current 1 us after en falls
+     -
+     - SHUT_MAX
+     - uA
+     -
+   * - en rising trip point
+     - RISE_MIN
+     - RISE_MAX
+     - V
+     - slow ramp of en
+   * - en falling trip point
+     - FALL_MIN
+     - FALL_MAX
+     - V
+     - slow ramp of en
+   * - en hysteresis
+     - HYST_MIN
+     - HYST_MAX
+     - V
+     -
+   * - Current into en at 3.6 V
+     -
+     - EN_MAX
+     - uA
+     -
+
+Figures are over tt, slow_hot, slow_cold, fast_cold and fast_hot_high (ff,
+3.6 V, 125 C, bcs passives and HBT), from RUN_NAME, extracted core, other
+blocks schematic. Every row of the mode is in the electrical characteristics
+above with its limit.
+
+.. figure:: wakeup.png
+
+   Wake-up at tt: the quad and bleed currents, the balun's and the IF
+   buffer's reference currents against their final values, vqb and the IF
+   load drop (``make wakeup``, extracted core). The quad current overshoots
+   while the bleeds come up after the RF stage's current.
+
 Behavioural model
 -----------------
 
@@ -218,6 +299,8 @@ current injected at the IF nodes, and i_sink from a large-signal run of
 if_buffer. The parameters of the release run are:
 
 .. include:: model_parameters.inc
+
+The model has no ``en`` yet; it models the mixing mode alone.
 
 Notes
 -----

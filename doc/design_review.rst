@@ -176,6 +176,19 @@ balance there needs Q1's headroom more than the quad's (attempt 8).
 The plan asks at least 7 dB of gain at slow_hot on the extraction. The
 release run reads 6.99 dB, and ``signoff/pending`` lists it.
 
+The power-down lines differ from the plan's port table. ``enable`` holds the
+input detector (``enable_input``) and the sequencer, and gives ``on``,
+``off``, ``on_if``, ``off_if``, ``soft``, ``on_lo``, ``off_lo`` and
+``lift_on``; the sequencer's ramp runs on a 20 uA line ``ib_seq`` from the
+bias core. The RF stage's clamps are in bias_ptat on its lines, so the drawn
+core gains the single line ``off``. The plan's order brings the bleeds up
+after the RF stage's current; here they come up together, the bleeds
+lagging, because the full Q1 current with no bleed doubled the quad current
+that the IF-node sources had to follow. The plan does not place the LO
+balun; it comes up last and goes first, because the LO's crest lift on Q1 and
+Q4 while their current is small left no room (failure notes), and vqb is
+lifted about 0.14 V until then.
+
 The bias cell's output mirrors run from a degenerated copy of the core current
 with 0.2 V of emitter drop. The IF-node DC level is the difference of the
 ib_rf and ib_if copies across the load, and undegenerated HBT mirrors moved
@@ -526,9 +539,10 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - One ramp of the sequencer, charged by the bias core's current, sets
        the order: bias core, vqb and the release of a and b first, then
        if_buffer, then the RF stage's current and the bleeds let go over
-       about 100 ns by clamps on a slow node, then the LO balun, whose
-       sinks come up over some 50 ns. vqb stands about 0.14 V higher until
-       the LO stage, so the quad keeps its VCE while its current is small.
+       about 100 ns by clamps on a slow node, then the LO balun over some
+       20 ns. vqb stands about 0.14 V higher until the RF stage's current is
+       half up, so the quad keeps its VCE while its current is small, and is
+       back down some 50 ns before the LO lifts Q1 and Q4.
        Shut-down runs backwards, the LO going with en itself. The same order
        holds at the supply's start-up, because the ramp moves only once the
        core runs. Worst VCE while conducting, with each device's LO crest

@@ -488,3 +488,24 @@ A control-block variable before a dot
 -------------------------------------
 ``wrdata edge_$edge.dat`` made ngspice look up a variable named
 ``edge.dat``. The wake-up bench's records are named without an extension.
+
+A slow gate line in the LO balun stopped the mixing operating point
+-------------------------------------------------------------------
+The LO balun's sinks were first fed through a 55 kohm rhigh resistor from
+their diode, so that the balun came up over some 50 ns. With it the mixing
+operating point failed at fast_cold (ngspice reported a singular matrix at
+the balun's bias sink, then nan in the HBT thermal nodes), in the mixer
+bench and in 12 of the 40 mismatch samples of the release run. Without the
+resistor it converged, and the resistor is gone. The balun then came up
+within a few ns while vqb was still lifted, and Q4 read 1.55 V at fast_cold
+(1.01 V plus 0.55 V of LO lift). A delay cell charged by the ramp current
+between the lift and the LO stopped the mixing operating point at every
+corner, even with a weak sink on its node. The lift now drops when the RF
+stage's current is about half up, on a long detector on the sequencer's slow
+node, and the LO comes some 50 ns later on a second detector. At shut-down
+the balun's followers then kicked the quad bases through the coupling
+capacitors as their sinks switched off in a few ns, and Q4 read 1.55 V again;
+a 2 pF MIM on the balun's reference with a weak clamp stopped the mixing
+operating point again. The sinks' gates now hang on the reference through
+20 kohm of rppd, so the balun's currents come and go over some 20 ns, and the
+operating point converges at every corner.

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from hagmix.measure import MeasureError, available_dbm, average, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
+from hagmix.measure import MeasureError, available_dbm, average, node_voltage, column, imbalance, power_dbm, read_raw, read_waveforms, tone, worst
 from hagmix.netlist import core_rf_stage, hbts, read_deck
 
 LO_HZ = 77.0e9
@@ -205,15 +205,6 @@ def noise(folder, celsius):
         return {"nf_ssb_db": MeasureError(str(error))}
 
 
-def _node(waves, node, device):
-    if node in ("0", "gnd"):
-        return 0.0
-    for name in (f"v({node})", node):
-        if name in waves:
-            return waves[name]
-    raise MeasureError(f"{device}: no waveform for node {node}")
-
-
 def crest(time, values):
     """Highest value of a sampled waveform. A parabola through the highest sample and its two
     neighbours gives back the part of a crest that falls between samples (at 26 samples a period
@@ -234,7 +225,7 @@ def vce_peaks(folder):
     and the worst of them."""
     waves = read_raw(folder / "vce.raw")
     time = column(waves, "time")
-    peaks = {path: crest(time, _node(waves, collector, path) - _node(waves, emitter, path))
+    peaks = {path: crest(time, node_voltage(waves, collector, path) - node_voltage(waves, emitter, path))
              for path, collector, emitter in hbts(read_deck(folder / "run.sp"))}
     return peaks, worst(peaks.values(), key=lambda value: value)
 

@@ -117,8 +117,8 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
-def read_raw(path):
-    """Vectors of a binary ngspice raw file of a real (transient) analysis."""
+def raw_table(path, what="a transient"):
+    """Names and the table of points of a binary ngspice raw file of real data."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such raw file")
@@ -135,9 +135,27 @@ def read_raw(path):
     except (StopIteration, ValueError, IndexError):
         raise MeasureError(f"{path}: unreadable header") from None
     if any("complex" in line.lower() for line in header if line.startswith("Flags:")):
-        raise MeasureError(f"{path}: complex data, not a transient")
+        raise MeasureError(f"{path}: complex data, not {what}")
     body = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if body.size < count * points or points < 2:
+    if points < 1 or body.size < count * points:
         raise MeasureError(f"{path}: {body.size} values where {count} x {points} were announced")
-    table = body[: count * points].reshape(points, count)
+    return names, body[: count * points].reshape(points, count)
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of a real (transient) analysis."""
+    names, table = raw_table(path)
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[0]} point, not a record")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def node_voltage(values, node, user):
+    """A node's voltage, a number or an array over a record, by the names ngspice gives it; user
+    names who needs it."""
+    if node in ("0", "gnd"):
+        return 0.0
+    for name in (f"v({node})", node):
+        if name in values:
+            return values[name]
+    raise MeasureError(f"{user}: no voltage for node {node}")

@@ -23,6 +23,11 @@ SOLVERS = (
     "reltol=1e-4 rshunt=1e12 gmin=1e-11",
     "reltol=1e-4 gmin=1e-10 rshunt=1e11",
     "reltol=1e-4 klu",
+    "reltol=2e-4 rshunt=1e11 gmin=1e-11",
+    "reltol=1e-3",
+    "reltol=1e-3 gmin=1e-11",
+    "reltol=1e-4 rshunt=1e10",
+    "reltol=1e-4 rshunt=1e12 gmin=1e-10 klu",
 )
 
 

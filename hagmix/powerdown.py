@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from hagmix.figures import crest
-from hagmix.measure import MeasureError, column, read_raw
+from hagmix.measure import MeasureError, column, node_voltage, raw_table, read_raw
 from hagmix.netlist import flatten, read_deck
 
 RAILS = ("vcc", "0")
@@ -29,47 +29,19 @@ def read_operating_point(path):
     """Node voltages of a binary ngspice raw file of one operating point ({name: value}), or of the
     last point of a dc sweep of the supply, which reaches the power-down state by continuation
     where a lone operating point may not converge."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such raw file")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path}: not a binary raw file")
-    header = data[:marker].decode(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-        start = header.index("Variables:") + 1
-        names = [header[start + index].split()[1].lower() for index in range(count)]
-    except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: unreadable header") from None
-    if any("complex" in line.lower() for line in header if line.startswith("Flags:")):
-        raise MeasureError(f"{path}: complex data, not an operating point")
+    names, table = raw_table(path, "an operating point")
     sweep = bool(names) and names[0] in ("v-sweep", "v(v-sweep)")
-    if points < 1 or "time" in names or (points != 1 and not sweep):
-        raise MeasureError(f"{path}: {points} points of {names[0] if names else 'nothing'}, not one operating point")
-    body = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if body.size < count * points:
-        raise MeasureError(f"{path}: {body.size} values where {count * points} were announced")
-    last = body[count * (points - 1): count * points]
+    if "time" in names or (table.shape[0] != 1 and not sweep):
+        raise MeasureError(f"{path}: {table.shape[0]} points of {names[0] if names else 'nothing'}, not one operating point")
+    last = table[-1]
     if not np.all(np.isfinite(last)):
         raise MeasureError(f"{path}: a value is not finite")
     return {name: float(last[index]) for index, name in enumerate(names)}
 
 
-def voltage(values, node, user):
-    """A node's voltage (a number, or an array over a record); user names who needs it."""
-    if node == "0":
-        return 0.0
-    for name in (f"v({node})", node):
-        if name in values:
-            return values[name]
-    raise MeasureError(f"{user}: no voltage for node {node}")
-
 
 def switch_on(element, values):
-    drain, gate, source = (voltage(values, node, element.path) for node in element.nodes[:3])
+    drain, gate, source = (node_voltage(values, node, element.path) for node in element.nodes[:3])
     if element.kind == "nmos":
         return gate - min(drain, source) > SWITCH_ON_V
     return max(drain, source) - gate > SWITCH_ON_V
@@ -177,8 +149,8 @@ def pd_stress(folder, deck="run.sp"):
         time = column(record, "time")
         untied, tied, tied_vbe = [], [], []
         for hbt in structure.hbts:
-            collector, base, emitter = (voltage(operating, node, hbt.path) for node in hbt.nodes[:3])
-            waves = [np.broadcast_to(voltage(record, node, hbt.path), time.shape) for node in hbt.nodes[:3]]
+            collector, base, emitter = (node_voltage(operating, node, hbt.path) for node in hbt.nodes[:3])
+            waves = [np.broadcast_to(node_voltage(record, node, hbt.path), time.shape) for node in hbt.nodes[:3]]
             vce, vbe = waves[0] - waves[2], waves[1] - waves[2]
             peak = max((collector - emitter, None), (crest(time, vce), float(time[np.argmax(vce)])), key=lambda item: item[0])
             if structure.ties[hbt.path] is None:
@@ -212,7 +184,7 @@ def pd_stress(folder, deck="run.sp"):
     for name, node in (("pd_a_v", "xdut.a"), ("pd_b_v", "xdut.b")):
         if node in nodes:
             try:
-                found[name] = voltage(operating, node, name)
+                found[name] = node_voltage(operating, node, name)
             except MeasureError as error:
                 found[name] = error
     return found, lines
@@ -244,7 +216,7 @@ def _record(folder, name, hbts):
     active = _active(waves, name)
     found = {}
     for hbt in hbts:
-        collector, base, emitter = (np.broadcast_to(voltage(waves, node, f"{hbt.path} in stress_{name}.raw"), time.shape)
+        collector, base, emitter = (np.broadcast_to(node_voltage(waves, node, f"{hbt.path} in stress_{name}.raw"), time.shape)
                                     for node in hbt.nodes[:3])
         found[hbt.path] = (collector - emitter, base - emitter)
     return time, found, active

@@ -10,9 +10,9 @@ xmnr ref ref vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.
 * one 2 um finger, the unit of every sink below
 xmoff_ref ref off vss vss sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 * holds every sink off in power-down, since ib then carries no current
-xrslow ref sink_gate vss rhigh w=0.5e-6 l=20e-6
-* about 55 kohm into the sinks' 0.9 pF of gate: the balun's currents come and go over some 50 ns,
-* so the followers' step does not kick the quad bases through the coupling capacitors
+xrslow ref sink_gate vss rppd w=0.5e-6 l=38e-6
+* 20 kohm into the sinks' 0.9 pF of gate: the balun's currents come and go over some 20 ns, since a
+* faster step of the followers kicks the quad bases through the coupling capacitors
 * l = 1 um keeps the sink ratio steady against their higher vds
 
 * pair base bias

@@ -41,14 +41,18 @@ xmrf_on_p on_rf rf_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8
 xrsoft on_rf soft vss rhigh w=0.5e-6 l=100e-6
 xcsoft soft vss cap_cmim w=22u l=22u
 
-* lo stage: pmos on soft against a fifth of the ramp current. lift_on holds vqb's lift in
-* bias_ptat until soft is up, and comes back with soft at shut-down, long after the lo has gone
+* vqb's lift in bias_ptat holds until soft has let the rf stage's current half up: a long pmos on
+* soft against a fifth of the ramp current. at shut-down it comes back with soft, long after the
+* lo has gone
 xmlo_sink lift_on ib_seq vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmlo_p lift_on soft vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmlo_p lift_on soft vcc vcc sg13_hv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* lo stage, some 50 ns later, within a pmos threshold of vcc
+xmlate_sink lo_wait ib_seq vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmlate_p lo_wait soft vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * on_lo falls with en itself, so the lo leaves the quad before any current of the shut-down moves
 xmlo_on_p1 lo_nor off_en vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmlo_on_p2 on_lo lift_on lo_nor vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmlo_on_n1 on_lo lift_on vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmlo_on_p2 on_lo lo_wait lo_nor vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmlo_on_n1 on_lo lo_wait vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmlo_on_n2 on_lo off_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmlo_off_n off_lo on_lo vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmlo_off_p off_lo on_lo vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -71,6 +75,7 @@ cw_if_b if_b vss 2f
 cw_rf_b rf_b vss 2f
 cw_on_rf on_rf vss 2f
 cw_lift_on lift_on vss 2f
+cw_lo_wait lo_wait vss 2f
 cw_lo_nor lo_nor vss 2f
 cw_if_pu if_pu vss 2f
 cw_nor nor vss 2f

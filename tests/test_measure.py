@@ -195,7 +195,7 @@ def test_vce_peaks_fail_on_a_missing_node(tmp_path):
     (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
     time = np.linspace(0, 1e-9, 50)
     write_raw(tmp_path / "vce.raw", {"time": time, "v(vcc)": np.full_like(time, 3.3)})
-    with pytest.raises(MeasureError, match="no waveform"):
+    with pytest.raises(MeasureError, match="no voltage for node"):
         figures.vce_peaks(tmp_path)
 
 

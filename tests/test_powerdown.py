@@ -7,7 +7,7 @@ import pytest
 from raw_files import write_operating_point, write_raw
 
 from hagmix import modes, powerdown
-from hagmix.measure import MeasureError, read_raw
+from hagmix.measure import MeasureError, node_voltage, read_raw
 from hagmix.netlist import flatten, read_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -72,14 +72,14 @@ def test_flattened_names_match_an_ngspice_operating_point(tmp_path):
     values = powerdown.read_operating_point(tmp_path / "names_op.raw")
     nodes = {node for element in flatten(read_deck(deck)) for node in element.nodes} - {"0"}
     assert nodes == {"vcc", "xdut.mid", "xdut.xu.mid", "xdut.xd.mid"}
-    assert powerdown.voltage(values, "xdut.xu.mid", "test") == pytest.approx(1.5)
-    assert powerdown.voltage(values, "xdut.xd.mid", "test") == pytest.approx(0.5)
+    assert node_voltage(values, "xdut.xu.mid", "test") == pytest.approx(1.5)
+    assert node_voltage(values, "xdut.xd.mid", "test") == pytest.approx(0.5)
     assert read_raw(tmp_path / "names_tran.raw")["v(xdut.mid)"][-1] == pytest.approx(1.0)
     with pytest.raises(MeasureError, match="not one operating point"):
         powerdown.read_operating_point(tmp_path / "names_tran.raw")
     # a supply sweep's last point, at 4 V
     swept = powerdown.read_operating_point(tmp_path / "names_dc.raw")
-    assert powerdown.voltage(swept, "xdut.xu.mid", "test") == pytest.approx(3.0)
+    assert node_voltage(swept, "xdut.xu.mid", "test") == pytest.approx(3.0)
 
 
 # holding and ties

@@ -10,7 +10,7 @@ vin_p in_p 0 dc {vif} sin({vif} {vin/2} 0.5g)
 vin_n in_n 0 dc {vif} sin({vif} {-vin/2} 0.5g)
 xif in_p in_n out_p out_n ib_if ib_cm vcc 0 vcc 0 if_buffer
 rload out_p out_n 100
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc vcc vcc 0 bias_ptat
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc 0 vcc vcc 0 bias_ptat
 vref_rf ib_rf vcc 0
 vref_lo ib_lo vcc 0
 cib_if ib_if 0 30f

@@ -17,6 +17,13 @@ avalanche and balances the two RF currents into the quad. Every HBT is held
 to 1.5 V collector-emitter voltage at 3.6 V with a +3 dBm LO, as the vce bench
 shows at every corner.
 
+Beyond the specification, the macro has a power-down mode for the time
+between radar frames, when the LO, shared by every channel, keeps running.
+The pin `en` comes from 1.2 V logic: high is mixing, low or open is
+power-down. In power-down every block is off and the macro draws nanoamperes
+(under 10 uA with the LO at +3 dBm at every corner, see Results), and it is
+back to its mixing bias within 1 us of `en` rising.
+
 ```
                          lo_in (50 ohm, 0 dBm)
                                 |
@@ -29,6 +36,10 @@ rf_in -[DC block]-[L]--| rf_stage ==a, b==> quad       |==if_p, if_n==> if_buffe
 (50 ohm)               |   core                        |                (100 ohm differential)
                        +-------------------------------+
        bias_ptat ---> ib_rf, ib_lo, ib_if, ib_cm, vbl, vqb
+          ^ ib_seq  |
+          |         v on, off, on_if, off_if, soft, on_lo, off_lo, lift_on (to every block)
+ en ---> enable (enable_input, sequencer)
+ (1.2 V logic)
 ```
 
 ## Results
@@ -135,20 +146,47 @@ work took 28.7 to 32.4 minutes.
 | rf_in | input, 50 ohm single-ended, AC-coupled | -15 dBm largest |
 | lo_in | input, 50 ohm single-ended, terminated, AC-coupled | 0 dBm nominal, +3 dBm largest |
 | out_p, out_n | output, DC-coupled | 100 ohm differential load |
+| en | input, CMOS, high = mixing | 1.2 V logic: high at least 0.9 V, low at most 0.3 V, any level up to vcc; open = power-down |
 | vcc | supply | 3.0 to 3.6 V |
 | vss | ground | |
+
+## Power-down mode
+
+`en` low (or open) powers the macro down. A thick-oxide input with a
+resistor pull-down detects it (`enable_input`), with its trip points between
+0.43 and 0.77 V and 0.12 V of hysteresis. In power-down the bias core is held
+off at both mirror gates, its start-up is cut by a switch in series with its
+device, the vqb divider is cut and vqb pulled to vss, every bias line is held
+at its off rail, the diode references' bases are pulled down, and a and b are
+pulled to vss behind the bleeds' 300 ohm resistors. No MOS gate or HBT base
+is left floating, and the quad, the only devices with vcc across them, have
+their bases tied to their emitters.
+
+The sequencer wakes the blocks in order on one ramp charged by the bias
+core's current, so nothing moves before the bias runs, at wake-up or at the
+supply's start-up: the core, vqb and the release of a and b first, then
+if_buffer, then the RF stage's current and the bleeds, let go over about
+100 ns so the IF common-mode loop follows them, and the LO balun last, over
+some 20 ns. vqb stands about 0.14 V higher until the RF stage's current is
+half up, so the quad keeps its collector-emitter voltage while its current is
+small, and is back down before the LO lifts Q1 and Q4. Shut-down runs
+backwards, the LO going with `en` itself. The LO input stays matched in both
+modes. The Verilog-A model has no `en` yet.
 
 ## Blocks
 
 | Cell | File | Ports |
 |---|---|---|
-| rf_stage | `spice/rf_stage.spice` | rf a b ib vbl vcc vss |
+| rf_stage | `spice/rf_stage.spice` | rf a b ib vbl off vcc vss |
 | quad | `spice/quad.spice` | a b lo_p lo_n if_p if_n vqb vcc vss |
-| core (drawn) | `spice/core.spice`, `layout/core.py` | rf a b lo_p lo_n if_p if_n ib vbl vqb vcc vss |
-| lo_balun | `spice/lo_balun.spice` | lo_in lo_p lo_n ib vcc vss |
-| if_buffer | `spice/if_buffer.spice` | in_p in_n out_p out_n ib ib_cm vcc vss |
-| bias_ptat | `spice/bias_ptat.spice` | ib_rf ib_lo ib_if ib_cm vbl vqb vcc vss |
-| hagmix | `spice/hagmix.spice` (blocks), `spice/hagmix_top.spice` (port network, routes, top) | rf_in lo_in out_p out_n vcc vss |
+| core (drawn) | `spice/core.spice`, `layout/core.py` | rf a b lo_p lo_n if_p if_n ib vbl vqb off vcc vss |
+| lo_balun | `spice/lo_balun.spice` | lo_in lo_p lo_n ib off vcc vss |
+| if_buffer | `spice/if_buffer.spice` | in_p in_n out_p out_n ib ib_cm on off vcc vss |
+| bias_ptat | `spice/bias_ptat.spice` | ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc vss |
+| enable_input | `spice/enable_input.spice` | en on off vcc vss |
+| sequencer | `spice/sequencer.spice` | ib_seq on_en off_en on off on_if off_if soft on_lo off_lo lift_on vcc vss |
+| enable | `spice/enable.spice` (enable_input and sequencer) | en ib_seq on off on_if off_if soft on_lo off_lo lift_on vcc vss |
+| hagmix | `spice/hagmix.spice` (blocks), `spice/hagmix_top.spice` (port network, routes, top) | rf_in lo_in out_p out_n en vcc vss |
 | hagmix model | `model/hagmix.va` (Verilog-A, OpenVAF) | rf_in lo_in out_p out_n vcc vss |
 | inductor_q15 | `spice/inductor_q15.spice` | p n (parameter l) |
 
@@ -192,17 +230,26 @@ make sweeps         # RF band and IF sweeps at tt, then make compression-sweeps 
 make compression-sweeps  # compression sweep and model bench at tt and slow_cold, recorded and compared
 make crossed        # mixer, compression and vce at the four crossed corners (benches/crossed.toml)
 make plots          # the datasheet's curves from doc/data
+make wakeup         # the wake-up record at tt into doc/data/wakeup.csv and doc/wakeup.png
 ```
 
 `make mixer` prints the bench's figures and a line for each row that the
 nominal run misses, and fails only when the simulation did not run. `make
 test` is the test command that CI runs (`.ci/run`): it runs `signoff run` on
-`signoff/hagmix.toml` (every row of the specification, with the core
-extracted and the other blocks as schematics) and on `signoff/core.toml` (the
-drawn core alone: DRC, LVS, extraction and one row). The benches are plain
+`signoff/hagmix.toml` (every row of the specification and the power-down
+rows, with the core extracted and the other blocks as schematics), on
+`signoff/powerdown_hot.toml` (the power-down rows at fast_hot_high: ff, 3.6 V,
+125 C, bcs passives and HBT, where leakage and the trip points are worst) and
+on `signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and one
+row). The power-down rows and their benches are in
+`signoff/parts/powerdown.toml`, which both configurations include. The benches are plain
 ngspice decks in `benches/`. Their post step (`python3 -m hagmix.post BENCH`)
 reads the waveforms that a run wrote and prints its figures, each computed on
-its own by the `hagmix` package.
+its own by the `hagmix` package. The power-down benches (`python3 -m
+hagmix.modes BENCH`, decks in `benches/powerdown/`) run each deck with a fixed
+list of solver options until one converges and print the options used,
+because the power-down operating point, which leakage defines, did not
+converge on ngspice's first guess at every corner.
 
 The model bench (`python3 -m hagmix.model`, decks in `benches/model/`)
 compiles `model/hagmix.va` with OpenVAF, fits the model to block runs of the
