@@ -317,7 +317,7 @@ def wakeup(folder):
 
 POWERDOWN_SUPPLIES = {"core": "i(vcc_core)", "lo_balun": "i(vcc_lo)", "if_buffer": "i(vcc_if)",
                       "bias_ptat": "i(vcc_bias)", "enable": "i(vcc_enable)"}
-LO_START = 0.0
+LO_START = 1.2e-6
 LO_WINDOW = (LO_START + 0.3e-9, LO_START + 1.3e-9)
 
 
@@ -338,7 +338,7 @@ def powerdown(folder):
 
 def powerdown_lo(folder):
     """Power-down supply current in uA with the LO at +3 dBm, the mean over 77 whole LO periods of
-    the short run from the power-down operating point."""
+    the power-down run, whose steps are uneven."""
     try:
         waves = read_raw(folder / "pd_lo.raw")
         name = next((key for key in ("i(vcc)", "vcc#branch") if key in waves), None)
@@ -355,3 +355,32 @@ def powerdown_lo(folder):
         return {"pd_current_lo_ua": -1e6 * mean}
     except (MeasureError, OSError, ValueError) as error:
         return {"pd_current_lo_ua": MeasureError(str(error))}
+
+
+PORT_WINDOW = (LO_START + 13 / LO_HZ, LO_START + 39 / LO_HZ)
+PORT_TONE_V = 0.02
+PORT_STEP = 0.25e-12
+
+
+def tone_pwl(stop=LO_START + 0.6e-9):
+    """The power-down port deck's LO tone as pwl pairs, 0 V until LO_START, then a 77 GHz sine of
+    PORT_TONE_V with a corner every PORT_STEP."""
+    times = LO_START + np.arange(0, stop - LO_START + PORT_STEP / 2, PORT_STEP)
+    pairs = ["0 0"] + [f"{t:.12e} {PORT_TONE_V * math.sin(2 * math.pi * LO_HZ * (t - LO_START)):.6e}" for t in times]
+    return "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+
+
+def lo_return_loss(folder):
+    """LO input return loss in dB from the 77 GHz amplitudes at the port and behind its 50 ohm
+    source: gamma = 2 v(lo_in) / v(lo_src) - 1."""
+    waves = read_waveforms(folder / "lo_off_port")
+    time = column(waves, "time")
+    if time[0] > PORT_WINDOW[0] or time[-1] < PORT_WINDOW[1] or np.sum((time >= PORT_WINDOW[0]) & (time <= PORT_WINDOW[1])) < 8 * 26:
+        raise MeasureError("the power-down port record does not cover its window densely enough")
+    # the solver's steps are uneven; the tones are read on an even grid of 0.1 ps
+    grid = np.arange(PORT_WINDOW[0], PORT_WINDOW[1] + 0.05e-12, 0.1e-12)
+    port = tone(grid, np.interp(grid, time, column(waves, "v(lo_in)")), LO_HZ, *PORT_WINDOW)
+    source = tone(grid, np.interp(grid, time, column(waves, "v(lo_src)")), LO_HZ, *PORT_WINDOW)
+    if abs(source) == 0:
+        raise MeasureError("no LO tone at the source")
+    return -20 * math.log10(abs(2 * port / source - 1))

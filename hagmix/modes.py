@@ -31,12 +31,16 @@ SOLVERS = (
 )
 
 
+NEWTON_ONLY = "optran 1 1 1 0 1u 0"
+
+
 def converge(deck, folder, values):
-    """Run a deck with each solver option set in turn until one converges; returns the options."""
+    """Run a deck with each solver option set in turn until one converges; returns the options. A
+    failed operating point stops a run instead of falling back to a transient one (NEWTON_ONLY)."""
     failures = []
     for solver in SOLVERS:
         try:
-            simulate(DECKS / deck, folder, values | {"SOLVER": solver})
+            simulate(DECKS / deck, folder, values | {"SOLVER": solver, "OPTRAN": NEWTON_ONLY})
             return solver
         except MeasureError as error:
             failures.append(f"{solver}: {error}")
@@ -44,17 +48,20 @@ def converge(deck, folder, values):
 
 
 def lo_port(folder, values):
-    """LO input return loss at 77 GHz in both modes, as the decks print it."""
+    """LO input return loss at 77 GHz: mixing from an ac analysis at the operating point, as its
+    deck prints it, and power-down from a tone after a supply ramp."""
     found, lines = {}, []
-    for mode in ("on", "off"):
-        deck = f"lo_{mode}.sp"
-        lines.append(f"{deck} converged with .option {converge(deck, folder, values)}")
-        name = f"lo_return_loss_{mode}_db"
-        match = re.search(rf"^{name} = (\S+)$", (folder / f"lo_{mode}.log").read_text(errors="replace"), re.M)
-        try:
-            found[name] = float(match[1]) if match else MeasureError(f"{deck} printed no {name}")
-        except ValueError:
-            found[name] = MeasureError(f"{deck} printed {name} as {match[1]}")
+    lines.append(f"lo_on.sp converged with .option {converge('lo_on.sp', folder, values)}")
+    match = re.search(r"^lo_return_loss_on_db = (\S+)$", (folder / "lo_on.log").read_text(errors="replace"), re.M)
+    try:
+        found["lo_return_loss_on_db"] = float(match[1]) if match else MeasureError("lo_on.sp printed no lo_return_loss_on_db")
+    except ValueError:
+        found["lo_return_loss_on_db"] = MeasureError(f"lo_on.sp printed lo_return_loss_on_db as {match[1]}")
+    lines.append(f"lo_off.sp converged with .option {converge('lo_off.sp', folder, values | {'LO_TONE': figures.tone_pwl()})}")
+    try:
+        found["lo_return_loss_off_db"] = figures.lo_return_loss(folder)
+    except (MeasureError, OSError, ValueError) as error:
+        found["lo_return_loss_off_db"] = MeasureError(str(error))
     return found, lines
 
 

@@ -120,3 +120,12 @@ def test_powerdown_with_the_lo_is_a_mean_over_whole_periods(tmp_path):
     assert isinstance(figures.powerdown_lo(tmp_path)["pd_current_lo_ua"], MeasureError)
     write_raw(tmp_path / "pd_lo.raw", {"time": time, "v(vcc)": 3.3})
     assert "no supply current" in str(figures.powerdown_lo(tmp_path)["pd_current_lo_ua"])
+
+
+def test_tone_pwl_has_rising_times_and_the_tone():
+    pairs = [float(word) for word in figures.tone_pwl().replace("+", " ").split()]
+    times, values = np.array(pairs[0::2]), np.array(pairs[1::2])
+    assert times[0] == 0 and values[0] == 0
+    assert np.all(np.diff(times) > 0)
+    assert np.diff(times[1:]).max() == pytest.approx(figures.PORT_STEP, rel=1e-3)
+    assert np.abs(values).max() == pytest.approx(figures.PORT_TONE_V, rel=1e-3)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from raw_files import write_operating_point, write_raw
 
-from hagmix import modes, powerdown
+from hagmix import figures, modes, powerdown
 from hagmix.measure import MeasureError, node_voltage, read_raw
 from hagmix.netlist import flatten, read_deck
 
@@ -370,6 +370,8 @@ def test_modes_tries_the_solvers_in_order(tmp_path, monkeypatch):
     monkeypatch.setattr(modes, "simulate", simulate)
     assert modes.converge("pd_dc.sp", tmp_path, {}) == modes.SOLVERS[2]
     assert tried == list(modes.SOLVERS[:3])
+
+    assert modes.NEWTON_ONLY == "optran 1 1 1 0 1u 0"
     monkeypatch.setattr(modes, "simulate", lambda deck, folder, values: (_ for _ in ()).throw(MeasureError("never")))
     with pytest.raises(MeasureError, match="no solver option set"):
         modes.converge("pd_dc.sp", tmp_path, {})
@@ -395,15 +397,21 @@ def test_modes_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
     assert "note: stress_vce_max_v not computed" in printed and "stress_vce_max_v =" not in printed
 
 
-def test_lo_port_reads_the_printed_return_loss(tmp_path, monkeypatch):
+def test_lo_port_reads_the_mixing_figure_and_the_power_down_tone(tmp_path, monkeypatch):
     monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
     (tmp_path / "lo_on.log").write_text("Circuit: x\nlo_return_loss_on_db = 15.25\n")
-    (tmp_path / "lo_off.log").write_text("Circuit: x\nlo_return_loss_off_db = 1.7e+01\n")
+    time = figures.LO_START + np.arange(0, 0.6e-9 + 0.1e-12, 0.2e-12)
+    source = 0.02 * np.sin(2 * math.pi * 77e9 * (time - figures.LO_START))
+    # a port at 0.6 of the source, gamma 0.2 (14 dB)
+    lines = ["time v(lo_in) v(lo_src)"] + [f"{t:.15e} {0.6 * v:.12e} {v:.12e}" for t, v in zip(time, source)]
+    (tmp_path / "lo_off_port").write_text("\n".join(lines) + "\n")
     found, lines = modes.lo_port(tmp_path, {})
-    assert found == {"lo_return_loss_on_db": 15.25, "lo_return_loss_off_db": 17.0}
+    assert found["lo_return_loss_on_db"] == 15.25
+    assert found["lo_return_loss_off_db"] == pytest.approx(-20 * math.log10(0.2), abs=1e-3)
     assert lines == ["lo_on.sp converged with .option reltol=1e-4", "lo_off.sp converged with .option reltol=1e-4"]
 
-    (tmp_path / "lo_off.log").write_text("lo_return_loss_off_db = nan(x)\n")
-    assert isinstance(modes.lo_port(tmp_path, {})[0]["lo_return_loss_off_db"], MeasureError)
-    (tmp_path / "lo_off.log").write_text("nothing\n")
-    assert "printed no" in str(modes.lo_port(tmp_path, {})[0]["lo_return_loss_off_db"])
+    (tmp_path / "lo_on.log").write_text("lo_return_loss_on_db = nan(x)\n")
+    (tmp_path / "lo_off_port").unlink()
+    found, _ = modes.lo_port(tmp_path, {})
+    assert isinstance(found["lo_return_loss_on_db"], MeasureError)
+    assert isinstance(found["lo_return_loss_off_db"], MeasureError)

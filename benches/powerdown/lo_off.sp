@@ -4,8 +4,11 @@ hagmix lo input return loss at 77 GHz, power-down
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
 
-vcc vcc 0 {vdd}
-vlo lo_src 0 dc 0 ac 1
+* a -30 dBm tone after a 1 us supply ramp with en low, read by its 77 GHz amplitudes: the power-down
+* operating point that an ac analysis needs did not converge on its own at fast_hot_high. the tone
+* is a pwl whose corners every 0.25 ps hold the solver's steps short while it runs
+vcc vcc 0 pwl(0 0 1u {vdd})
+vlo lo_src 0 pwl($LO_TONE)
 rlo lo_src lo_in 50
 rrf rf_in 0 50
 rload out_p out_n 100
@@ -16,10 +19,9 @@ xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 .option $SOLVER
 
 .control
-optran 1 1 1 0 1u 0
-* reflection from the port voltage behind the 50 ohm source: gamma = 2 v(lo_in) / v(lo_src) - 1
-ac lin 1 77g 77g
-let return_loss = -db(2*v(lo_in) - 1)
-echo "lo_return_loss_off_db = $&return_loss"
+set wr_singlescale
+set wr_vecnames
+tran 0.25p 1.2006u 1.2u 1n
+wrdata lo_off_port v(lo_in) v(lo_src)
 .endc
 .end

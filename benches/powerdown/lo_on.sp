@@ -16,7 +16,7 @@ xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 .option $SOLVER
 
 .control
-optran 1 1 1 0 1u 0
+$OPTRAN
 * reflection from the port voltage behind the 50 ohm source: gamma = 2 v(lo_in) / v(lo_src) - 1
 ac lin 1 77g 77g
 let return_loss = -db(2*v(lo_in) - 1)

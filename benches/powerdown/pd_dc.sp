@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 * a failed operating point stops the run instead of falling back to a transient one, which would
 * never reach the leakage-set state
-optran 1 1 1 0 1u 0
+$OPTRAN
 
 * the operating point as the end of a sweep of the supply, each point starting from the last
 let supply = @vcc[dc]

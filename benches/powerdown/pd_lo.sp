@@ -4,8 +4,12 @@ hagmix power-down with the lo at +3 dBm, en at 0 V, rf idle
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
 
-vcc vcc 0 {vdd}
-vlo lo_src 0 dc 0 sin(0 0.8933 77g)
+* the supply ramps in 1 us with en low and the lo starts at 1.2 us. the power-down operating point
+* did not converge on its own at fast_hot_high, so this run starts at 0 V; every gate and base is
+* held by then, so only nodes that hold no gate or base can stand elsewhere than at the operating
+* point of the supply sweep
+vcc vcc 0 pwl(0 0 1u {vdd})
+vlo lo_src 0 dc 0 sin(0 0.8933 77g 1.2u)
 rlo lo_src lo_in 50
 rrf rf_in 0 50
 rload out_p out_n 100
@@ -16,9 +20,8 @@ xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 .option $SOLVER
 
 .control
-* 1.3 ns from the power-down operating point, the supply current averaged over its last 77 periods
-optran 1 1 1 0 1u 0
-tran 0.5p 1.3n 0 0.5p
+* steps of up to 1 ns before the lo starts, then as its 77 GHz asks
+tran 1n 1.2013u 0 1n
 write pd_lo.raw all
 .endc
 .end

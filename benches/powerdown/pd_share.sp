@@ -29,7 +29,7 @@ xen en ib_seq on off on_if off_if soft on_lo off_lo lift_on vcc_enable 0 enable
 .control
 set wr_singlescale
 set wr_vecnames
-optran 1 1 1 0 1u 0
+$OPTRAN
 let supply = @vcc[dc]
 dc vcc 0.1 $&supply 0.05
 wrdata pd_share i(vcc_core) i(vcc_lo) i(vcc_if) i(vcc_bias) i(vcc_enable)

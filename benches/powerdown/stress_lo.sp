@@ -17,7 +17,7 @@ xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 .option $SOLVER
 
 .control
-optran 1 1 1 0 1u 0
+$OPTRAN
 * from the lo-off mixing operating point, at the vce bench's step
 save nointernals
 option interp
