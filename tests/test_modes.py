@@ -123,7 +123,8 @@ def test_powerdown_with_the_lo_is_a_mean_over_whole_periods(tmp_path):
 
 
 def test_tone_pwl_has_rising_times_and_the_tone():
-    pairs = [float(word) for word in figures.tone_pwl().replace("+", " ").split()]
+    lines = figures.tone_pwl().splitlines()
+    pairs = [float(word) for line in lines for word in line.removeprefix("+ ").split()]
     times, values = np.array(pairs[0::2]), np.array(pairs[1::2])
     assert times[0] == 0 and values[0] == 0
     assert np.all(np.diff(times) > 0)
