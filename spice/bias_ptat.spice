@@ -74,7 +74,7 @@ xmdrive drive pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6
 xqsense sense_c tap vss vss npn13G2 Nx=4 selft=0 ; 5 uA per nx, where k vbe best fits the vqb temperature slope
 * cascode at the core's nmos gate level holds xqsense near one vbe of vce while drive rises to vcc
 * before the loop closes (supply start-up, wake-up). in regulation it sits in triode.
-xmcasc drive ngate sense_c vss sg13_hv_nmos w=10u l=4u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u ; density of xmn3
+xmcasc drive ngate sense_c vss sg13_hv_nmos w=2u l=1u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; small, so its gate capacitance adds no pole inside the vqb loop
 xrtop v2 tap vss rppd w=1e-6 l=138e-6 ; 36 kohm, 2.36 vbe with xrbot plus the ptat drop
 xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
 * a ptat current drawn from the tap adds its drop on xrtop to v2, which flattens the

@@ -18,6 +18,9 @@ xmdischarge ramp off_en down vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p 
 * 1.5 pF at 20 uA, 13 V/us
 xcramp ramp vss cap_cmim w=31.6u l=31.6u
 xmreset ramp off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* a leak to vss that needs no bias: without it the ramp has no dc path until the core runs, and the
+* mixing operating point failed in 18 of 40 mismatch samples. it carries nothing in power-down
+xmleak ramp vcc vss vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * if stage, lowest threshold: strong nmos
 * at shut-down the if stage also waits for soft, so it stays up until the rf stage is off
@@ -49,6 +52,10 @@ xmlo_p lift_on soft vcc vcc sg13_hv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u 
 * lo stage, some 50 ns later, within a pmos threshold of vcc
 xmlate_sink lo_wait ib_seq vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmlate_p lo_wait soft vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* leaks to vss while the bias stage is on, for the same reason as the ramp's; in power-down they are
+* off, since both nodes then stand at vcc
+xmleak_lift lift_on on vss vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmleak_wait lo_wait on vss vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * on_lo falls with en itself, so the lo leaves the quad before any current of the shut-down moves
 xmlo_on_p1 lo_nor off_en vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmlo_on_p2 on_lo lo_wait lo_nor vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u

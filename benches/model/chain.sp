@@ -1,6 +1,7 @@
 hagmix model comparison: conversion gain of the whole mixer in transistors at 77.5 GHz
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
 
 .param vrf=0.02 vlo=0.6325

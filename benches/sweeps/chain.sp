@@ -1,6 +1,7 @@
 hagmix sweep point: conversion gain of the whole mixer in transistors
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
 
 .param prf=$PRF plo=0

@@ -1,6 +1,7 @@
 hagmix sweep: rf port reflection from 76 to 81 GHz, lo off
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
 
 vcc vcc 0 {vdd}
