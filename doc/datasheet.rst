@@ -214,50 +214,53 @@ b, then the IF buffer, then the RF stage's current and the bleeds over about
      - Unit
      - Conditions
    * - Supply current in power-down
-     - POWERDOWN_MIN
-     - POWERDOWN_MAX
+     - 0.0014
+     - 0.019
      - uA
      - en at 0 V, LO and RF idle
    * - Supply current in power-down, LO at +3 dBm
-     - POWERDOWN_LO_MIN
-     - POWERDOWN_LO_MAX
+     - 0.77
+     - 2.65
      - uA
      - mean over 77 LO periods
    * - Wake-up: bias currents 1 us after en rises, from their final values
      -
-     - WAKE_MAX
+     - 3.65
      - %
      - quad and bleed currents, ib_lo, ib_if
    * - Shut-down: supply current 1 us after en falls
      -
-     - SHUT_MAX
+     - 0.27
      - uA
      -
    * - en rising trip point
-     - RISE_MIN
-     - RISE_MAX
+     - 0.597
+     - 0.770
      - V
      - slow ramp of en
    * - en falling trip point
-     - FALL_MIN
-     - FALL_MAX
+     - 0.481
+     - 0.650
      - V
      - slow ramp of en
    * - en hysteresis
-     - HYST_MIN
-     - HYST_MAX
+     - 0.116
+     - 0.132
      - V
      -
    * - Current into en at 3.6 V
      -
-     - EN_MAX
+     - 2.55
      - uA
      -
 
-Figures are over tt, slow_hot, slow_cold, fast_cold and fast_hot_high (ff,
-3.6 V, 125 C, bcs passives and HBT), from RUN_NAME, extracted core, other
-blocks schematic. Every row of the mode is in the electrical characteristics
-above with its limit.
+Figures are over tt, slow_hot, slow_cold and fast_cold from the release run
+``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on commit 8807b2b,
+extracted core, other blocks schematic; that run ended SIGNOFF ERROR on rows
+of the mixing mode (see the README). At fast_hot_high (ff, 3.6 V, 125 C, bcs
+passives and HBT), ``signoff sim`` runs of the same day on earlier commits
+read 82 nA in power-down and en trip points of 0.548 and 0.430 V. The limits
+are the project's power-down rows (``signoff/parts/powerdown.toml``).
 
 .. figure:: wakeup.png
 

@@ -479,9 +479,11 @@ Review of the released macro and of plan revision 4
 The released macro was run apart from the project's benches (every HBT's VCE
 while it conducts through the supply's start-up, and a 100 ns supply step),
 and plan revision 4, which adds the power-down mode, was read against the
-built netlists by hand. The figures in the fix column come from ``signoff
-sim`` runs of the power-down benches of 2026-12-20 on the extracted core, other
-blocks schematic, unless they say otherwise. The power-down rows are the
+built netlists by hand. The figures in the fix column come from the release run
+``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on commit 8807b2b
+(extracted core, other blocks schematic), which met every power-down row at
+the four locked corners and ended SIGNOFF ERROR on rows of the mixing mode
+(README, Status of the power-down mode), unless they say otherwise. The power-down rows are the
 project's own (``signoff/parts/powerdown.toml``), run at the four locked
 corners by ``signoff/hagmix.toml`` and at fast_hot_high (ff, 3.6 V, 125 C,
 bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
@@ -499,13 +501,15 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - Through the 10 us supply ramp at fast_cold, bias_ptat's sense HBT
        xqsense conducted at 2.14 V of VCE before the vqb loop closed.
      - high
-     - An NMOS cascode whose gate is the core's NMOS gate line (``ngate``)
-       holds xqsense's collector near one VBE; in regulation it sits in
-       triode and the loop is unchanged (phase margin 75.8 deg at tt). The
-       start-up device is gentler (1 um by 4 um), because a stronger kick
+     - A small NMOS cascode (2 um by 1 um) whose gate is the core's NMOS
+       gate line (``ngate``) holds xqsense's collector near one VBE; in
+       regulation it sits in triode. A 10 um by 4 um cascode took the vqb
+       loop's margin to 38 deg at fast_cold; with the small one a
+       ``signoff sim`` run of the vqb_loop bench read 62.9 deg there. The
+       start-up device is gentler (1 um by 2 um), because 2 um by 1 um
        overshot ngate by 0.3 V at wake-up and put the sinks under its
-       cascodes at 1.57 V (fast_cold). xqsense now reads at most 1.02 V
-       while it conducts.
+       cascodes at 1.57 V (fast_cold). The supply record's worst VCE while
+       conducting is 1.47 V (fast_cold), xqsense included.
      - Project row ``mode_change_stress`` (``stress`` bench, supply record).
    * - RM2
      - A 100 ns supply step put the IF followers at 2.33 V and the quad at
@@ -527,7 +531,7 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
        down, x pulled down behind 10 kohm, vqb pulled down, and in every
        other block each diode reference's line clamped to its off rail. a
        and b read 1 uV (tt) to 0.7 mV (fast_hot_high); no gate or base
-       floats; the quad stands at vcc with its base within 0.11 V of its
+       floats; the quad stands at vcc with its base within 0.14 V of its
        emitter.
      - Rows ``pd_floating_nodes``, ``pd_untied_vce``, ``pd_tied_vbe``
        (``powerdown`` bench: operating point and the LO run); the fault
@@ -546,8 +550,8 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
        Shut-down runs backwards, the LO going with en itself. The same order
        holds at the supply's start-up, because the ramp moves only once the
        core runs. Worst VCE while conducting, with each device's LO crest
-       lift where the balun conducts: 1.39 V (tt), 1.47 V (fast_cold),
-       1.39 V (slow_cold), 1.42 V (fast_hot_high).
+       lift where the balun conducts: 1.39 V (tt), 1.36 V (slow_hot),
+       1.39 V (slow_cold), 1.47 V (fast_cold).
      - ``mode_change_stress``; ``wake_bias_currents``, ``wake_vqb``,
        ``wake_if_drop``.
    * - PR4-3
@@ -557,8 +561,9 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - medium
      - The start-up is stopped by a switch in series with its device, every
        mirror gate line is clamped, and the rows run at fast_hot_high too.
-       Power-down current 3 nA at tt and 82 nA at fast_hot_high (enable's
-       share 6.9 nA there); with the LO at +3 dBm 0.29 to 0.53 uA.
+       Power-down current 1.4 to 19 nA at the locked corners (enable's share
+       at most 1.2 nA) and 82 nA at fast_hot_high in a ``signoff sim`` run;
+       with the LO at +3 dBm 0.77 to 2.65 uA.
      - ``pd_supply_current``, ``pd_supply_current_lo``, ``pd_enable_current``
        with each block's share printed; the fault
        ``startup_free_in_powerdown.patch``.
@@ -567,8 +572,8 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - medium
      - The wake-up row reads the quad and bleed currents, ib_lo and ib_if
        within 5 %, vqb within 10 mV and the IF load drop within 5 %, 1 us
-       after en rises, against the mixing operating point. Worst: 0.70 %,
-       3.5 mV and 0.43 % (slow_hot).
+       after en rises, against the mixing operating point. Worst: 3.65 %,
+       5.1 mV and 0.75 % (slow_cold).
      - ``wake_bias_currents``, ``wake_vqb``, ``wake_if_drop``,
        ``shut_supply_current``.
    * - PR4-5
@@ -576,9 +581,10 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
        lowest at ff and 125 C.
      - medium
      - A ratioed thick-oxide input with a source resistor that a feedback
-       device shorts once the macro is on: rising trip 0.548 (fast_hot_high)
-       to 0.770 V (slow_cold), falling 0.430 to 0.650 V, hysteresis 116 to
-       132 mV, 3.7 uA into en at 3.6 V at most.
+       device shorts once the macro is on: rising trip 0.597 (slow_hot) to
+       0.770 V (slow_cold), falling 0.481 to 0.650 V, hysteresis 116 to
+       132 mV, 2.55 uA into en at 3.6 V at most; at fast_hot_high 0.548 and
+       0.430 V and 3.7 uA in a ``signoff sim`` run.
      - ``en_trip_rising``, ``en_trip_falling``, ``en_hysteresis``,
        ``en_input_current`` (``enable`` bench, slow ramp of en).
 

@@ -454,9 +454,9 @@ Power-down: the start-up's kick at wake-up
 ------------------------------------------
 At wake-up the start-up device (2 um by 1 um) drove ngate 0.3 V past its
 final value for some 20 ns, and the VBE-current sinks under their cascodes
-conducted at 1.57 V (fast_cold). A 1 um by 4 um device starts the core
+conducted at 1.57 V (fast_cold). A 1 um by 2 um device starts the core
 without the overshoot; the held-at-zero start-up still settles well inside
-1 us.
+1 us (0.9 % at slow_cold in the release run).
 
 Power-down: an open collector and a collector at vcc
 ----------------------------------------------------
@@ -472,10 +472,24 @@ fast_hot_high by turns) and passed at others, and small changes of the
 sequencer moved which ones. From ngspice's first guess the HBTs' thermal
 nodes ran to nan. A pair of inverters that buffered the sequencer's LO-stage
 node was enough to stop the mixing operating point at tt, and is gone (the
-node drives the lift switch itself). The power-down and LO port benches run
-each deck with a fixed list of solver options until one converges, the
-power-down operating point is the end of a sweep of the supply, and the
-wake-up and stress records take the power-down state from a supply ramp.
+node drives the lift switch itself). The power-down, LO port, wake-up and stress
+benches run each deck with a fixed list of solver options until one
+converges, the power-down operating point is the end of a sweep of the
+supply, and the wake-up, stress, power-down LO and power-down port records
+take the power-down state from a supply ramp.
+
+The mixing operating point is not mended. In the release run of 2026-12-20
+on commit 8807b2b it failed in 17 of the 40 mismatch samples and at
+slow_cold and one more corner in the mixer, compression, rf_ac, vqb_loop and
+model benches, all plain decks without the retries. On a failing sample's
+deck, replacing the sequencer by fixed levels made the operating point
+converge, and so did a leak on the sequencer's ramp node or on its
+detector nodes, or a 1 Tohm rshunt; each helped the cases it was tried on
+and none the whole run. The ramp and detector nodes are charged by current
+sources and have no path to a rail at ngspice's first guess, where every MOS
+is off. Candidates for the next step are a sequencer whose nodes have a
+resistive path at zero bias, nodesets of the mixing state in the decks, or
+the retries for every bench.
 
 A failed operating point left an old vector in place
 ----------------------------------------------------
