@@ -530,7 +530,8 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
        10 um, 28 uA at most with 2 V across at fast_cold), vb and xr pulled
        down, x pulled down behind 10 kohm, vqb pulled down, and in every
        other block each diode reference's line clamped to its off rail. a
-       and b read 1 uV (tt) to 0.7 mV (fast_hot_high); no gate or base
+       and b read 1 uV (tt) to 0.7 mV (fast_hot_high) in ``signoff sim``
+       runs of the powerdown bench; no gate or base
        floats; the quad stands at vcc with its base within 0.14 V of its
        emitter.
      - Rows ``pd_floating_nodes``, ``pd_untied_vce``, ``pd_tied_vbe``

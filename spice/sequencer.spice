@@ -18,8 +18,8 @@ xmdischarge ramp off_en down vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p 
 * 1.5 pF at 20 uA, 13 V/us
 xcramp ramp vss cap_cmim w=31.6u l=31.6u
 xmreset ramp off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* a leak to vss that needs no bias: without it the ramp has no dc path until the core runs, and the
-* mixing operating point failed in 18 of 40 mismatch samples. it carries nothing in power-down
+* a leak to vss that needs no bias, so the ramp has a dc path before the core runs. it eased the
+* mixing operating point's convergence but did not cure it (failure notes). nothing in power-down
 xmleak ramp vcc vss vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * if stage, lowest threshold: strong nmos
