@@ -49,3 +49,21 @@ def finish(process, log):
 
 def simulate(deck, folder, values):
     finish(*launch(deck, folder, values))
+
+
+# a failed operating point stops a run instead of falling back to a transient one
+NEWTON_ONLY = "optran 1 1 1 0 1u 0"
+
+
+def converge(deck, folder, values, solvers):
+    """Run a deck with each solver option set in turn ($SOLVER, with $OPTRAN as NEWTON_ONLY) until
+    one converges; returns the options. Every run that converges is a full dc solution."""
+    failures = []
+    for solver in solvers:
+        try:
+            simulate(deck, folder, values | {"SOLVER": solver, "OPTRAN": NEWTON_ONLY})
+            return solver
+        except MeasureError as error:
+            failures.append(f"{solver}: {error}")
+    raise MeasureError(f"{Path(deck).name} converged with no solver option set ({'; '.join(failures)})")
+

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hagmix import fit
+from hagmix import decks, fit, mixing
 from hagmix.decks import signoff_values, simulate
 from hagmix.figures import IF_HZ, KNOWN, RF_HZ, conversion, gain_db
 from hagmix.measure import MeasureError, column, read_waveforms, tone
@@ -217,7 +217,7 @@ def main():
         found["input_p1db_dbm"] = fit.input_p1db(powers, gains)
 
         # the comparison, never a fitting input
-        simulate(DECKS / "chain.sp", folder, values)
+        decks.converge(DECKS / "chain.sp", folder, values, mixing.SOLVERS)
         found["chain_gain_db"] = gain_db(folder, "_chain")
         found["gain_error_db"] = abs(found["model_gain_db"] - found["chain_gain_db"])
     except (MeasureError, OSError, ValueError) as error:

@@ -11,8 +11,8 @@ import re
 import sys
 from pathlib import Path
 
-from hagmix import figures, powerdown
-from hagmix.decks import signoff_values, simulate
+from hagmix import decks, figures, powerdown
+from hagmix.decks import signoff_values
 from hagmix.measure import MeasureError
 
 DECKS = Path("benches/powerdown")
@@ -31,20 +31,9 @@ SOLVERS = (
 )
 
 
-NEWTON_ONLY = "optran 1 1 1 0 1u 0"
-
-
 def converge(deck, folder, values):
-    """Run a deck with each solver option set in turn until one converges; returns the options. A
-    failed operating point stops a run instead of falling back to a transient one (NEWTON_ONLY)."""
-    failures = []
-    for solver in SOLVERS:
-        try:
-            simulate(DECKS / deck, folder, values | {"SOLVER": solver, "OPTRAN": NEWTON_ONLY})
-            return solver
-        except MeasureError as error:
-            failures.append(f"{solver}: {error}")
-    raise MeasureError(f"{deck} converged with no solver option set ({'; '.join(failures)})")
+    """Run one of the power-down decks through the solver option sets in turn."""
+    return decks.converge(DECKS / deck, folder, values, SOLVERS)
 
 
 def lo_port(folder, values):

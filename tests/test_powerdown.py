@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from raw_files import write_operating_point, write_raw
 
-from hagmix import figures, modes, powerdown
+from hagmix import decks, figures, modes, powerdown
 from hagmix.measure import MeasureError, node_voltage, read_raw
 from hagmix.netlist import flatten, read_deck
 
@@ -367,12 +367,12 @@ def test_modes_tries_the_solvers_in_order(tmp_path, monkeypatch):
         if len(tried) < 3:
             raise MeasureError("no convergence")
 
-    monkeypatch.setattr(modes, "simulate", simulate)
+    monkeypatch.setattr(decks, "simulate", simulate)
     assert modes.converge("pd_dc.sp", tmp_path, {}) == modes.SOLVERS[2]
     assert tried == list(modes.SOLVERS[:3])
 
-    assert modes.NEWTON_ONLY == "optran 1 1 1 0 1u 0"
-    monkeypatch.setattr(modes, "simulate", lambda deck, folder, values: (_ for _ in ()).throw(MeasureError("never")))
+    assert decks.NEWTON_ONLY == "optran 1 1 1 0 1u 0"
+    monkeypatch.setattr(decks, "simulate", lambda deck, folder, values: (_ for _ in ()).throw(MeasureError("never")))
     with pytest.raises(MeasureError, match="no solver option set"):
         modes.converge("pd_dc.sp", tmp_path, {})
 

@@ -16,10 +16,11 @@ ven en_src 0 1.2
 ren en_src en 1k
 xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
-* klu, as in the mixer bench
-.option klu
+* solver options from the mixing benches' list (hagmix.mixing), tried in turn
+.option $SOLVER
 
 .control
+$OPTRAN
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rf_src)

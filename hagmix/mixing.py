@@ -1,0 +1,105 @@
+"""Command benches of the mixing mode: python3 -m hagmix.mixing mixer|compression|rf_ac|vqb_loop, run
+by signoff in the project root for each corner and mismatch sample.
+
+With the enable and its sequencer in the macro, ngspice's newton steps from its first guess run the
+HBT thermal nodes to nan in some corners and samples, and gmin and source stepping then fail too
+(failure notes). Each bench's deck in benches/ is therefore run as a command: the deck is copied
+into the run folder with signoff's header and netlist in place of the project's include and its
+solver options left open, then run with a fixed list of option sets, in order, until one converges.
+A run that fails never falls back to a transient operating point. The options used are printed,
+then the deck's own figures and those of its post step."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from hagmix import decks, figures
+from hagmix.decks import signoff_values
+from hagmix.measure import MeasureError
+
+BENCHES = Path("benches")
+
+# the first set is the one every sim bench used before (the shared options and klu); the others
+# differ in the solver and in the shunt from every node to ground. A shunt of 100 Mohm or more
+# draws under 40 nA at any node, against milliamperes in every branch these benches read.
+SOLVERS = (
+    "klu",
+    "rshunt=1e10",
+    "klu rshunt=1e8",
+    "rshunt=1e8",
+    "klu rshunt=1e10",
+    "klu gmin=1e-11 rshunt=1e9",
+    "rshunt=1e9",
+    "reltol=1e-4 rshunt=1e9",
+    "klu reltol=1e-4",
+    "gmin=1e-11 rshunt=1e10",
+)
+
+INCLUDES = """.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/enable.spice
+.include $ROOT/spice/hagmix_top.spice"""
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
+
+
+def command_deck(bench, folder):
+    """The bench's deck with signoff's header and netlist included, its klu line taken out, and
+    $SOLVER and $OPTRAN in place; written under the run folder's templates/ and returned."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    lines = text.splitlines()
+    if ".include ../spice/hagmix.spice" not in lines or ".control" not in lines:
+        raise MeasureError(f"{bench}.sp: no include of the macro or no control block to replace")
+    out = []
+    for line in lines:
+        if line == ".include ../spice/hagmix.spice":
+            out.append(INCLUDES)
+        elif line.strip().lower() == ".option klu":
+            continue
+        elif line == ".control":
+            out += [".option $SOLVER", "", ".control", "$OPTRAN"]
+        else:
+            out.append(line)
+    path = Path(folder) / "templates" / f"{bench}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def deck_figures(bench, folder):
+    """The figures that the deck prints itself (echo and print lines of the form name = number)."""
+    log = (Path(folder) / f"{bench}.log").read_text(errors="replace")
+    found = {}
+    for name, value in FIGURE.findall(log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = MeasureError(f"{bench}.sp printed {name} as {value}")
+    return found
+
+
+POST = {
+    "mixer": lambda folder: figures.mixer(folder, float(os.environ.get("SIGNOFF_VDD", "nan"))),
+    "compression": figures.compression,
+    "rf_ac": figures.rf_ac,
+    "vqb_loop": lambda folder: {},
+}
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench not in POST:
+        print(f"note: no command bench named {bench}")
+        return 1
+    try:
+        solver = decks.converge(command_deck(bench, folder), folder, signoff_values(), SOLVERS)
+    except (MeasureError, OSError) as error:
+        print(f"note: the {bench} deck did not run: {error}")
+        return 1
+    print(f"{bench}.sp converged with .option {solver}")
+    return figures.report(deck_figures(bench, folder) | POST[bench](folder))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else ""))

@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from hagmix import decks, mixing
+from hagmix.measure import MeasureError
+
+
+def test_command_deck_takes_signoff_includes_and_leaves_the_solver_open(tmp_path):
+    path = mixing.command_deck("mixer", tmp_path)
+    text = path.read_text()
+    assert path == tmp_path / "templates" / "mixer.sp"
+    assert "../spice/hagmix.spice" not in text
+    assert ".include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n" in text
+    assert ".option klu" not in text.lower()
+    assert ".option $SOLVER\n\n.control\n$OPTRAN\n" in text
+    assert text.count(".control") == 1
+
+
+@pytest.mark.parametrize("bench", ["mixer", "compression", "rf_ac", "vqb_loop"])
+def test_every_mixing_bench_has_a_deck_to_convert(tmp_path, bench):
+    assert "$OPTRAN" in mixing.command_deck(bench, tmp_path).read_text()
+
+
+def test_a_deck_without_the_macro_include_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "odd.sp").write_text("title\n.control\n.endc\n.end\n")
+    monkeypatch.setattr(mixing, "BENCHES", tmp_path / "benches")
+    with pytest.raises(MeasureError, match="no include of the macro"):
+        mixing.command_deck("odd", tmp_path)
+
+
+def test_deck_figures_reads_name_value_lines_only(tmp_path):
+    (tmp_path / "vqb_loop.log").write_text(
+        "v(xdut.vqb) = 2.6\nvqb_loop_gain_db = 41.5\nunity_hz            =  1.2e+07\nvqb_phase_margin_deg = nan\n")
+    found = mixing.deck_figures("vqb_loop", tmp_path)
+    assert found["vqb_loop_gain_db"] == 41.5
+    assert "unity_hz" not in found
+    assert found["vqb_phase_margin_deg"] != found["vqb_phase_margin_deg"]
+
+
+def test_a_bench_that_converges_with_no_option_set_exits_nonzero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setattr(decks, "simulate", lambda deck, folder, values: (_ for _ in ()).throw(MeasureError("no")))
+    assert mixing.main("vqb_loop") == 1
+    printed = capsys.readouterr().out
+    assert "converged with no solver option set" in printed
+    assert "vqb_phase_margin_deg =" not in printed
+
+
+def test_the_first_option_set_is_the_one_the_sim_benches_used():
+    assert mixing.SOLVERS[0] == "klu"
+    assert len(set(mixing.SOLVERS)) == len(mixing.SOLVERS)
