@@ -604,6 +604,13 @@ operating point there. A device's LO crest lift (from a run of the LO at
 conducts, because with the balun off the quad bases see the LO's leakage
 alone.
 
+The mixing operating point of the whole macro with the sequencer did not
+converge from ngspice's first guess in part of the corners and mismatch
+samples (failure notes). The mixer, compression, rf_ac and vqb_loop benches
+and the model's whole-mixer deck run their decks through a fixed list of
+solver options in the same way (``python3 -m hagmix.mixing``), with no
+transient fallback, and print the options used.
+
 Crossed corners
 ---------------
 

@@ -478,18 +478,34 @@ converges, the power-down operating point is the end of a sweep of the
 supply, and the wake-up, stress, power-down LO and power-down port records
 take the power-down state from a supply ramp.
 
-The mixing operating point is not mended. In the release run of 2026-12-20
+The mixing operating point failed next. In the release run of 2026-12-20
 on commit 8807b2b it failed in 17 of the 40 mismatch samples and at
 slow_cold and one more corner in the mixer, compression, rf_ac, vqb_loop and
-model benches, all plain decks without the retries. On a failing sample's
-deck, replacing the sequencer by fixed levels made the operating point
-converge, and so did a leak on the sequencer's ramp node or on its
-detector nodes, or a 1 Tohm rshunt; each helped the cases it was tried on
-and none the whole run. The ramp and detector nodes are charged by current
-sources and have no path to a rail at ngspice's first guess, where every MOS
-is off. Candidates for the next step are a sequencer whose nodes have a
-resistive path at zero bias, nodesets of the mixing state in the decks, or
-the retries for every bench.
+model benches, all plain decks with no retries. The 19 failing mixer decks
+of that run were run again as operating points alone (2026-12-21, outside
+the project's benches). With their own options all 19 failed, and without
+klu 5 did. With the enable replaced by fixed levels (ideal lines through
+100 ohm) none of those five failed without klu. Each of the following left
+between 4 and 13 of the 19 failing, a different set each time: a shunt of
+100 Mohm to 10 Gohm from every node, nodesets of the sequencer's lines,
+1 Gohm from each sequencer node to ground, a resistor across the vqb sense
+cascode, and en from a source that source stepping does not scale. Skipping
+the first newton run failed all 19, and a transient operating point with a
+supply ramp failed at tt, slow_cold and fast_cold. Without klu, holding any
+one of five sequencer nodes through 100 ohm made slow_cold converge. Cause,
+as far as these runs show: from ngspice's first guess every line of the sequencer is at 0 V, which is
+the power-down state of every clamp, and the newton steps that take the
+whole macro out of it in one go run the HBT thermal nodes to nan; gmin and
+source stepping then fail as well. Which deck fails depends on the solver's
+path more than on the circuit.
+
+Fix: the mixer, compression, rf_ac and vqb_loop benches and the model's
+whole-mixer deck are commands (``hagmix.mixing``) that run the bench's own
+deck with a fixed list of solver options until one converges, with no
+transient fallback, and print the options used. The first set is the one the
+plain decks used (the shared options and klu). A sequencer that needs no
+retries (one whose lines start from their mixing level) is left to a later
+revision.
 
 A failed operating point left an old vector in place
 ----------------------------------------------------

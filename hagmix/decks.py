@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from hagmix.figures import report
 from hagmix.measure import MeasureError
 
 FAILED = re.compile(r"(?im)^\s*(error\b|.*simulation interrupted|.*timestep too small|.*no simulations run)")
@@ -66,4 +67,21 @@ def converge(deck, folder, values, solvers):
         except MeasureError as error:
             failures.append(f"{solver}: {error}")
     raise MeasureError(f"{Path(deck).name} converged with no solver option set ({'; '.join(failures)})")
+
+
+def command(benches, bench):
+    """The body of a command bench: benches[bench](folder, values) gives its figures and the lines
+    to print before them (the options each deck converged with); returns the exit status."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench not in benches:
+        print(f"note: no command bench named {bench}")
+        return 1
+    try:
+        found, lines = benches[bench](folder, signoff_values())
+    except (MeasureError, OSError) as error:
+        print(f"note: the {bench} decks did not run: {error}")
+        return 1
+    for line in lines:
+        print(line)
+    return report(found)
 

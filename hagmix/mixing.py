@@ -15,10 +15,9 @@ import sys
 from pathlib import Path
 
 from hagmix import decks, figures
-from hagmix.decks import signoff_values
 from hagmix.measure import MeasureError
 
-BENCHES = Path("benches")
+DECKS = Path("benches")
 
 # the first set is the one every sim bench used before (the shared options and klu); the others
 # differ in the solver and in the shunt from every node to ground. A shunt of 100 Mohm or more
@@ -47,7 +46,7 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
 def command_deck(bench, folder):
     """The bench's deck with signoff's header and netlist included, its klu line taken out, and
     $SOLVER and $OPTRAN in place; written under the run folder's templates/ and returned."""
-    text = (BENCHES / f"{bench}.sp").read_text()
+    text = (DECKS / f"{bench}.sp").read_text()
     lines = text.splitlines()
     if ".include ../spice/hagmix.spice" not in lines or ".control" not in lines:
         raise MeasureError(f"{bench}.sp: no include of the macro or no control block to replace")
@@ -79,26 +78,25 @@ def deck_figures(bench, folder):
     return found
 
 
-POST = {
-    "mixer": lambda folder: figures.mixer(folder, float(os.environ.get("SIGNOFF_VDD", "nan"))),
-    "compression": figures.compression,
-    "rf_ac": figures.rf_ac,
-    "vqb_loop": lambda folder: {},
+def mixing_bench(bench, post):
+    """A mixing bench for decks.command: its deck through the solver options, then the figures that
+    the deck prints and those of its post step."""
+    def run(folder, values):
+        solver = decks.converge(command_deck(bench, folder), folder, values, SOLVERS)
+        return deck_figures(bench, folder) | post(folder), [f"{bench}.sp converged with .option {solver}"]
+    return run
+
+
+BENCHES = {
+    "mixer": mixing_bench("mixer", lambda folder: figures.mixer(folder, float(os.environ.get("SIGNOFF_VDD", "nan")))),
+    "compression": mixing_bench("compression", figures.compression),
+    "rf_ac": mixing_bench("rf_ac", figures.rf_ac),
+    "vqb_loop": mixing_bench("vqb_loop", lambda folder: {}),
 }
 
 
 def main(bench):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if bench not in POST:
-        print(f"note: no command bench named {bench}")
-        return 1
-    try:
-        solver = decks.converge(command_deck(bench, folder), folder, signoff_values(), SOLVERS)
-    except (MeasureError, OSError) as error:
-        print(f"note: the {bench} deck did not run: {error}")
-        return 1
-    print(f"{bench}.sp converged with .option {solver}")
-    return figures.report(deck_figures(bench, folder) | POST[bench](folder))
+    return decks.command(BENCHES, bench)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ import sys
 from pathlib import Path
 
 from hagmix import decks, figures, powerdown
-from hagmix.decks import signoff_values
 from hagmix.measure import MeasureError
 
 DECKS = Path("benches/powerdown")
@@ -79,18 +78,7 @@ BENCHES = {"powerdown": powerdown_state, "lo_port": lo_port, "wakeup": wakeup, "
 
 
 def main(bench):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if bench not in BENCHES:
-        print(f"note: no command bench named {bench}")
-        return 1
-    try:
-        found, lines = BENCHES[bench](folder, signoff_values())
-    except MeasureError as error:
-        print(f"note: the {bench} decks did not run: {error}")
-        return 1
-    for line in lines:
-        print(line)
-    return figures.report(found)
+    return decks.command(BENCHES, bench)
 
 
 if __name__ == "__main__":

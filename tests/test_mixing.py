@@ -25,7 +25,7 @@ def test_every_mixing_bench_has_a_deck_to_convert(tmp_path, bench):
 def test_a_deck_without_the_macro_include_fails(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "odd.sp").write_text("title\n.control\n.endc\n.end\n")
-    monkeypatch.setattr(mixing, "BENCHES", tmp_path / "benches")
+    monkeypatch.setattr(mixing, "DECKS", tmp_path / "benches")
     with pytest.raises(MeasureError, match="no include of the macro"):
         mixing.command_deck("odd", tmp_path)
 

@@ -343,7 +343,7 @@ def test_modes_prints_the_power_down_figures(tmp_path, monkeypatch, capsys):
     figure_case(tmp_path)
     (tmp_path / "pd_dc.sp").write_text((tmp_path / "run.sp").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(modes, "signoff_values", lambda: {})
+    monkeypatch.setattr(decks, "signoff_values", lambda: {})
     monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
     assert modes.main("powerdown") == 0
     printed = capsys.readouterr().out.splitlines()
@@ -381,7 +381,7 @@ def test_modes_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
     stress_case(tmp_path, records=("supply", "wake", "lo"))
     (tmp_path / "stress_lo.sp").write_text((tmp_path / "run.sp").read_text())
     monkeypatch.setattr(powerdown, "LO_DRIVERS", DRIVER)
-    monkeypatch.setattr(modes, "signoff_values", lambda: {})
+    monkeypatch.setattr(decks, "signoff_values", lambda: {})
     monkeypatch.setattr(modes, "converge", lambda deck, folder, values: "reltol=1e-4")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
