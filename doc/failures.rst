@@ -502,10 +502,21 @@ path more than on the circuit.
 Fix: the mixer, compression, rf_ac and vqb_loop benches and the model's
 whole-mixer deck are commands (``hagmix.mixing``) that run the bench's own
 deck with a fixed list of solver options until one converges, with no
-transient fallback, and print the options used. The first set is the one the
-plain decks used (the shared options and klu). A sequencer that needs no
-retries (one whose lines start from their mixing level) is left to a later
-revision.
+transient fallback, and print the options used. The first set is sparse with
+a 10 Gohm shunt, which converged in 38 of the 44 failing and passing mixer
+decks of the 2026-12-20 run as operating points alone, where klu had
+converged in 25. A sequencer that needs no retries (one whose lines start
+from their mixing level) is left to a later revision.
+
+Command benches ran ngspice on two threads
+------------------------------------------
+With the mixing benches as commands, the hagmix configuration's spec check
+took 1919 s in the release run of 2026-12-21 on commit 5e542de, and a tt
+mixer run 221 s, where the same deck took 98 s alone. ngspice starts two
+OpenMP threads a run unless told otherwise, and eight runs at a time then
+asked for sixteen threads on eight cores; OMP_NUM_THREADS does not change
+it. Every deck that a command bench prepares now starts its control block
+with ``set num_threads=1``.
 
 A failed operating point left an old vector in place
 ----------------------------------------------------

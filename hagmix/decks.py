@@ -28,6 +28,9 @@ def prepare(deck, folder, values):
     left = re.findall(r"\$[A-Z][A-Z_]+", text)
     if left:
         raise MeasureError(f"{Path(deck).name}: no value for {', '.join(sorted(set(left)))}")
+    # one thread a run: ngspice's own default of two makes the parallel runs of a sign-off
+    # oversubscribe the cores
+    text = re.sub(r"(?m)^\.control$", ".control\nset num_threads=1", text, count=1)
     path = Path(folder) / Path(deck).name
     path.write_text(text)
     return path

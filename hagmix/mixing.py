@@ -19,16 +19,17 @@ from hagmix.measure import MeasureError
 
 DECKS = Path("benches")
 
-# the first set is the one every sim bench used before (the shared options and klu); the others
-# differ in the solver and in the shunt from every node to ground. A shunt of 100 Mohm or more
-# draws under 40 nA at any node, against milliamperes in every branch these benches read.
+# sparse with a 10 Gohm shunt first: of the 44 mixer decks of the release run of 2026-12-20, run
+# as operating points alone, it converged in 38, where klu, the plain decks' solver, had converged
+# in 25; its transient takes about a tenth longer. A shunt of 100 Mohm or more draws under 40 nA
+# at any node, against milliamperes in every branch these benches read.
 SOLVERS = (
-    "klu",
     "rshunt=1e10",
+    "klu",
     "klu rshunt=1e8",
+    "klu gmin=1e-11 rshunt=1e9",
     "rshunt=1e8",
     "klu rshunt=1e10",
-    "klu gmin=1e-11 rshunt=1e9",
     "rshunt=1e9",
     "reltol=1e-4 rshunt=1e9",
     "klu reltol=1e-4",

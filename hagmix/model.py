@@ -190,16 +190,16 @@ def main():
             raise MeasureError(f"openvaf failed: {done.stdout}{done.stderr}")
 
         # block runs of the transistors
-        simulate(DECKS / "core_ac.sp", folder, values)
+        decks.converge(DECKS / "core_ac.sp", folder, values, mixing.SOLVERS)
         parameters.update(core_ac(folder))
         values["IF_DC"] = f"{parameters['if_dc']:.6g}"
-        simulate(DECKS / "core_eta.sp", folder, values)
+        decks.converge(DECKS / "core_eta.sp", folder, values, mixing.SOLVERS)
         parameters["eta"] = core_eta(folder, parameters["k"] / (SOURCE_OHMS + MODEL_INPUT_OHMS))
-        simulate(DECKS / "if_path.sp", folder, values)
+        decks.converge(DECKS / "if_path.sp", folder, values, mixing.SOLVERS)
         parameters["zif"], parameters["fif"] = if_path(folder)
-        simulate(DECKS / "core_large.sp", folder, values | {"LEVELS": " ".join(CORE_LEVELS)})
+        decks.converge(DECKS / "core_large.sp", folder, values | {"LEVELS": " ".join(CORE_LEVELS)}, mixing.SOLVERS)
         parameters["isat"], parameters["nrf"] = core_large(folder)
-        simulate(DECKS / "if_path_large.sp", folder, values | {"LEVELS": " ".join(IF_LEVELS)})
+        decks.converge(DECKS / "if_path_large.sp", folder, values | {"LEVELS": " ".join(IF_LEVELS)}, mixing.SOLVERS)
         parameters["vtop"], parameters["ntop"] = if_path_large(folder)
         simulate(DECKS / "if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)})
         parameters.update(if_buffer_large(folder))

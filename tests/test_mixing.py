@@ -50,6 +50,14 @@ def test_a_bench_that_converges_with_no_option_set_exits_nonzero(tmp_path, monke
     assert "vqb_phase_margin_deg =" not in printed
 
 
-def test_the_first_option_set_is_the_one_the_sim_benches_used():
-    assert mixing.SOLVERS[0] == "klu"
+def test_the_option_sets_hold_the_plain_decks_solver_once_each():
+    assert "klu" in mixing.SOLVERS
     assert len(set(mixing.SOLVERS)) == len(mixing.SOLVERS)
+
+
+def test_prepared_decks_run_on_one_thread(tmp_path):
+    deck = tmp_path / "source" / "a.sp"
+    deck.parent.mkdir()
+    deck.write_text("title\n.include $ROOT/x\n.control\nop\n.endc\n.control\n.endc\n.end\n")
+    text = decks.prepare(deck, tmp_path, {"ROOT": "/r"}).read_text()
+    assert text == "title\n.include /r/x\n.control\nset num_threads=1\nop\n.endc\n.control\n.endc\n.end\n"

@@ -31,7 +31,11 @@ vhold_n hold_n 0 dc 0
 rhold_p if_p hold_p 1e12
 rhold_n if_n hold_n 1e12
 
+* solver options from the mixing benches' list (hagmix.mixing), tried in turn
+.option $SOLVER
+
 .control
+$OPTRAN
 set wr_singlescale
 set wr_vecnames
 op

@@ -27,7 +27,11 @@ vstate_n lo_n lo_nq dc -0.3
 
 iinject if_p if_n dc 0 ac 1
 
+* solver options from the mixing benches' list (hagmix.mixing), tried in turn
+.option $SOLVER
+
 .control
+$OPTRAN
 set wr_singlescale
 set wr_vecnames
 ac lin 991 10e6 1e9

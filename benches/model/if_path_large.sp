@@ -31,7 +31,11 @@ vstate_n lo_n lo_nq dc -0.3
 * the quad's if current: iif into one if node and out of the other, a difference of 2 iif
 iinject if_p if_n dc 0 sin(0 {iif} 0.5g)
 
+* solver options from the mixing benches' list (hagmix.mixing), tried in turn
+.option $SOLVER
+
 .control
+$OPTRAN
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
