@@ -18,11 +18,19 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
+# the three configurations run side by side, so that the power-down corner and the core's checks
+# take the cores that the macro's faults leave idle; each log is printed whole once all have ended,
+# and the target fails if any of them did
 test: extract
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/hagmix.toml
-	signoff run signoff/powerdown_hot.toml
-	signoff run signoff/core.toml
+	@mkdir -p build/logs
+	@signoff run signoff/hagmix.toml > build/logs/hagmix.log 2>&1 & h=$$!; \
+	signoff run signoff/powerdown_hot.toml > build/logs/powerdown_hot.log 2>&1 & p=$$!; \
+	signoff run signoff/core.toml > build/logs/core.log 2>&1 & c=$$!; \
+	wait $$h; rh=$$?; wait $$p; rp=$$?; wait $$c; rc=$$?; \
+	cat build/logs/hagmix.log build/logs/powerdown_hot.log build/logs/core.log; \
+	echo "exit status: hagmix $$rh, powerdown_hot $$rp, core $$rc"; \
+	test $$rh -eq 0 && test $$rp -eq 0 && test $$rc -eq 0
 
 # the nominal bench only: it fails when the simulation did not run, never on a missed row,
 # which is the sign-off run's to judge

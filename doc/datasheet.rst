@@ -141,8 +141,9 @@ says otherwise, the LO is 77.0 GHz at 0 dBm, the RF 77.5 GHz at -30 dBm and
 the IF 500 MHz. Typ is the tt value. Rows with mismatch give the lowest mean
 less three sigma and the highest mean plus three sigma of ten fixed-seed
 samples at each corner. The core is simulated from its capacitance
-extraction, and lo_balun, if_buffer and bias_ptat from their schematics with
-estimated wire loads. The noise figure is an estimate from .noise with the
+extraction, and lo_balun, if_buffer, bias_ptat and enable from their
+schematics with estimated wire loads. Power-down rows also include
+fast_hot_high (ff, 3.6 V, 125 C, bcs passives and HBT). The noise figure is an estimate from .noise with the
 quad held switched and balanced, weighted by LO duty, because ngspice has no
 periodic noise analysis.
 
@@ -215,7 +216,7 @@ b, then the IF buffer, then the RF stage's current and the bleeds over about
      - Conditions
    * - Supply current in power-down
      - 0.0014
-     - 0.019
+     - 0.084
      - uA
      - en at 0 V, LO and RF idle
    * - Supply current in power-down, LO at +3 dBm
@@ -234,12 +235,12 @@ b, then the IF buffer, then the RF stage's current and the bleeds over about
      - uA
      -
    * - en rising trip point
-     - 0.597
+     - 0.548
      - 0.770
      - V
      - slow ramp of en
    * - en falling trip point
-     - 0.481
+     - 0.430
      - 0.650
      - V
      - slow ramp of en
@@ -250,17 +251,18 @@ b, then the IF buffer, then the RF stage's current and the bleeds over about
      -
    * - Current into en at 3.6 V
      -
-     - 2.55
+     - 3.73
      - uA
      -
 
 Figures are over tt, slow_hot, slow_cold and fast_cold from the release run
-``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on commit 8807b2b,
-extracted core, other blocks schematic; that run ended SIGNOFF ERROR on rows
-of the mixing mode (see the README). At fast_hot_high (ff, 3.6 V, 125 C, bcs
-passives and HBT), ``signoff sim`` runs of the same day on earlier commits
-read 82 nA in power-down and en trip points of 0.548 and 0.430 V. The limits
-are the project's power-down rows (``signoff/parts/powerdown.toml``).
+``signoff run signoff/hagmix.toml --release`` of 2026-12-21 on commit e948681,
+which ended SIGNOFF PASS, and fast_hot_high (ff, 3.6 V, 125 C, bcs passives
+and HBT) from ``signoff run signoff/powerdown_hot.toml`` of the same day on
+commit 5e542de, which ended SIGNOFF PASS; extracted core, other blocks
+schematic. fast_hot_high sets the largest power-down current (84 nA), the
+lowest trip points and the largest current into en. The limits are the
+project's power-down rows (``signoff/parts/powerdown.toml``).
 
 .. figure:: wakeup.png
 

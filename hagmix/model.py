@@ -7,6 +7,7 @@ and SIGNOFF_NETLIST set. Exits non-zero when a simulation fails or a figure is n
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -179,6 +180,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = os.environ.get("SIGNOFF_VDD", "")
     found, parameters = {}, {}
+    pool = ThreadPoolExecutor(max_workers=1)
     try:
         values = signoff_values() | {"OSDI": folder / "hagmix.osdi"}
         if not vdd:
@@ -188,6 +190,9 @@ def main():
         done = subprocess.run(["openvaf", str(SOURCE.resolve()), "-o", str(values["OSDI"])], capture_output=True, text=True)
         if done.returncode != 0 or not values["OSDI"].is_file():
             raise MeasureError(f"openvaf failed: {done.stdout}{done.stderr}")
+
+        # the comparison, never a fitting input, runs beside the block runs on a thread of its own
+        chain = pool.submit(decks.converge, DECKS / "chain.sp", folder, dict(values), mixing.SOLVERS)
 
         # block runs of the transistors
         decks.converge(DECKS / "core_ac.sp", folder, values, mixing.SOLVERS)
@@ -216,8 +221,7 @@ def main():
         write_curves(folder / "sweep.csv", parameters, powers, gains, frequency, response)
         found["input_p1db_dbm"] = fit.input_p1db(powers, gains)
 
-        # the comparison, never a fitting input
-        decks.converge(DECKS / "chain.sp", folder, values, mixing.SOLVERS)
+        chain.result()
         found["chain_gain_db"] = gain_db(folder, "_chain")
         found["gain_error_db"] = abs(found["model_gain_db"] - found["chain_gain_db"])
     except (MeasureError, OSError, ValueError) as error:
@@ -225,6 +229,8 @@ def main():
         status = 1
     else:
         status = 0
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     for name, value in parameters.items():
         print(f"param_{name} = {value:.6g}")
     for name, value in found.items():
