@@ -336,7 +336,7 @@ Review of the built macro
 -------------------------
 
 The macro with its core drawn and extracted, its model and its datasheet was
-run apart from the project's benches and read by hand. Figures in the fix
+run apart from the project's benches and read record by record. Figures in the fix
 column come from ``signoff sim`` runs of the project benches on the extracted
 core, other blocks schematic, unless they say otherwise. "Release run" is
 ``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on this design.
@@ -479,11 +479,15 @@ Review of the released macro and of plan revision 4
 The released macro was run apart from the project's benches (every HBT's VCE
 while it conducts through the supply's start-up, and a 100 ns supply step),
 and plan revision 4, which adds the power-down mode, was read against the
-built netlists by hand. The figures in the fix column come from the release run
+built netlists. The figures in the fix column come from the release run
 ``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on commit 8807b2b
 (extracted core, other blocks schematic), which met every power-down row at
-the four locked corners and ended SIGNOFF ERROR on rows of the mixing mode
-(README, Status of the power-down mode), unless they say otherwise. The power-down rows are the
+the four locked corners and ended SIGNOFF ERROR on rows of the mixing mode,
+unless they say otherwise. The release run of 2026-12-21 on commit e948681,
+which ended SIGNOFF PASS, gave the same power-down figures at those
+corners: its 68 values equal, to six digits, those of the clean-clone CI run
+of 2026-12-20 on commit 5c941f1, whose figures were those of that release
+run. The power-down rows are the
 project's own (``signoff/parts/powerdown.toml``), run at the four locked
 corners by ``signoff/hagmix.toml`` and at fast_hot_high (ff, 3.6 V, 125 C,
 bcs passives and HBT) by ``signoff/powerdown_hot.toml``.

@@ -508,6 +508,27 @@ decks of the 2026-12-20 run as operating points alone, where klu had
 converged in 25. A sequencer that needs no retries (one whose lines start
 from their mixing level) is left to a later revision.
 
+The model's block decks lost their operating point under a fault
+-----------------------------------------------------------------
+In the release run of 2026-12-21 on commit 5e542de the mixing benches
+converged everywhere, but the IF sink fault's copy stopped at slow_hot: the
+model bench's core_ac deck, a block run with the whole macro around the
+core, found no operating point, so the fault's row gave no value and the
+fault counted as not caught (SIGNOFF FAIL). The model's block decks that
+hold the whole macro (core_ac, core_eta, if_path, core_large, if_path_large
+and the comparison) now run through the mixing benches' option sets too.
+The release run of commit e948681 caught the fault at every corner.
+
+The core configuration's rf_ac bench lost the same operating point
+------------------------------------------------------------------
+The clean-clone CI run of commit b917d63 (2026-12-21) ended SIGNOFF FAIL
+for ``signoff/core.toml``: its rf_ac bench, a plain deck of the whole macro
+with the core extracted, found no operating point at slow_cold. It is now
+the same command as the macro's rf_ac bench; the blocks that signoff's
+netlist lacks in that configuration come from their schematics. Run at the
+four corners (``signoff sim signoff/core.toml rf_ac``) it converged at each,
+with the branch balance -0.44 to -0.13 dB.
+
 Command benches ran ngspice on two threads
 ------------------------------------------
 With the mixing benches as commands, the hagmix configuration's spec check

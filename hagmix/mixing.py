@@ -44,9 +44,21 @@ INCLUDES = """.include $SIGNOFF_HEADER
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
 
 
-def command_deck(bench, folder):
-    """The bench's deck with signoff's header and netlist included, its klu line taken out, and
-    $SOLVER and $OPTRAN in place; written under the run folder's templates/ and returned."""
+# the macro's leaf blocks besides the core, each in spice/NAME.spice
+BLOCKS = ("lo_balun", "if_buffer", "bias_ptat", "enable_input", "sequencer")
+
+
+def block_includes(netlist):
+    """Includes of the leaf blocks that signoff's netlist does not define (a configuration that
+    lists the core alone takes the other blocks from their schematics)."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    return [f".include $ROOT/spice/{block}.spice" for block in BLOCKS if block not in defined]
+
+
+def command_deck(bench, folder, netlist):
+    """The bench's deck with signoff's header and netlist included (and the blocks that the netlist
+    lacks), its klu line taken out, and $SOLVER and $OPTRAN in place; written under the run
+    folder's templates/ and returned."""
     text = (DECKS / f"{bench}.sp").read_text()
     lines = text.splitlines()
     if ".include ../spice/hagmix.spice" not in lines or ".control" not in lines:
@@ -54,7 +66,7 @@ def command_deck(bench, folder):
     out = []
     for line in lines:
         if line == ".include ../spice/hagmix.spice":
-            out.append(INCLUDES)
+            out += INCLUDES.splitlines()[:2] + block_includes(netlist) + INCLUDES.splitlines()[2:]
         elif line.strip().lower() == ".option klu":
             continue
         elif line == ".control":
@@ -83,7 +95,7 @@ def mixing_bench(bench, post):
     """A mixing bench for decks.command: its deck through the solver options, then the figures that
     the deck prints and those of its post step."""
     def run(folder, values):
-        solver = decks.converge(command_deck(bench, folder), folder, values, SOLVERS)
+        solver = decks.converge(command_deck(bench, folder, values["SIGNOFF_NETLIST"]), folder, values, SOLVERS)
         return deck_figures(bench, folder) | post(folder), [f"{bench}.sp converged with .option {solver}"]
     return run
 

@@ -6,8 +6,14 @@ from hagmix import decks, mixing
 from hagmix.measure import MeasureError
 
 
+def whole_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {name} a b\n.ends\n" for name in ("core",) + mixing.BLOCKS))
+    return path
+
+
 def test_command_deck_takes_signoff_includes_and_leaves_the_solver_open(tmp_path):
-    path = mixing.command_deck("mixer", tmp_path)
+    path = mixing.command_deck("mixer", tmp_path, whole_netlist(tmp_path))
     text = path.read_text()
     assert path == tmp_path / "templates" / "mixer.sp"
     assert "../spice/hagmix.spice" not in text
@@ -19,7 +25,17 @@ def test_command_deck_takes_signoff_includes_and_leaves_the_solver_open(tmp_path
 
 @pytest.mark.parametrize("bench", ["mixer", "compression", "rf_ac", "vqb_loop"])
 def test_every_mixing_bench_has_a_deck_to_convert(tmp_path, bench):
-    assert "$OPTRAN" in mixing.command_deck(bench, tmp_path).read_text()
+    assert "$OPTRAN" in mixing.command_deck(bench, tmp_path, whole_netlist(tmp_path)).read_text()
+
+
+def test_blocks_missing_from_the_netlist_come_from_their_schematics(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT core rf a b\n.ends\n.subckt bias_ptat x\n.ends\n")
+    text = mixing.command_deck("rf_ac", tmp_path, netlist).read_text()
+    assert ".include $ROOT/spice/lo_balun.spice\n" in text and ".include $ROOT/spice/sequencer.spice\n" in text
+    assert "bias_ptat.spice" not in text
+    assert text.index("$SIGNOFF_NETLIST") < text.index("lo_balun.spice") < text.index("hagmix_top.spice")
+    assert "lo_balun.spice" not in mixing.command_deck("rf_ac", tmp_path, whole_netlist(tmp_path)).read_text()
 
 
 def test_a_deck_without_the_macro_include_fails(tmp_path, monkeypatch):
@@ -27,7 +43,7 @@ def test_a_deck_without_the_macro_include_fails(tmp_path, monkeypatch):
     (tmp_path / "benches" / "odd.sp").write_text("title\n.control\n.endc\n.end\n")
     monkeypatch.setattr(mixing, "DECKS", tmp_path / "benches")
     with pytest.raises(MeasureError, match="no include of the macro"):
-        mixing.command_deck("odd", tmp_path)
+        mixing.command_deck("odd", tmp_path, whole_netlist(tmp_path))
 
 
 def test_deck_figures_reads_name_value_lines_only(tmp_path):
@@ -42,7 +58,7 @@ def test_deck_figures_reads_name_value_lines_only(tmp_path):
 def test_a_bench_that_converges_with_no_option_set_exits_nonzero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(whole_netlist(tmp_path)))
     monkeypatch.setattr(decks, "simulate", lambda deck, folder, values: (_ for _ in ()).throw(MeasureError("no")))
     assert mixing.main("vqb_loop") == 1
     printed = capsys.readouterr().out
