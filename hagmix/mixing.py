@@ -9,12 +9,11 @@ solver options left open, then run with a fixed list of option sets, in order, u
 A run that fails never falls back to a transient operating point. The options used are printed,
 then the deck's own figures and those of its post step."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
-from hagmix import decks, figures
+from hagmix import decks, post
 from hagmix.measure import MeasureError
 
 DECKS = Path("benches")
@@ -36,10 +35,9 @@ SOLVERS = (
     "gmin=1e-11 rshunt=1e10",
 )
 
-INCLUDES = """.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $ROOT/spice/enable.spice
-.include $ROOT/spice/hagmix_top.spice"""
+# signoff's header and netlist, then the levels above the leaf cells
+HEADER = (".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST")
+LEVELS = (".include $ROOT/spice/enable.spice", ".include $ROOT/spice/hagmix_top.spice")
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
 
@@ -66,7 +64,7 @@ def command_deck(bench, folder, netlist):
     out = []
     for line in lines:
         if line == ".include ../spice/hagmix.spice":
-            out += INCLUDES.splitlines()[:2] + block_includes(netlist) + INCLUDES.splitlines()[2:]
+            out += [*HEADER, *block_includes(netlist), *LEVELS]
         elif line.strip().lower() == ".option klu":
             continue
         elif line == ".control":
@@ -100,12 +98,9 @@ def mixing_bench(bench, post):
     return run
 
 
-BENCHES = {
-    "mixer": mixing_bench("mixer", lambda folder: figures.mixer(folder, float(os.environ.get("SIGNOFF_VDD", "nan")))),
-    "compression": mixing_bench("compression", figures.compression),
-    "rf_ac": mixing_bench("rf_ac", figures.rf_ac),
-    "vqb_loop": mixing_bench("vqb_loop", lambda folder: {}),
-}
+# the post step's figures where the deck writes waveforms; vqb_loop prints its own
+BENCHES = {bench: mixing_bench(bench, post.FIGURES.get(bench, lambda folder: {}))
+           for bench in ("mixer", "compression", "rf_ac", "vqb_loop")}
 
 
 def main(bench):

@@ -17,20 +17,26 @@ def vce(folder):
     return found | {"vce_max": highest}
 
 
+def number(name):
+    return float(os.environ.get(name, "nan"))
+
+
+# the figures each bench's run folder gives, computed from what its deck wrote
+FIGURES = {
+    "mixer": lambda folder: figures.mixer(folder, number("SIGNOFF_VDD")),
+    "compression": figures.compression,
+    "noise": lambda folder: figures.noise(folder, number("SIGNOFF_TEMP")),
+    "vce": vce,
+    "rf_ac": figures.rf_ac,
+}
+
+
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    number = lambda name: float(os.environ.get(name, "nan"))  # noqa: E731
-    benches = {
-        "mixer": lambda: figures.mixer(folder, number("SIGNOFF_VDD")),
-        "compression": lambda: figures.compression(folder),
-        "noise": lambda: figures.noise(folder, number("SIGNOFF_TEMP")),
-        "vce": lambda: vce(folder),
-        "rf_ac": lambda: figures.rf_ac(folder),
-    }
-    if bench not in benches:
+    if bench not in FIGURES:
         print(f"note: no figures are defined for a bench named {bench}")
         return 1
-    return figures.report(benches[bench]())
+    return figures.report(FIGURES[bench](folder))
 
 
 if __name__ == "__main__":
