@@ -483,7 +483,8 @@ on commit 8807b2b it failed in 17 of the 40 mismatch samples and at
 slow_cold and one more corner in the mixer, compression, rf_ac, vqb_loop and
 model benches, all plain decks with no retries. The 19 failing mixer decks
 of that run were run again as operating points alone (2026-12-21, outside
-the project's benches). With their own options all 19 failed, and without
+the project's benches, on that run's netlists: extracted core, other blocks
+schematic). With their own options all 19 failed, and without
 klu 5 did. With the enable replaced by fixed levels (ideal lines through
 100 ohm) none of those five failed without klu. Each of the following left
 between 4 and 13 of the 19 failing, a different set each time: a shunt of
@@ -526,14 +527,16 @@ for ``signoff/core.toml``: its rf_ac bench, a plain deck of the whole macro
 with the core extracted, found no operating point at slow_cold. It is now
 the same command as the macro's rf_ac bench; the blocks that signoff's
 netlist lacks in that configuration come from their schematics. Run at the
-four corners (``signoff sim signoff/core.toml rf_ac``) it converged at each,
-with the branch balance -0.44 to -0.13 dB.
+four corners (``signoff sim signoff/core.toml rf_ac``, 2026-12-21, extracted
+core, other blocks schematic) it converged at each, with the branch balance
+-0.44 to -0.13 dB.
 
 Command benches ran ngspice on two threads
 ------------------------------------------
 With the mixing benches as commands, the hagmix configuration's spec check
 took 1919 s in the release run of 2026-12-21 on commit 5e542de, and a tt
-mixer run 221 s, where the same deck took 98 s alone. ngspice starts two
+mixer run 221 s, where the same deck (extracted core, other blocks
+schematic) took 98 s alone. ngspice starts two
 OpenMP threads a run unless told otherwise, and eight runs at a time then
 asked for sixteen threads on eight cores; OMP_NUM_THREADS does not change
 it. Every deck that a command bench prepares now starts its control block

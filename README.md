@@ -154,13 +154,14 @@ is over its 18 dB and gates nothing. The slow_hot gain is 6.92 dB with the
 switches, against 6.99 dB before them, and short of the plan's 7 dB, which
 `signoff/pending` lists.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-21, commit 70a79e9)
-passed in 31.5 minutes on 8 cores: hagmix, powerdown_hot and core each
-ended SIGNOFF PASS (hagmix spec 1540 s, faults 314 s), and the 154 figures
+`.ci/run` on a clean clone with an empty HOME (2026-12-21, commit b9bde33)
+passed in 26.4 minutes on 8 cores: hagmix, powerdown_hot and core each
+ended SIGNOFF PASS (hagmix spec 1260 s, faults 289 s), and the 154 figures
 of the hagmix configuration equal those of the release run above, value for
-value. That is 1.5 minutes over the 30 minutes the plan allows; the mixer's
-44 runs with their solver retries take most of it (`signoff/pending`,
-ci_duration).
+value. The clean-clone run of commit 70a79e9 the same day, with the same
+benches, passed in 31.5 minutes (spec 1540 s, faults 314 s); the mixer's 44
+runs with their solver retries take most of the time, so it sits close to
+the 30 minutes the plan allows.
 
 The paragraphs below, up to the ports, come from the release before the
 power-down mode (2026-12-20, commit 834ef5c) unless they name another run.
