@@ -65,12 +65,12 @@ def wakeup(folder, values):
 
 
 def stress(folder, values):
-    """Every HBT's VCE while it conducts through the supply's start-up, the wake-up and the
-    shut-down at 3.6 V, with its LO crest lift where the LO balun's pair conducts."""
-    lines = [f"{deck} converged with .option {converge(deck, folder, values)}"
-             for deck in ("stress_supply.sp", "stress_wake.sp", "stress_lo.sp")]
-    found, notes = powerdown.stress(folder, float(os.environ.get("SIGNOFF_TEMP", "nan")), ("supply", "wake", "lo"),
-                                    deck="stress_lo.sp")
+    """Every HBT's VCE through the supply's start-up (10 us and 100 ns ramps), the wake-up and the
+    shut-down at 3.6 V, at any current and while it conducts, with its LO crest lift where the LO
+    balun's pair conducts."""
+    records = ("supply", "fast", "wake", "lo")
+    lines = [f"stress_{name}.sp converged with .option {converge(f'stress_{name}.sp', folder, values)}" for name in records]
+    found, notes = powerdown.stress(folder, float(os.environ.get("SIGNOFF_TEMP", "nan")), records, deck="stress_lo.sp")
     return found, lines + notes
 
 

@@ -17,7 +17,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # records of the stress bench; each one's active sample is the reference for its conduction test
-RECORDS = ("supply", "wake", "shut", "lo")
+RECORDS = ("supply", "fast", "wake", "shut", "lo")
 WORST_LISTED = 5
 # the LO reaches the quad only through the balun's pair; while neither conducts the quad bases see
 # the LO's leakage alone (millivolts in the power-down record), so no crest lift is added
@@ -126,7 +126,7 @@ def pd_stress(folder, deck="run.sp"):
     """Figures and plain lines of the power-down operating point (pd_op.raw) and of the short LO
     run (pd_lo.raw), on the netlist of the deck named."""
     folder = Path(folder)
-    names = ("pd_floating_nodes", "pd_vce_untied_max_v", "pd_vce_tied_max_v", "pd_tied_vbe_max_v")
+    names = ("pd_floating_nodes", "pd_vce_max_v", "pd_vce_untied_max_v", "pd_vce_tied_max_v", "pd_tied_vbe_max_v")
     try:
         elements = flatten(read_deck(folder / deck))
         operating = read_operating_point(folder / "pd_op.raw")
@@ -165,8 +165,8 @@ def pd_stress(folder, deck="run.sp"):
         for name in names[1:]:
             found[name] = MeasureError(str(error))
     else:
-        for name, group, what in (("pd_vce_untied_max_v", untied, "VCE"), ("pd_vce_tied_max_v", tied, "VCE"),
-                                  ("pd_tied_vbe_max_v", tied_vbe, "|VBE|")):
+        for name, group, what in (("pd_vce_max_v", untied + tied, "VCE"), ("pd_vce_untied_max_v", untied, "VCE"),
+                                  ("pd_vce_tied_max_v", tied, "VCE"), ("pd_tied_vbe_max_v", tied_vbe, "|VBE|")):
             if not group:
                 continue
             (value, when), path = max(group, key=lambda item: item[0][0])
@@ -223,9 +223,9 @@ def _record(folder, name, hbts):
 
 
 def stress(folder, celsius, records=(), drivers=None, deck="run.sp"):
-    """Figures and plain lines of HBT stress while conducting, over the records that a bench
-    lists (all four when it lists none). A device's LO crest lift is added at the samples where
-    one of the LO drivers conducts."""
+    """Figures and plain lines of HBT stress over the records that a bench lists (all of them when it
+    lists none): while each device conducts, and whatever its current. A device's LO crest lift is
+    added at the samples where one of the LO drivers conducts."""
     folder = Path(folder)
     records = list(records) or list(RECORDS)
     unknown = [name for name in records if name not in RECORDS]
@@ -238,7 +238,8 @@ def stress(folder, celsius, records=(), drivers=None, deck="run.sp"):
         if not hbts:
             raise MeasureError("the netlist holds no HBT")
     except ERRORS as error:
-        names = ["stress_vce_max_v"] + [f"stress_{name}_vce_max_v" for name in records if name in RECORDS]
+        names = ["stress_vce_max_v", "stress_vce_all_max_v"]
+        names += [f"stress_{name}_vce{kind}_max_v" for name in records if name in RECORDS for kind in ("", "_all")]
         return {name: MeasureError(str(error)) for name in names}, []
 
     found, lines = {}, []
@@ -262,8 +263,8 @@ def stress(folder, celsius, records=(), drivers=None, deck="run.sp"):
     else:
         lines.append("no lo record, so the stress figures carry no LO crest lift")
 
-    # each device's worst conducting sample in every record without the lo
-    worst = {}
+    # each device's worst sample in every record without the lo, while it conducts and at any current
+    worst, worst_all = {}, {}
     failed = lift_error
     for name in records:
         if name == "lo":
@@ -279,32 +280,37 @@ def stress(folder, celsius, records=(), drivers=None, deck="run.sp"):
             driven = np.zeros(time.shape, dtype=bool)
             for path in present:
                 driven |= _conducting(waves[path][1], active, celsius)
-            figure = None
+            record_worst = {}
             for path, (vce, vbe) in waves.items():
-                inside = _conducting(vbe, active, celsius)
                 stressed = vce + np.where(driven, lift[path], 0.0)
-                at = int(np.argmax(np.where(inside, stressed, -np.inf)))
-                added = lift[path] if driven[at] else 0.0
-                entry = (float(vce[at]) + added, name, float(time[at]), float(vce[at]), added)
-                if figure is None or entry[0] > figure[0]:
-                    figure = entry
-                if path not in worst or entry[0] > worst[path][0]:
-                    worst[path] = entry
-            found[f"stress_{name}_vce_max_v"] = figure[0]
+                for kind, table, where in (("", worst, _conducting(vbe, active, celsius)),
+                                           ("_all", worst_all, np.ones(time.shape, dtype=bool))):
+                    at = int(np.argmax(np.where(where, stressed, -np.inf)))
+                    added = lift[path] if driven[at] else 0.0
+                    entry = (float(vce[at]) + added, name, float(time[at]), float(vce[at]), added)
+                    if kind not in record_worst or entry[0] > record_worst[kind][0]:
+                        record_worst[kind] = entry
+                    if path not in table or entry[0] > table[path][0]:
+                        table[path] = entry
+            for kind, entry in record_worst.items():
+                found[f"stress_{name}_vce{kind}_max_v"] = entry[0]
         except ERRORS as error:
-            found[f"stress_{name}_vce_max_v"] = MeasureError(str(error))
+            for kind in ("", "_all"):
+                found[f"stress_{name}_vce{kind}_max_v"] = MeasureError(str(error))
             failed = failed or MeasureError(f"stress_{name}.raw: {error}")
 
-    if failed:
-        found["stress_vce_max_v"] = failed
-    elif not worst:
-        found["stress_vce_max_v"] = MeasureError("no record without the LO to take conduction from")
-    else:
-        ranked = sorted(worst.items(), key=lambda item: -item[1][0])
+    for figure, table, what in (("stress_vce_all_max_v", worst_all, "at any current"), ("stress_vce_max_v", worst, "while conducting")):
+        if failed:
+            found[figure] = failed
+            continue
+        if not table:
+            found[figure] = MeasureError("no record without the LO to read")
+            continue
+        ranked = sorted(table.items(), key=lambda item: -item[1][0])
         path, (value, name, when, vce, crest_lift) = ranked[0]
-        found = {"stress_vce_max_v": value} | found
-        lines.append(f"worst stress: {path} in the {name} record {_when(when)}")
+        found = {figure: value} | found
+        lines.append(f"worst stress {what}: {path} in the {name} record {_when(when)}")
         for rank, (path, (value, name, when, vce, crest_lift)) in enumerate(ranked[:WORST_LISTED], start=1):
-            lines.append(f"stress {rank}: {path}, {name} {_when(when)}, VCE {vce:.4f} V, lift {crest_lift:.4f} V, "
+            lines.append(f"stress {what} {rank}: {path}, {name} {_when(when)}, VCE {vce:.4f} V, lift {crest_lift:.4f} V, "
                          f"stress {value:.4f} V")
     return found, lines

@@ -153,6 +153,8 @@ def test_pd_figures_pick_the_worst_in_both_orders(tmp_path, peaks, device):
     assert found["pd_vce_untied_max_v"] == pytest.approx(1.4, abs=2e-4)
     assert f"worst for pd_vce_untied_max_v: {device}, 1.4000 V" in "\n".join(lines)
     assert found["pd_vce_tied_max_v"] == pytest.approx(1.7, abs=2e-4)
+    assert found["pd_vce_max_v"] == pytest.approx(1.7, abs=2e-4)
+    assert "worst for pd_vce_max_v: xdut.xq3, 1.7000 V of VCE at 0.003 ns" in lines
     assert found["pd_tied_vbe_max_v"] == pytest.approx(0.2)
     assert found["pd_floating_nodes"] == 0
     assert found["pd_a_v"] == pytest.approx(0.12) and found["pd_b_v"] == pytest.approx(-0.03)
@@ -163,7 +165,18 @@ def test_pd_figures_take_the_operating_point(tmp_path):
     figure_case(tmp_path, op_peak=2.9)
     found, lines = powerdown.pd_stress(tmp_path)
     assert found["pd_vce_untied_max_v"] == pytest.approx(2.9)
+    assert found["pd_vce_max_v"] == pytest.approx(2.9)
     assert "worst for pd_vce_untied_max_v: xdut.xq1, 2.9000 V of VCE in the operating point" in lines
+
+
+def test_pd_vce_counts_every_hbt_whatever_its_tie(tmp_path):
+    figure_case(tmp_path, peaks=(1.2, 1.3), tied_vce=1.45)
+    found, lines = powerdown.pd_stress(tmp_path)
+    assert found["pd_vce_max_v"] == pytest.approx(1.45, abs=2e-4)
+    figure_case(tmp_path, peaks=(1.2, 1.5), tied_vce=1.45)
+    found, lines = powerdown.pd_stress(tmp_path)
+    assert found["pd_vce_max_v"] == pytest.approx(1.5, abs=2e-4)
+    assert "worst for pd_vce_max_v: xdut.xq2, 1.5000 V of VCE at 0.003 ns" in lines
 
 
 def test_tied_vbe_counts_only_above_the_stress_line(tmp_path):
@@ -179,14 +192,14 @@ def test_pd_missing_inputs_fail(tmp_path):
     figure_case(tmp_path)
     (tmp_path / "pd_lo.raw").unlink()
     found, _ = powerdown.pd_stress(tmp_path)
-    for name in ("pd_vce_untied_max_v", "pd_vce_tied_max_v", "pd_tied_vbe_max_v"):
+    for name in ("pd_vce_max_v", "pd_vce_untied_max_v", "pd_vce_tied_max_v", "pd_tied_vbe_max_v"):
         assert isinstance(found[name], MeasureError)
     assert found["pd_floating_nodes"] == 0
 
     (tmp_path / "pd_op.raw").unlink()
     found, _ = powerdown.pd_stress(tmp_path)
     assert all(isinstance(value, MeasureError) for value in found.values())
-    assert len(found) == 6
+    assert len(found) == 7
 
 
 def test_pd_missing_node_fails(tmp_path):
@@ -202,21 +215,21 @@ def test_pd_garbled_netlist_fails(tmp_path):
     figure_case(tmp_path)
     (tmp_path / "run.sp").write_text("garbled\nxdut vcc 0 three\nvcc vcc 0 3.6\n.end\n")
     found, _ = powerdown.pd_stress(tmp_path)
-    assert len(found) == 6 and all(isinstance(value, MeasureError) for value in found.values())
+    assert len(found) == 7 and all(isinstance(value, MeasureError) for value in found.values())
 
 
 # stress through the changes
 
-STRESS_RECORDS = ("supply", "wake", "shut", "lo")
+STRESS_RECORDS = ("supply", "fast", "wake", "shut", "lo")
 # q1 stands for the LO balun's pair: the lift is added where it conducts
 DRIVER = ("xdut.xq1",)
 
 
-def stress_case(folder, records=STRESS_RECORDS, supply=(2.1, 1.3), lo_crest=(1.3, 1.0), edge=0.0):
+def stress_case(folder, records=STRESS_RECORDS, supply=(2.1, 1.3), lo_crest=(1.3, 1.0), edge=0.0, idle=(3.0, 2.8)):
     """q1 and q2 of the figures deck. In every record but the lo, q1 stands at supply[0] while it
-    conducts and q2 at supply[1]; both stand at 3.0 V earlier, while they do not. en falls after
-    the active sample (the last for supply and wake, the first for shut), and q3 conducts there
-    alone."""
+    conducts and q2 at supply[1]; they stand at idle[0] and idle[1] earlier, while they do not. en
+    falls after the active sample (the last for supply, fast and wake, the first for shut), and q3
+    conducts there alone."""
     (folder / "run.sp").write_text((CASES / "pd_figures.sp").read_text())
     time = np.arange(100) * 10e-9
     base = {"time": time, "v(vcc)": 3.6, "v(xdut.b3)": 0.0, "v(xdut.e3)": 0.0, "v(xdut.c3)": 1.0}
@@ -229,11 +242,11 @@ def stress_case(folder, records=STRESS_RECORDS, supply=(2.1, 1.3), lo_crest=(1.3
         columns["v(en)"] = np.where(index <= index[active], 1.2, 0.0)
         # q3 conducts only at the active sample
         columns["v(xdut.b3)"] = np.where(index == index[active], 0.85, 0.5)
-        for device, stand in (("1", supply[0]), ("2", supply[1])):
+        for device, stand, waiting in (("1", supply[0], idle[0]), ("2", supply[1], idle[1])):
             vbe = np.full_like(time, 0.5)
             vbe[active] = 0.85
             vbe[40] = 0.85 - VT_LN10_27C - edge
-            vce = np.full_like(time, 3.0)
+            vce = np.full_like(time, waiting)
             vce[active] = 1.0
             vce[40] = stand
             columns |= {f"v(xdut.b{device})": vbe, f"v(xdut.e{device})": 0.0, f"v(xdut.c{device})": vce}
@@ -252,13 +265,39 @@ def test_stress_adds_the_lo_crest_lift(tmp_path):
     stress_case(tmp_path)
     found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert found["stress_vce_max_v"] == pytest.approx(2.1 + 0.3, abs=2e-4)
-    for name in ("supply", "wake", "shut"):
+    for name in ("supply", "fast", "wake", "shut"):
         assert found[f"stress_{name}_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
+        assert found[f"stress_{name}_vce_all_max_v"] == pytest.approx(3.0)
+    assert found["stress_vce_all_max_v"] == pytest.approx(3.0)
     assert found["stress_lo_vce_max_v"] == pytest.approx(1.3, abs=0.01)
-    assert lines[1] == "worst stress: xdut.xq1 in the supply record at 400.000 ns"
-    assert lines[2] == "stress 1: xdut.xq1, supply at 400.000 ns, VCE 2.1000 V, lift 0.3000 V, stress 2.4000 V"
-    assert lines[3] == "stress 2: xdut.xq2, supply at 400.000 ns, VCE 1.3000 V, lift 0.0000 V, stress 1.3000 V"
-    assert lines[4].startswith("stress 3: xdut.xq3") and len(lines) == 5
+    assert lines[1] == "worst stress at any current: xdut.xq1 in the supply record at 0.000 ns"
+    assert lines[2] == "stress at any current 1: xdut.xq1, supply at 0.000 ns, VCE 3.0000 V, lift 0.0000 V, stress 3.0000 V"
+    assert lines[3] == "stress at any current 2: xdut.xq2, supply at 0.000 ns, VCE 2.8000 V, lift 0.0000 V, stress 2.8000 V"
+    assert lines[5] == "worst stress while conducting: xdut.xq1 in the supply record at 400.000 ns"
+    assert lines[6] == "stress while conducting 1: xdut.xq1, supply at 400.000 ns, VCE 2.1000 V, lift 0.3000 V, stress 2.4000 V"
+    assert lines[7] == "stress while conducting 2: xdut.xq2, supply at 400.000 ns, VCE 1.3000 V, lift 0.0000 V, stress 1.3000 V"
+    assert lines[8].startswith("stress while conducting 3: xdut.xq3") and len(lines) == 9
+
+
+def test_stress_at_any_current_takes_the_lift_where_the_driver_conducts(tmp_path):
+    # q1 conducts only at sample 40 and the active one, so its 2.1 V there carries the 0.3 V lift
+    stress_case(tmp_path, idle=(1.0, 0.9))
+    found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
+    assert found["stress_vce_all_max_v"] == pytest.approx(2.4, abs=2e-4)
+    # q1 reads at most 1.0 V plus a lift of 0.2 V, and q2, with no lift, 1.3 V at sample 40
+    stress_case(tmp_path, supply=(0.9, 1.3), idle=(1.0, 0.9), lo_crest=(1.2, 1.0))
+    found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
+    assert found["stress_vce_all_max_v"] == pytest.approx(1.3)
+    assert "worst stress at any current: xdut.xq2 in the supply record at 400.000 ns" in lines
+
+
+@pytest.mark.parametrize("idle, device", [((3.0, 2.8), "xdut.xq1"), ((2.8, 3.0), "xdut.xq2")])
+def test_stress_at_any_current_picks_the_worst_in_both_orders(tmp_path, idle, device):
+    stress_case(tmp_path, records=("fast",), idle=idle)
+    found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["fast"])
+    assert found["stress_vce_all_max_v"] == pytest.approx(3.0)
+    assert found["stress_vce_max_v"] == pytest.approx(2.1)
+    assert f"worst stress at any current: {device} in the fast record at 0.000 ns" in lines
 
 
 def test_stress_needs_en_high_somewhere(tmp_path):
@@ -275,7 +314,7 @@ def test_stress_adds_no_lift_while_the_lo_driver_is_off(tmp_path):
     stress_case(tmp_path)
     found, lines = powerdown.stress(tmp_path, 27.0, drivers=("xdut.xq3",))
     assert found["stress_vce_max_v"] == pytest.approx(2.1, abs=2e-4)
-    assert "stress 1: xdut.xq1, supply at 400.000 ns, VCE 2.1000 V, lift 0.0000 V, stress 2.1000 V" in lines
+    assert "stress while conducting 1: xdut.xq1, supply at 400.000 ns, VCE 2.1000 V, lift 0.0000 V, stress 2.1000 V" in lines
 
     found, _ = powerdown.stress(tmp_path, 27.0, drivers=("xdut.xq9",))
     assert isinstance(found["stress_vce_max_v"], MeasureError)
@@ -287,7 +326,7 @@ def test_stress_picks_the_worst_in_both_orders(tmp_path, supply, device):
     stress_case(tmp_path, records=("supply",), supply=supply)
     found, lines = powerdown.stress(tmp_path, 27.0, drivers=DRIVER, records=["supply"])
     assert found["stress_vce_max_v"] == pytest.approx(2.1)
-    assert f"worst stress: {device} in the supply record at 400.000 ns" in lines
+    assert f"worst stress while conducting: {device} in the supply record at 400.000 ns" in lines
     assert "no lo record, so the stress figures carry no LO crest lift" in lines
 
 
@@ -308,7 +347,9 @@ def test_stress_records_that_are_not_listed_may_be_absent(tmp_path):
 
     found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert isinstance(found["stress_vce_max_v"], MeasureError)
+    assert isinstance(found["stress_vce_all_max_v"], MeasureError)
     assert isinstance(found["stress_wake_vce_max_v"], MeasureError)
+    assert isinstance(found["stress_fast_vce_all_max_v"], MeasureError)
     assert found["stress_supply_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
 
 
@@ -327,6 +368,7 @@ def test_stress_missing_inputs_fail(tmp_path):
     found, _ = powerdown.stress(tmp_path, 27.0, drivers=DRIVER)
     assert "no voltage for node" in str(found["stress_wake_vce_max_v"])
     assert isinstance(found["stress_vce_max_v"], MeasureError)
+    assert isinstance(found["stress_vce_all_max_v"], MeasureError)
     assert found["stress_shut_vce_max_v"] == pytest.approx(2.4, abs=2e-4)
 
     (tmp_path / "run.sp").write_text("garbled\nxdut vcc 0 three\n.end\n")
@@ -378,7 +420,7 @@ def test_modes_tries_the_solvers_in_order(tmp_path, monkeypatch):
 
 
 def test_modes_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
-    stress_case(tmp_path, records=("supply", "wake", "lo"))
+    stress_case(tmp_path, records=("supply", "fast", "wake", "lo"))
     (tmp_path / "stress_lo.sp").write_text((tmp_path / "run.sp").read_text())
     monkeypatch.setattr(powerdown, "LO_DRIVERS", DRIVER)
     monkeypatch.setattr(decks, "signoff_values", lambda: {})
@@ -389,12 +431,15 @@ def test_modes_prints_the_stress_figures(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out.splitlines()
     values = printed_values(printed)
     assert values["stress_vce_max_v"] == pytest.approx(2.4, abs=2e-4) and "stress_wake_vce_max_v" in values
+    assert values["stress_vce_all_max_v"] == pytest.approx(3.0)
     assert "stress_supply.sp converged with .option reltol=1e-4" in printed
+    assert "stress_fast.sp converged with .option reltol=1e-4" in printed
     assert not any(" = " in line for line in printed if not line.startswith("stress_"))
     (tmp_path / "stress_wake.raw").unlink()
     modes.main("stress")
     printed = capsys.readouterr().out
     assert "note: stress_vce_max_v not computed" in printed and "stress_vce_max_v =" not in printed
+    assert "note: stress_vce_all_max_v not computed" in printed
 
 
 def test_lo_port_reads_the_mixing_figure_and_the_power_down_tone(tmp_path, monkeypatch):
