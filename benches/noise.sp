@@ -5,12 +5,12 @@ vcc vcc 0 {vdd}
 vrf rf_src 0 dc 0 ac 1
 rrf rf_src rf_in 50
 xport rf_in rf 0 rf_port
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb 0 vcc 0 core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vl vqb 0 0 vcc 0 core
 cif_p if_p 0 15f
 cif_n if_n 0 15f
-xif if_p if_n out_p out_n ib_if ib_cm vcc 0 vcc 0 if_buffer
+xif if_p if_n out_p out_n ib_if ib_cm vl vif vcc 0 vcc 0 vcc sinks_wait vcc 0 if_buffer
 rload out_p out_n 100
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc 0 vcc vcc 0 bias_ptat
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb vl vif 0 vcc 0 vcc 0 vcc vcc vcc 0 bias_ptat
 vref_lo ib_lo vcc 0
 
 * quad state: the lo lines follow vqb with an offset, zero for balanced

@@ -574,3 +574,108 @@ a 2 pF MIM on the balun's reference with a weak clamp stopped the mixing
 operating point again. The sinks' gates now hang on the reference through
 20 kohm of rppd, so the balun's currents come and go over some 20 ns, and the
 operating point converges at every corner.
+
+
+Every HBT at 1.5 V in power-down and through the mode changes
+=============================================================
+
+The entries below were met while holding every HBT, whatever its current and
+however its base is held, to the specification's 1.5 V in power-down, at
+wake-up, at shut-down and at the supply's start-up. Unless an entry says
+otherwise, its figures come from ``signoff sim`` runs of the stress and
+power-down benches at 3.6 V (2026-12-21), first on the schematic core and
+then on the extracted one, as the entry says.
+
+The quad at vcc in power-down
+-----------------------------
+In power-down the stack carries no current, so no resistor drops anything:
+the 640 ohm loads held the quad's collectors at vcc while a, b and vqb were
+pulled to vss, and the quad stood at 3.60 V of VCE at tt (extracted core).
+The power-down bench read it as a tied HBT and judged only its VBE. At zero
+current the quad and Q1 can share at most 3.0 V with x at 0 V, so the
+loads' top must come down: a header in if_buffer cuts it from vcc, and a
+1.5 uA ladder in bias_ptat holds it (vl) at half of vcc and vqb, with a and
+b on it through their holds, at a third. The IF followers' outputs sit at
+0.7 of vcc, above their bases on vl. Power-down then reads at most 1.30 V
+(fast_cold, at the end of the supply ramp) on the schematic core.
+
+Q1 unpartitioned at wake-up
+---------------------------
+The first sequencer lifted vqb, and a and b with it, before the RF stage's
+current flowed, so Q1 stood at 2.37 V with its emitter at 0 V. The RF
+stage's current now comes first, with the quad off and a and b held at the
+hold level, and vqb reaches the quad only at the if stage, when soft has let
+that current most of the way up; a series switch keeps the regulator's
+output off vqb until then. The lift of vqb is gone.
+
+The mixing operating point found from no guess
+----------------------------------------------
+With the header and the follower sinks both on the sequencer's late line, the
+mixing operating point of the whole macro failed with every solver option
+set at tt, from ngspice's first guess and through gmin and source stepping
+(schematic and extracted core). Either line alone converged. Every deck that
+needs that point now starts from nodesets taken at the end of a 3 us
+transient from a 100 ns supply ramp with en high (``benches/warm.sp``), which
+converged at tt, the four locked corners and fast_hot_high. The start-up
+bench's conducting case takes the same nodesets scaled by its own parameter,
+since its held case converges only without them. The vce and if_cm benches,
+plain decks before, are commands with the mixing benches for this reason.
+
+A loop closed over idle followers
+---------------------------------
+With the IF common-mode loop on and the sinks still off, the loop read the
+followers' outputs, left where the power-down hold had put them, as a high IF
+common mode and turned the IF-node sources off. When the sinks came up the
+outputs followed the low IF nodes down and the followers stood at 1.7 to
+1.77 V (schematic, tt and slow_cold). The sense node now sits on the
+reference and the amplifier's output on its mirror's diode until the sinks
+are partly up, which holds the sources near their own current.
+
+The header ahead of vqb
+-----------------------
+Turned on with the if stage through 50 kohm, the header took vl to vcc within
+5 ns while vqb still rose, and the quad reached 2.75 V (schematic, tt). The
+header, the sinks and the LO now follow a second ramp from the if stage on,
+each at its own level, and at shut-down the same ramp takes them off in
+reverse, falling from en at twice the rate.
+
+The header's fall pulled the followers down
+-------------------------------------------
+At shut-down the IF nodes fall as the header turns off, and the followers'
+base-emitter capacitance pulled their outputs down with them: 1.49 V at
+slow_cold with a 30 ns turn-off (schematic). Turned off over some 100 ns it
+read 1.43 V; over 300 ns, as first tried, it was still on at fast_hot_high
+when vqb fell, and the quad read 2.94 V.
+
+The LO crest on followers still building their collector drop
+-------------------------------------------------------------
+The stress bench adds each device's LO crest lift wherever the LO balun
+conducts, and the followers' lift is 0.32 V at fast_cold on the extracted
+core against 0.26 V on the schematic. With the LO on some 70 ns after the
+sinks, the followers' collector drop was half built and they read 1.53 V.
+Faster sinks (5 kohm into their gate) dipped the loop's gate line and read
+1.60 V. A slower second ramp pushed the wake-up past 1 us at slow_cold. The
+LO now waits, besides its ramp level, for a replica on the sinks' gate that
+reads 80 % of their current.
+
+The soft node and the hold at shut-down
+---------------------------------------
+With the RF stage's current no longer tied to the IF loop, soft's time
+constant went from about 200 to 70 ns, which brings the wake-up at slow_cold
+inside 1 us (0.8 % of current error). At shut-down the bias then went some
+100 ns after the if stage, while the 16 kohm hold divider still pulled vqb
+down, and vqb and a were left at 1.55 V, which Q1 stood across
+(fast_cold, extracted core). The divider is now 6 and 3 kohm and draws its
+0.4 mA only between the if stage and the bias.
+
+The header's resistance in the gain
+-----------------------------------
+A 400 um header took 20 mV off the loads' drop, which the loop gave to the
+IF-node sources, and the slow_hot gain fell from 6.92 to 6.83 dB (mixer
+bench, extracted core). With 1000 um it read 6.88 dB.
+
+A timestep at the quad on the slow supply ramp
+----------------------------------------------
+The 10 us supply ramp stopped at slow_cold with "timestep too small" at a
+quad device, at 6.06 us while the sequencer ran at 2.2 V, with every solver
+option set. At 5 ns steps at most instead of 10 ns it ran.

@@ -20,11 +20,66 @@ def signoff_values():
     return values
 
 
+# the macro's leaf blocks besides the core, each in spice/NAME.spice
+BLOCKS = ("lo_balun", "if_buffer", "bias_ptat", "enable_input", "sequencer")
+WARM = Path("benches/warm.sp")
+# the transient that reaches the mixing state stopped on a timestep at fast_hot_high with the
+# header's reltol of 1e-3 (failure notes)
+WARM_SOLVERS = ("reltol=1e-4", "reltol=1e-4 rshunt=1e10", "reltol=1e-4 gmin=1e-11", "reltol=1e-5")
+
+
+def block_includes(netlist):
+    """Includes of the leaf blocks that signoff's netlist does not define (a configuration that
+    lists the core alone takes the other blocks from their schematics)."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    return [f".include $ROOT/spice/{block}.spice" for block in BLOCKS if block not in defined]
+
+
+def warm_start(folder, values, scale=""):
+    """An include of .nodeset lines for the macro (xdut) at the end of a supply-ramp transient with en
+    high, written once into the run folder; returned as the line that replaces $WARM. With a scale
+    (a deck parameter), each value is multiplied by it, for a deck whose other cases start elsewhere."""
+    path = Path(folder) / "warm_nodes.spice"
+    if not path.is_file():
+        blocks = "\n".join(block_includes(values["SIGNOFF_NETLIST"])) if values.get("SIGNOFF_NETLIST") else ""
+        solver = converge(WARM, folder, values | {"BLOCKS": blocks}, WARM_SOLVERS)
+        written = Path(folder) / "warm_nodes.txt"
+        if not written.is_file():
+            raise MeasureError(f"{WARM.name} wrote no node voltages")
+        lines = [f".nodeset {line[4:]}" for line in written.read_text().splitlines() if line.startswith(".ic v(xdut.")]
+        if not lines:
+            raise MeasureError(f"{written} holds no node of the macro")
+        path.write_text(f"* from {WARM.name} with .option {solver}\n" + "\n".join(lines) + "\n")
+    if not scale:
+        return f".include {path.resolve()}"
+    scaled = path.with_name(f"warm_nodes_{scale}.spice")
+    lines = path.read_text().splitlines()
+    scaled.write_text("\n".join(re.sub(r"= (\S+)$", rf"= {{{scale}*\1}}", line) for line in lines) + "\n")
+    return f".include {scaled.resolve()}"
+
+
+# the tokens a deck may hold for the warm start, and the deck parameter each scales its values by
+WARM_TOKENS = {"WARM": "", "WARM_COPY": "copy"}
+
+
+def warm_values(text, folder, values):
+    """values with each warm-start token of the deck text filled in, where they lack it."""
+    for token, scale in WARM_TOKENS.items():
+        if re.search(rf"\${token}\b", text) and token not in values:
+            values = values | {token: warm_start(folder, values, scale)}
+    return values
+
+
 def prepare(deck, folder, values):
-    """Copy a deck into the run folder with its $NAME tokens replaced."""
+    """Copy a deck into the run folder with its $NAME tokens replaced. A deck with $WARM gets the
+    nodesets of warm_start unless the values bring their own."""
     text = Path(deck).read_text()
-    for name, value in values.items():
-        text = text.replace(f"${name}", str(value))
+    values = warm_values(text, folder, values)
+    # longest names first, so that $WARM leaves $WARM_COPY alone; twice, since a value may hold a
+    # token of its own ($ROOT in the block includes)
+    for _ in range(2):
+        for name in sorted(values, key=len, reverse=True):
+            text = text.replace(f"${name}", str(values[name]))
     left = re.findall(r"\$[A-Z][A-Z_]+", text)
     if left:
         raise MeasureError(f"{Path(deck).name}: no value for {', '.join(sorted(set(left)))}")
@@ -62,6 +117,7 @@ NEWTON_ONLY = "optran 1 1 1 0 1u 0"
 def converge(deck, folder, values, solvers):
     """Run a deck with each solver option set in turn ($SOLVER, with $OPTRAN as NEWTON_ONLY) until
     one converges; returns the options. Every run that converges is a full dc solution."""
+    values = warm_values(Path(deck).read_text(), folder, values)
     failures = []
     for solver in solvers:
         try:

@@ -226,7 +226,7 @@ def vce_peaks(folder):
     waves = read_raw(folder / "vce.raw")
     time = column(waves, "time")
     peaks = {path: crest(time, node_voltage(waves, collector, path) - node_voltage(waves, emitter, path))
-             for path, collector, emitter in hbts(read_deck(folder / "run.sp"))}
+             for path, collector, emitter in hbts(read_deck(folder / "vce.sp"))}
     return peaks, worst(peaks.values(), key=lambda value: value)
 
 

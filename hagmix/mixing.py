@@ -1,5 +1,5 @@
-"""Command benches of the mixing mode: python3 -m hagmix.mixing mixer|compression|rf_ac|vqb_loop, run
-by signoff in the project root for each corner and mismatch sample.
+"""Command benches of the mixing mode: python3 -m hagmix.mixing mixer|compression|rf_ac|vqb_loop|vce|if_cm,
+run by signoff in the project root for each corner and mismatch sample.
 
 With the enable and its sequencer in the macro, ngspice's newton steps from its first guess run the
 HBT thermal nodes to nan in some corners and samples, and gmin and source stepping then fail too
@@ -42,18 +42,7 @@ LEVELS = (".include $ROOT/spice/enable.spice", ".include $ROOT/spice/hagmix_top.
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
 
 
-# the macro's leaf blocks besides the core, each in spice/NAME.spice
-BLOCKS = ("lo_balun", "if_buffer", "bias_ptat", "enable_input", "sequencer")
-
-
-def block_includes(netlist):
-    """Includes of the leaf blocks that signoff's netlist does not define (a configuration that
-    lists the core alone takes the other blocks from their schematics)."""
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-    return [f".include $ROOT/spice/{block}.spice" for block in BLOCKS if block not in defined]
-
-
-def command_deck(bench, folder, netlist):
+def command_deck(bench, folder, netlist, warm="$WARM"):
     """The bench's deck with signoff's header and netlist included (and the blocks that the netlist
     lacks), its klu line taken out, and $SOLVER and $OPTRAN in place; written under the run
     folder's templates/ and returned."""
@@ -64,7 +53,7 @@ def command_deck(bench, folder, netlist):
     out = []
     for line in lines:
         if line == ".include ../spice/hagmix.spice":
-            out += [*HEADER, *block_includes(netlist), *LEVELS]
+            out += [*HEADER, *decks.block_includes(netlist), *LEVELS, warm]
         elif line.strip().lower() == ".option klu":
             continue
         elif line == ".control":
@@ -89,18 +78,21 @@ def deck_figures(bench, folder):
     return found
 
 
-def mixing_bench(bench, post):
+def mixing_bench(bench, post, solvers=SOLVERS, warm="$WARM"):
     """A mixing bench for decks.command: its deck through the solver options, then the figures that
     the deck prints and those of its post step."""
     def run(folder, values):
-        solver = decks.converge(command_deck(bench, folder, values["SIGNOFF_NETLIST"]), folder, values, SOLVERS)
+        solver = decks.converge(command_deck(bench, folder, values["SIGNOFF_NETLIST"], warm), folder, values, solvers)
         return deck_figures(bench, folder) | post(folder), [f"{bench}.sp converged with .option {solver}"]
     return run
 
 
-# the post step's figures where the deck writes waveforms; vqb_loop prints its own
+# the post step's figures where the deck writes waveforms; vqb_loop and if_cm print their own
 BENCHES = {bench: mixing_bench(bench, post.FIGURES.get(bench, lambda folder: {}))
-           for bench in ("mixer", "compression", "rf_ac", "vqb_loop")}
+           for bench in ("mixer", "compression", "rf_ac", "vqb_loop", "vce", "if_cm")}
+# the start-up bench keeps its own shunt of 1 Tohm, which leaks far too little to start the core,
+# and takes the nodesets of the mixing state only in its conducting case (copy = 1)
+BENCHES["startup"] = mixing_bench("startup", lambda folder: {}, ("reltol=1e-4",), "$WARM_COPY")
 
 
 def main(bench):

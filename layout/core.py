@@ -101,12 +101,15 @@ CVB_X, CVB_TOP, VB_CAPACITOR_SLOT = 20.0, -36.0, 37.5
 EDGE_WEST, EDGE_EAST = -14.3, 66.2
 
 # power-down switches: x and vb in the west column, xr between the replica's resistors, the bleed
-# pull-downs east of the replica on a shared tie, and the off line on Metal2 under all of them
+# holds east of the replica on a shared source; the off line on Metal2 under the first three, the
+# off_ab line in its track under the holds, and the hold pin on Metal2 above it
 OFF_LINE = (-33.2, -32.9)
+OFF_END = 9.0
+HOLD_DROP, HOLD_BAR = 31.0, (-31.9, -31.6)
 X_PULL_DOWN = (-7.3, -25.265)
 X_SWITCH, VB_SWITCH, XR_SWITCH = (-7.35, -27.6), (-11.2, -27.85), (9.2, -29.5)
 WEST_VSS, VB_TAP = (-29.3, -28.9), (-8.6, -7.8)
-BLEED_SWITCH_Y, BLEED_SWITCH_X, BLEED_TIE = -30.6, (24.5, 37.4), 35.9
+BLEED_SWITCH_Y, BLEED_SWITCH_X = -30.6, (24.5, 37.4)
 BLA_HOP = (-33.45, -32.65)
 
 
@@ -530,7 +533,9 @@ def quad():
         via("m3", "m4", x0, low[1], x1, low[3])
         via("m1", "m3", high[0], high[1], high[2], high[3])
         rect("m3", high[0], high[1], high[2], VCC_BAR[1])
-    rect("m3", west - 2.5, VCC_BAR[0], VCC_VERTICAL[1], VCC_BAR[1])
+    # the loads' top is vl, which the header in if_buffer ties to vcc while mixing
+    rect("m3", west - 2.5, VCC_BAR[0], east + 4.0, VCC_BAR[1])
+    label("m3", "vl", east + 3.5, sum(VCC_BAR) / 2)
 
     # b bleed above the upper Q6 pair, fed from b's link to pair b
     x = tie_top[2] + 0.8
@@ -660,7 +665,6 @@ def pmos_bank():
                 via("m3", "m4", *BLA_VERTICAL[:1], y0 + y, BLA_VERTICAL[1], y0 + y + 0.8)
 
     rect("m4", VCC_VERTICAL[0], rows[0] - 2.4, VCC_VERTICAL[1], VCC_BAR[1])
-    via("m3", "m4", VCC_VERTICAL[0], VCC_BAR[0], VCC_VERTICAL[1], VCC_BAR[1])
     label("m4", "vcc", sum(VCC_VERTICAL) / 2, VCC_BAR[0] - 0.5)
     ib = rows[-1] + PMOS_TRACKS[-1]["ib"]
     rect("m4", IB_VERTICAL[0], rows[-1] + 5.55, IB_VERTICAL[1], ib + 0.8)
@@ -769,18 +773,20 @@ def xr_pull_down():
     onto_off_line((x, pad[1], x + 0.26, pad[3]))
 
 
-def bleed_pull_downs():
-    """Long-channel pull-downs of bla and blb in one row, sources on a shared tie that stacks down to the
-    vb capacitor's vss plate; bla hops under the replica's vss bar onto its Metal4 line."""
+def bleed_holds():
+    """Holds of bla and blb in one row, sources on a shared strap that leaves on Metal2 as the hold pin;
+    bla hops under the replica's vss bar onto its Metal4 line."""
     drain_a, source_a, gate_a = switch("xmpda", BLEED_SWITCH_X[0], BLEED_SWITCH_Y)
     source_b, drain_b, gate_b = switch("xmpdb", BLEED_SWITCH_X[1], BLEED_SWITCH_Y)
     bottom, top = BLEED_SWITCH_Y, BLEED_SWITCH_Y + 0.5
 
-    # shared source and tie
-    place(device("ptap1", w="0.78u", l="1.5u"), BLEED_TIE, bottom - 0.5)
+    # shared source, down to the hold bar and east to the edge
     rect("m1", source_a[0], bottom, source_b[2], top)
-    via("m1", "m5", BLEED_TIE, bottom - 0.5, BLEED_TIE + 0.78, top + 0.5)
-    rect("m5", BLEED_TIE, CVB_TOP + 0.5, BLEED_TIE + 0.78, top + 0.5)
+    x = HOLD_DROP
+    via("m1", "m2", x, bottom, x + 0.6, top)
+    rect("m2", x, HOLD_BAR[0], x + 0.6, top)
+    rect("m2", x, HOLD_BAR[0], EDGE_EAST, HOLD_BAR[1])
+    label("m2", "hold", EDGE_EAST - 0.4, sum(HOLD_BAR) / 2)
 
     # bla: west under the replica's vss bar, then up its line
     x = BLEED_SWITCH_X[0]
@@ -796,17 +802,20 @@ def bleed_pull_downs():
     via("m1", "m5", x, bottom, x + 0.6, top)
     rect("m5", x, bottom, BLB_VERTICAL[1], top)
 
+    # gates on the off_ab line, which runs east to the edge
     for gate in (gate_a, gate_b):
         onto_off_line(gate_contact(gate, (gate[0] + gate[2]) / 2, -1))
-    return gate_b
+    start = (gate_a[0] + gate_a[2]) / 2 - 0.15
+    rect("m2", start, OFF_LINE[0], EDGE_EAST, OFF_LINE[1])
+    label("m2", "off_ab", EDGE_EAST - 0.4, sum(OFF_LINE) / 2)
 
 
 def power_down():
     x_pull_down()
     vb_pull_down()
     xr_pull_down()
-    gate = bleed_pull_downs()
-    rect("m2", EDGE_WEST, OFF_LINE[0], (gate[0] + gate[2]) / 2 + 0.15, OFF_LINE[1])
+    bleed_holds()
+    rect("m2", EDGE_WEST, OFF_LINE[0], OFF_END, OFF_LINE[1])
     label("m2", "off", EDGE_WEST + 0.4, sum(OFF_LINE) / 2)
 
 

@@ -1,4 +1,4 @@
-.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc vss
+.subckt bias_ptat ib_rf ib_lo ib_if ib_cm vbl vqb vl vif ib_seq on off on_if off_if on_lo soft vcc vss
 
 * core mirror
 xmp1 pgate pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=2 as=3p ad=3p ps=20.6u pd=20.6u ; 20 uA a unit, long channel for a steady ratio
@@ -81,13 +81,6 @@ xrbot tap vss vss rppd w=1e-6 l=101.3e-6 ; 26.4 kohm
 * temperature slope of vqb: q1 keeps more vce at 125 c and q4 less at -40 c
 xqinj tap refb einj vss npn13G2 Nx=1 selft=0 ; 18 uA ptat
 xreinj einj vss vss rppd w=1e-6 l=45e-6 ; 11.8 kohm
-* until the lo stage of the wake-up, a second injection holds vqb about 0.14 V higher, so the quad
-* keeps its vce in hand while its current is small and the if load drop not yet built up. it is a
-* copy of the vbe current, so the lift is smallest hot, where q4 has the least room. its switch is
-* in the emitter, so the collector never stands open while the device conducts.
-xqlift tap ctatb elift vss npn13G2 Nx=1 selft=0 ; 5 uA at 27 c
-xrelift elift lift vss rppd w=1e-6 l=181e-6 ; 47 kohm
-xmlift lift lift_on vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; a few hundred ohm against 47 kohm
 * the well of xmshunt is tied to v2. on vcc its back bias adds about 0.5 V to vsg,
 * which saturates xqsense at 3.6 V and 125 c.
 xmshunt vss shunt_gate v2 v2 sg13_hv_pmos w=100u l=0.5u ng=10 m=1 as=30p ad=30p ps=200.6u pd=200.6u ; up to 2 mA at vsg below 1.4 V
@@ -98,9 +91,36 @@ xrlink drive shunt_gate vss rsil w=1e-6 l=0.5e-6 ; 12 ohm
 * vqb divider
 * the series switch cuts the divider in power-down; its 10 ohm is taken off xrvcc
 xmdiv_off top off vcc vcc sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=60p ad=60p ps=400.6u pd=400.6u
-xrvcc top vqb vss rppd w=4e-6 l=9.48e-6 ; 652 ohm, with the switch the 668 ohm that puts the source impedance near 250 ohm
-xrv2 vqb v2 vss rppd w=4e-6 l=6.07e-6 ; 410 ohm, a vcc slope of 0.38 holds q4 near 1.47 V at 3.6 V and -40 c
-xcvqb vqb vss cap_cmim w=80e-6 l=80e-6 ; 10 pF decoupling
+xrvcc top vqr vss rppd w=4e-6 l=9.48e-6 ; 652 ohm, with the switch the 668 ohm that puts the source impedance near 250 ohm
+xrv2 vqr v2 vss rppd w=4e-6 l=6.07e-6 ; 410 ohm, a vcc slope of 0.38 holds q4 near 1.47 V at 3.6 V and -40 c
+
+* the regulated level reaches the quad bases only once the if stage is on, because the rf stage's
+* current must stand first. until then vqb, and a and b with it, sit at a third of vcc
+xmvqb vqb off_if vqr vcc sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=60p ad=60p ps=400.6u pd=400.6u ; 13 ohm at 2.8 V
+* split like the divider's slope, so that a fast supply edge leaves vqb near its hold level
+xcvqb vqb vss cap_cmim w=66e-6 l=66e-6 ; 7 pF
+xcvqb_vcc vcc vqb cap_cmim w=43e-6 l=43e-6 ; 3 pF
+
+* hold levels: vqb at a third of vcc for the quad bases and, through the core's switches, a and b;
+* vl, the if loads' top, at half of vcc; vif, the if followers' outputs, at 0.7. the quad and q1
+* then share the supply with no current, and the if followers keep their vce and reverse vbe small.
+* 1.5 uA at 3.6 V, since the ladder stays on in power-down. the capacitors hold the same shares
+* on a fast supply edge, which the ladder is far too slow to follow
+xrladder1 vcc vif vss rhigh w=0.5e-6 l=225e-6 ; 0.72 Mohm
+xrladder2 vif vl vss rhigh w=0.5e-6 l=150e-6 ; 0.48 Mohm
+xrladder3 vl vqb vss rhigh w=0.5e-6 l=127.5e-6 ; 0.41 Mohm
+xrladder4 vqb vss vss rhigh w=0.5e-6 l=247.5e-6 ; 0.79 Mohm
+xcvif vcc vif cap_cmim w=26e-6 l=26e-6 ; 1 pF against the follower outputs behind their sense resistors
+xcvl vl vss cap_cmim w=26e-6 l=26e-6 ; 1 pF against the header's drain and the if nodes
+* while the bias runs and the if stage is off, a stiff copy of the vqb level takes vqb down from the
+* regulated level at shut-down in about 20 ns, before the bias goes, and holds it while the rf stage's
+* current rises at wake-up. 0.4 mA at 3.6 V, drawn in those two stages alone
+xmhold_top hold_top off hold_if vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+xmhold_if hold_if on_if vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
+xrhold_top hold_top hold vss rppd w=1e-6 l=23e-6 ; 6 kohm
+xrhold_bottom hold hold_bottom vss rppd w=1e-6 l=11.5e-6 ; 3 kohm
+xmhold_bottom hold_bottom on vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmhold vqb off_if hold vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
 
 * bias line of the sequencer, 20 uA once the core runs
 xmseq ib_seq pgate vcc vcc sg13_hv_pmos w=10u l=3u ng=1 m=1 as=3p ad=3p ps=20.6u pd=20.6u
@@ -114,8 +134,6 @@ xmoff_base2 base2 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p 
 xmoff_refb refb off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmoff_ctatb ctatb off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmoff_drive drive off vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* 10 pF of vqb down in about 10 ns, ahead of the weak pull-downs of a and b
-xmoff_vqb vqb off vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
 
 * bias lines held at vcc until their stage of the wake-up
 xmoff_ib_lo ib_lo on_lo vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1 as=2.4p ad=1.4p ps=12.4u pd=7.4u
@@ -130,8 +148,13 @@ xmsoft_vbl vbl soft vcc vcc sg13_hv_pmos w=10u l=1u ng=1 m=1 as=3p ad=3p ps=20.6
 cw_start start vss 2f
 cw_sense_c sense_c vss 2f
 cw_top top vss 2f
-cw_lift lift vss 2f
-cw_elift elift vss 2f
+cw_vqr vqr vss 2f
+cw_vif vif vss 2f
+cw_vl vl vss 2f
+cw_hold hold vss 2f
+cw_hold_top hold_top vss 2f
+cw_hold_if hold_if vss 2f
+cw_hold_bottom hold_bottom vss 2f
 cw_ib_rf ib_rf vss 2f
 cw_ib_lo ib_lo vss 2f
 cw_ib_if ib_if vss 2f

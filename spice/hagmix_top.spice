@@ -40,11 +40,16 @@ coff_if off_if vss 30f
 csoft soft vss 30f
 con_lo on_lo vss 30f
 coff_lo off_lo vss 30f
-clift_on lift_on vss 30f
+con_hdr on_hdr vss 30f
+con_sink on_sink vss 30f
+coff_sink off_sink vss 30f
+csinks_wait sinks_wait vss 30f
+cvl vl vss 30f
+cvif vif vss 15f
 
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb off vcc vss core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vl vqb off off_if vcc vss core
 xlo lo_in lo_pb lo_nb ib_lo off_lo vcc vss lo_balun
-xif if_p if_n out_p out_n ib_if ib_cm on_if off_if vcc vss if_buffer
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc vss bias_ptat
-xen en ib_seq on off on_if off_if soft on_lo off_lo lift_on vcc vss enable
+xif if_p if_n out_p out_n ib_if ib_cm vl vif on_if off_if on_sink off_sink on_hdr sinks_wait vcc vss if_buffer
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb vl vif ib_seq on off on_if off_if on_lo soft vcc vss bias_ptat
+xen en ib_seq sinks_wait on off on_if off_if on_hdr on_sink off_sink soft on_lo off_lo vcc vss enable
 .ends hagmix

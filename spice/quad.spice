@@ -1,6 +1,6 @@
 * hbt switching quad with loads and base bias
 
-.subckt quad a b lo_p lo_n if_p if_n vqb vcc vss
+.subckt quad a b lo_p lo_n if_p if_n vqb vl vss
 
 * switches, pair a and pair b cross-coupled
 xqa1 if_p lo_p a vss npn13G2 Nx=2
@@ -15,8 +15,8 @@ xrbn vqb lo_n vss rppd w=1e-6 l=3.58e-6
 * 1 kohm, far above the base input impedance at 77 ghz
 
 * loads
-xrlp vcc if_p vss rppd w=2e-6 l=4.65e-6
-xrln vcc if_n vss rppd w=2e-6 l=4.65e-6
-* 640 ohm, 0.45 v drop at 0.7 mA
+xrlp vl if_p vss rppd w=2e-6 l=4.65e-6
+xrln vl if_n vss rppd w=2e-6 l=4.65e-6
+* 640 ohm, 0.45 v drop at 0.7 mA. vl is vcc through the header in if_buffer while mixing
 
 .ends quad

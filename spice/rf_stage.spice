@@ -1,6 +1,6 @@
 * micromixer rf stage with diode-connected mirror branch
 
-.subckt rf_stage rf a b ib vbl off vcc vss
+.subckt rf_stage rf a b ib vbl hold off off_ab vcc vss
 
 * input and split node x
 xrin rf x vss rppd w=10e-6 l=0.6e-6
@@ -83,11 +83,11 @@ xrbla bla a vss rppd w=1e-6 l=0.9e-6
 xrblb blb b vss rppd w=1e-6 l=0.9e-6
 * 300 ohm hides the pmos drain capacitance from a and b
 
-* power-down pull-downs, gates on off
-xmpda bla off vss vss sg13_hv_nmos w=0.5e-6 l=10e-6 ng=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
-xmpdb blb off vss vss sg13_hv_nmos w=0.5e-6 l=10e-6 ng=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
-* long and weak, since they turn on while vqb still falls at shut-down: 1 ua of leakage leaves
-* a and b at 0.12 v (slow_hot), and 2 v across passes 28 ua (fast_cold)
+* power-down holds of a and b, at the quad's base level (hold), gates on off_ab
+xmpda bla off_ab hold vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
+xmpdb blb off_ab hold vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
+* a few kohm: on a fast supply edge the bleeds' drains pull a and b up with vcc, and while the rf
+* stage's first current flows with the quad still off these hold a and b near vqb
 xmpdvb vb off vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
 * 0.3 ma at 1.8 v (slow_hot) takes xcvb to 0.1 v in 12 ns
 xrpdx x xpd vss rppd w=0.5e-6 l=19.5e-6

@@ -176,7 +176,7 @@ def write_raw(path, columns):
 
 @pytest.mark.parametrize("order", [(1.2, 1.45), (1.45, 1.2)])
 def test_vce_peaks_pick_the_highest_device(tmp_path, order):
-    (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
+    (tmp_path / "vce.sp").write_text(Path("tests/cases/two_level.sp").read_text())
     time = np.linspace(0, 1e-9, 50)
     inner, outer = order
     write_raw(tmp_path / "vce.raw", {
@@ -192,7 +192,7 @@ def test_vce_peaks_pick_the_highest_device(tmp_path, order):
 
 
 def test_vce_peaks_fail_on_a_missing_node(tmp_path):
-    (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
+    (tmp_path / "vce.sp").write_text(Path("tests/cases/two_level.sp").read_text())
     time = np.linspace(0, 1e-9, 50)
     write_raw(tmp_path / "vce.raw", {"time": time, "v(vcc)": np.full_like(time, 3.3)})
     with pytest.raises(MeasureError, match="no voltage for node"):
@@ -215,7 +215,7 @@ def test_crest_at_the_record_ends_and_on_a_plateau():
 
 
 def test_vce_peaks_include_the_start_of_the_record(tmp_path):
-    (tmp_path / "run.sp").write_text(Path("tests/cases/two_level.sp").read_text())
+    (tmp_path / "vce.sp").write_text(Path("tests/cases/two_level.sp").read_text())
     time = np.arange(0, 400) * STEP
     turn_on = 0.1 * np.exp(-time / 20e-12)
     write_raw(tmp_path / "vce.raw", {

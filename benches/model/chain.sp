@@ -3,6 +3,8 @@ hagmix model comparison: conversion gain of the whole mixer in transistors at 77
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
+* the mixing operating point from the nodesets of a supply-ramp transient (hagmix.decks)
+$WARM
 
 .param vrf=0.02 vlo=0.6325
 

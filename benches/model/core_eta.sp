@@ -13,11 +13,11 @@ rlo lo_src lo_in 50
 xport rf_in rf 0 rf_port
 xroute_p lo_pb lo_p 0 lo_route
 xroute_n lo_nb lo_n 0 lo_route
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb 0 vcc 0 core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vl vqb 0 0 vcc 0 core
 xlo lo_in lo_pb lo_nb ib_lo 0 vcc 0 lo_balun
-xif if_p if_n out_p out_n ib_if ib_cm vcc 0 vcc 0 if_buffer
+xif if_p if_n out_p out_n ib_if ib_cm vl vif vcc 0 vcc 0 vcc sinks_wait vcc 0 if_buffer
 rload out_p out_n 100
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc 0 vcc vcc 0 bias_ptat
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb vl vif 0 vcc 0 vcc 0 vcc vcc vcc 0 bias_ptat
 cib_rf ib_rf 0 30f
 cvbl vbl 0 30f
 cib_cm ib_cm 0 30f

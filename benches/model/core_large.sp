@@ -9,10 +9,10 @@ vcc vcc 0 {vdd}
 vrf rf_src 0 dc 0 sin(0 {vrf} 77.5g)
 rrf rf_src rf_in 50
 xport rf_in rf 0 rf_port
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb 0 vcc 0 core
-xif if_p if_n out_p out_n ib_if ib_cm vcc 0 vcc 0 if_buffer
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vl vqb 0 0 vcc 0 core
+xif if_p if_n out_p out_n ib_if ib_cm vl vif vcc 0 vcc 0 vcc sinks_wait vcc 0 if_buffer
 rload out_p out_n 100
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc 0 vcc vcc 0 bias_ptat
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb vl vif 0 vcc 0 vcc 0 vcc vcc vcc 0 bias_ptat
 vref_lo ib_lo vcc 0
 cib_rf ib_rf 0 30f
 cvbl vbl 0 30f

@@ -8,9 +8,9 @@ hagmix model fit: output limit of the if followers, 500 MHz differential drive a
 vcc vcc 0 {vdd}
 vin_p in_p 0 dc {vif} sin({vif} {vin/2} 0.5g)
 vin_n in_n 0 dc {vif} sin({vif} {-vin/2} 0.5g)
-xif in_p in_n out_p out_n ib_if ib_cm vcc 0 vcc 0 if_buffer
+xif in_p in_n out_p out_n ib_if ib_cm vl vif vcc 0 vcc 0 vcc sinks_wait vcc 0 if_buffer
 rload out_p out_n 100
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb 0 vcc 0 vcc vcc 0 vcc vcc 0 bias_ptat
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb vl vif 0 vcc 0 vcc 0 vcc vcc vcc 0 bias_ptat
 vref_rf ib_rf vcc 0
 vref_lo ib_lo vcc 0
 cib_if ib_if 0 30f

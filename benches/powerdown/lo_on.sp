@@ -3,6 +3,8 @@ hagmix lo input return loss at 77 GHz, mixing
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
+* the mixing operating point from the nodesets of a supply-ramp transient (hagmix.decks)
+$WARM
 
 vcc vcc 0 {vdd}
 vlo lo_src 0 dc 0 ac 1

@@ -18,11 +18,11 @@ rload out_p out_n 100
 ven en_src 0 0
 ren en_src en 1k
 xport rf_in rf 0 rf_port
-xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb off vcc_core 0 core
+xcore rf a b lo_p lo_n if_p if_n ib_rf vbl vqb vl vqb off off_if vcc_core 0 core
 xlo lo_in lo_p lo_n ib_lo off_lo vcc_lo 0 lo_balun
-xif if_p if_n out_p out_n ib_if ib_cm on_if off_if vcc_if 0 if_buffer
-xbias ib_rf ib_lo ib_if ib_cm vbl vqb ib_seq on off on_if on_lo lift_on soft vcc_bias 0 bias_ptat
-xen en ib_seq on off on_if off_if soft on_lo off_lo lift_on vcc_enable 0 enable
+xif if_p if_n out_p out_n ib_if ib_cm vl vif on_if off_if on_sink off_sink on_hdr sinks_wait vcc_if 0 if_buffer
+xbias ib_rf ib_lo ib_if ib_cm vbl vqb vl vif ib_seq on off on_if off_if on_lo soft vcc_bias 0 bias_ptat
+xen en ib_seq sinks_wait on off on_if off_if on_hdr on_sink off_sink soft on_lo off_lo vcc_enable 0 enable
 
 .option $SOLVER
 

@@ -3,6 +3,8 @@ hagmix lo crest lift of every hbt at 3.6 V, lo at +3 dBm and rf at -15 dBm
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
+* the mixing operating point from the nodesets of a supply-ramp transient (hagmix.decks)
+$WARM
 
 vsup vcc 0 3.6
 ven en_src 0 1.2

@@ -16,7 +16,8 @@ xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 .control
 save nointernals
-tran 10n 20u 0 10n
+* 5 ns steps at most: at 10 ns the sequence at slow_cold stopped on a timestep at the quad
+tran 5n 20u 0 5n
 write stress_supply.raw
 .endc
 .end

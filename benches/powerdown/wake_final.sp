@@ -3,6 +3,8 @@ hagmix mixing operating point, the final state of the wake-up
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
+* the mixing operating point from the nodesets of a supply-ramp transient (hagmix.decks)
+$WARM
 
 vcc vcc 0 {vdd}
 ven en_src 0 1.2

@@ -3,6 +3,8 @@ hagmix sweep point: conversion gain of the whole mixer in transistors
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
+* the mixing operating point from the nodesets of a supply-ramp transient (hagmix.decks)
+$WARM
 
 .param prf=$PRF plo=0
 .param vrf={sqrt(8*50*1e-3*pwr(10,prf/10))}

@@ -3,6 +3,8 @@ hagmix sweep: rf port reflection from 76 to 81 GHz, lo off
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/enable.spice
 .include $ROOT/spice/hagmix_top.spice
+* the mixing operating point from the nodesets of a supply-ramp transient (hagmix.decks)
+$WARM
 
 vcc vcc 0 {vdd}
 vrf rf_src 0 dc 0 ac 1

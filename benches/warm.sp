@@ -1,0 +1,25 @@
+hagmix mixing state reached from a supply ramp, en high, for the operating point's first guess
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+$BLOCKS
+.include $ROOT/spice/enable.spice
+.include $ROOT/spice/hagmix_top.spice
+
+vcc vcc 0 pwl(0 0 100n {vdd})
+ven en_src 0 1.2
+ren en_src en 1k
+rlo lo_in 0 50
+rrf rf_in 0 50
+rload out_p out_n 100
+xdut rf_in lo_in out_p out_n en vcc 0 hagmix
+
+.option $SOLVER
+
+.control
+* from all nodes at zero with the supply, so no operating point is needed; the sequencer has
+* finished well before 3 us at every corner
+save vcc
+tran 5n 3u 0 5n uic
+wrnodev warm_nodes.txt
+.endc
+.end
