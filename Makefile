@@ -18,18 +18,20 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-# the three configurations run side by side, so that the power-down corner and the core's checks
-# take the cores that the macro's faults leave idle; each log is printed whole once all have ended,
-# and the target fails if any of them did
+# the core's configuration first on every core, then the macro's and the fast_hot_high one side by
+# side on one core less and one core, so that no run waits on an oversubscribed core: with all three
+# on every core at once, runs of over ten minutes came near signoff's 30-minute time-out. each log is
+# printed whole once both have ended, and the target fails if any configuration did
+CORES := $(shell nproc)
 test: extract
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs
-	@signoff run signoff/hagmix.toml > build/logs/hagmix.log 2>&1 & h=$$!; \
-	signoff run signoff/powerdown_hot.toml > build/logs/powerdown_hot.log 2>&1 & p=$$!; \
-	signoff run signoff/core.toml > build/logs/core.log 2>&1 & c=$$!; \
-	wait $$h; rh=$$?; wait $$p; rp=$$?; wait $$c; rc=$$?; \
-	cat build/logs/hagmix.log build/logs/powerdown_hot.log build/logs/core.log; \
-	echo "exit status: hagmix $$rh, powerdown_hot $$rp, core $$rc"; \
+	@signoff run signoff/core.toml > build/logs/core.log 2>&1; rc=$$?; \
+	signoff run -j $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )) signoff/hagmix.toml > build/logs/hagmix.log 2>&1 & h=$$!; \
+	signoff run -j 1 signoff/powerdown_hot.toml > build/logs/powerdown_hot.log 2>&1 & p=$$!; \
+	wait $$h; rh=$$?; wait $$p; rp=$$?; \
+	cat build/logs/core.log build/logs/hagmix.log build/logs/powerdown_hot.log; \
+	echo "exit status: core $$rc, hagmix $$rh, powerdown_hot $$rp"; \
 	test $$rh -eq 0 && test $$rp -eq 0 && test $$rc -eq 0
 
 # the nominal bench only: it fails when the simulation did not run, never on a missed row,
@@ -118,7 +120,7 @@ layout: venv
 
 # magic's extraction through the sign-off command, then one device for each multi-finger MOS
 extract: layout
-	signoff extract signoff/core.toml core
+	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core.merged.spice
 
 layout-png: layout

@@ -17,9 +17,10 @@ xdut rf_in lo_in out_p out_n en vcc 0 hagmix
 
 .control
 * from all nodes at zero with the supply, so no operating point is needed; the sequencer has
-* finished well before 3 us at every corner
+* finished well before 3 us at every corner. steps of 1 ns at most: with 5 ns the run stopped on a
+* timestep at fast_hot_high as the LO balun came on
 save vcc
-tran 5n 3u 0 5n uic
+tran 1n 3u 0 1n uic
 wrnodev warm_nodes.txt
 .endc
 .end

@@ -616,10 +616,9 @@ set at tt, from ngspice's first guess and through gmin and source stepping
 (schematic and extracted core). Either line alone converged. Every deck that
 needs that point now starts from nodesets taken at the end of a 3 us
 transient from a 100 ns supply ramp with en high (``benches/warm.sp``), which
-converged at tt, the four locked corners and fast_hot_high. The start-up
-bench's conducting case takes the same nodesets scaled by its own parameter,
-since its held case converges only without them. The vce and if_cm benches,
-plain decks before, are commands with the mixing benches for this reason.
+converged at tt, the four locked corners and fast_hot_high. The vce and
+if_cm benches, plain decks before, are commands with the mixing benches for
+this reason.
 
 A loop closed over idle followers
 ---------------------------------
@@ -679,3 +678,54 @@ A timestep at the quad on the slow supply ramp
 The 10 us supply ramp stopped at slow_cold with "timestep too small" at a
 quad device, at 6.06 us while the sequencer ran at 2.2 V, with every solver
 option set. At 5 ns steps at most instead of 10 ns it ran.
+
+The start-up bench's held case under the warm start
+---------------------------------------------------
+The start-up bench's three cases ran as one deck, and its conducting copy
+took the warm start's nodesets scaled by a deck parameter, so the held case
+had every node's nodeset at 0 V with the supply up and found no operating
+point (tt, extracted core). As a deck of its own, the held case's operating
+point, with the core's gate lines fixed by .ic, still failed at slow_cold
+and fast_cold, at fast_cold with each of 13 option sets, and the copy's
+failed at slow_hot, with the core's gate lines fixed by .ic at their tt
+values or not. The held case now starts from a transient from zero in which
+bench switches hold the gate lines until 2 us (3.2 us in all instead of 20),
+and it and the ramped case, which takes both other decks' figures, go
+through option sets that set no shunt below the decks' own 1 Tohm. The copy
+starts from the nodesets alone, with a 10 Gohm shunt, with which alone it
+converged at slow_hot: it starts conducting, so no shunt can start it, and
+with 100 Mohm its final currents moved 0.6 %.
+
+The warm start at its largest step
+----------------------------------
+At fast_hot_high the warm start's transient stopped with "timestep too
+small" at the replica follower at 0.49 us, as the LO balun came on, with
+each of its option sets; 20 kohm in the link, none, or 0.5 pF on ref changed
+nothing. At steps of 2 or 1 ns at most instead of 5 it ran (19 and 26 s
+against 14 s); it takes 1 ns. A fourth option set, reltol of 1e-5, had
+run some mismatch samples past signoff's 30 minutes and is gone. Before
+that, a mismatch sample at tt had stopped at the same device, and 20 kohm
+between the IF loop's preset link and ref let it run; but the link then held
+the followers' outputs too weakly as the header fell at shut-down, and the
+stress bench read 1.48 V at tt and 1.56 V at slow_cold (extracted core, LO
+crest included). The resistor is gone.
+
+The core's row on Magic's own extraction
+----------------------------------------
+With the drawn core redrawn, the core configuration's rf_ac bench, which
+simulated Magic's extraction with one device a finger, found no operating
+point at tt from any option set and then ran into signoff's 30-minute limit.
+The merged netlist converged at tt and slow_cold (50 s). That configuration
+now names the merged netlist, and ``make extract`` extracts through a
+configuration of its own that names none (``layout/extract.toml``), so that
+the stale-extraction failure above cannot return.
+
+A submission whose CI ran past two hours
+----------------------------------------
+The first submission of this repair did not finish its CI within 7200 s.
+Its own local runs had shown the causes, each holding a core until
+signoff's 30-minute time-out: the core's rf_ac bench on the unmerged
+extraction, warm starts at reltol 1e-5 in mixer samples, and the
+fast_hot_high stress, wake-up and LO-port benches beside the two other
+configurations. Each cause above is mended, and the clean-clone CI time is
+given in the README.

@@ -24,8 +24,8 @@ def signoff_values():
 BLOCKS = ("lo_balun", "if_buffer", "bias_ptat", "enable_input", "sequencer")
 WARM = Path("benches/warm.sp")
 # the transient that reaches the mixing state stopped on a timestep at fast_hot_high with the
-# header's reltol of 1e-3 (failure notes)
-WARM_SOLVERS = ("reltol=1e-4", "reltol=1e-4 rshunt=1e10", "reltol=1e-4 gmin=1e-11", "reltol=1e-5")
+# header's reltol of 1e-3 (failure notes); 1e-5 took past signoff's 30 minutes
+WARM_SOLVERS = ("reltol=1e-4", "reltol=1e-4 rshunt=1e10", "reltol=1e-4 gmin=1e-11")
 
 
 def block_includes(netlist):
@@ -35,10 +35,9 @@ def block_includes(netlist):
     return [f".include $ROOT/spice/{block}.spice" for block in BLOCKS if block not in defined]
 
 
-def warm_start(folder, values, scale=""):
+def warm_start(folder, values):
     """An include of .nodeset lines for the macro (xdut) at the end of a supply-ramp transient with en
-    high, written once into the run folder; returned as the line that replaces $WARM. With a scale
-    (a deck parameter), each value is multiplied by it, for a deck whose other cases start elsewhere."""
+    high, written once into the run folder; returned as the line that replaces $WARM."""
     path = Path(folder) / "warm_nodes.spice"
     if not path.is_file():
         blocks = "\n".join(block_includes(values["SIGNOFF_NETLIST"])) if values.get("SIGNOFF_NETLIST") else ""
@@ -50,23 +49,13 @@ def warm_start(folder, values, scale=""):
         if not lines:
             raise MeasureError(f"{written} holds no node of the macro")
         path.write_text(f"* from {WARM.name} with .option {solver}\n" + "\n".join(lines) + "\n")
-    if not scale:
-        return f".include {path.resolve()}"
-    scaled = path.with_name(f"warm_nodes_{scale}.spice")
-    lines = path.read_text().splitlines()
-    scaled.write_text("\n".join(re.sub(r"= (\S+)$", rf"= {{{scale}*\1}}", line) for line in lines) + "\n")
-    return f".include {scaled.resolve()}"
-
-
-# the tokens a deck may hold for the warm start, and the deck parameter each scales its values by
-WARM_TOKENS = {"WARM": "", "WARM_COPY": "copy"}
+    return f".include {path.resolve()}"
 
 
 def warm_values(text, folder, values):
-    """values with each warm-start token of the deck text filled in, where they lack it."""
-    for token, scale in WARM_TOKENS.items():
-        if re.search(rf"\${token}\b", text) and token not in values:
-            values = values | {token: warm_start(folder, values, scale)}
+    """values with the warm-start token filled in, where the deck holds it and the values lack it."""
+    if re.search(r"\$WARM\b", text) and "WARM" not in values:
+        values = values | {"WARM": warm_start(folder, values)}
     return values
 
 
@@ -75,8 +64,8 @@ def prepare(deck, folder, values):
     nodesets of warm_start unless the values bring their own."""
     text = Path(deck).read_text()
     values = warm_values(text, folder, values)
-    # longest names first, so that $WARM leaves $WARM_COPY alone; twice, since a value may hold a
-    # token of its own ($ROOT in the block includes)
+    # longest names first, so that a name leaves the longer ones that it begins alone; twice, since
+    # a value may hold a token of its own ($ROOT in the block includes)
     for _ in range(2):
         for name in sorted(values, key=len, reverse=True):
             text = text.replace(f"${name}", str(values[name]))

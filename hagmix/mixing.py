@@ -9,6 +9,7 @@ solver options left open, then run with a fixed list of option sets, in order, u
 A run that fails never falls back to a transient operating point. The options used are printed,
 then the deck's own figures and those of its post step."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -90,9 +91,49 @@ def mixing_bench(bench, post, solvers=SOLVERS, warm="$WARM"):
 # the post step's figures where the deck writes waveforms; vqb_loop and if_cm print their own
 BENCHES = {bench: mixing_bench(bench, post.FIGURES.get(bench, lambda folder: {}))
            for bench in ("mixer", "compression", "rf_ac", "vqb_loop", "vce", "if_cm")}
-# the start-up bench keeps its own shunt of 1 Tohm, which leaks far too little to start the core,
-# and takes the nodesets of the mixing state only in its conducting case (copy = 1)
-BENCHES["startup"] = mixing_bench("startup", lambda folder: {}, ("reltol=1e-4",), "$WARM_COPY")
+# the start-up decks keep their own shunt of 1 Tohm, which leaks far too little to start the core, so
+# no option set for the cases that the start-up circuit must start sets a shunt
+STARTUP_SOLVERS = (
+    "reltol=1e-4",
+    "reltol=1e-4 gmin=1e-11",
+    "reltol=1e-4 klu",
+    "reltol=1e-4 gmin=1e-10",
+    "reltol=1e-3",
+    "reltol=1e-4 klu gmin=1e-11",
+)
+# the copy starts conducting, so a shunt cannot start it; its operating point at slow_hot converged
+# only with one. 10 Gohm at most: with 100 Mohm its final currents there moved 0.6 %
+COPY_SOLVERS = ("rshunt=1e10", "klu rshunt=1e10", "reltol=1e-4 gmin=1e-11 rshunt=1e10", "reltol=1e-3 rshunt=1e10")
+COPY_FIGURES = ("copy_final_rf", "copy_final_lo", "copy_final_if", "copy_final_cm", "copy_final_drop", "copy_celsius")
+HELD_FIGURES = ("held_rf", "held_lo", "held_if", "held_cm", "held_drop")
+
+
+def startup(folder, values):
+    """The bias start-up: a copy released from a conducting state, from the nodesets of the mixing
+    state, gives the final values (startup_copy.sp); the core released from zero current with the
+    supply up is read 1 us later (startup_held.sp); the ramped case is judged against both
+    (startup.sp, with their figures as COPY_ and HELD_ tokens)."""
+    netlist = values["SIGNOFF_NETLIST"]
+    lines, tokens = [], {}
+    for deck, names, warm, solvers in (("startup_copy", COPY_FIGURES, "$WARM", COPY_SOLVERS),
+                                       ("startup_held", HELD_FIGURES, "", STARTUP_SOLVERS)):
+        solver = converge(deck, folder, values, warm, solvers)
+        lines.append(f"{deck}.sp converged with .option {solver}")
+        found = deck_figures(deck, folder)
+        for name in names:
+            if not isinstance(found.get(name), float) or not math.isfinite(found[name]):
+                raise MeasureError(f"{deck}.sp gave no value for {name}")
+            tokens[name.upper()] = found[name]
+    solver = converge("startup", folder, values | tokens, "", STARTUP_SOLVERS)
+    lines.append(f"startup.sp converged with .option {solver}")
+    return deck_figures("startup", folder), lines
+
+
+def converge(deck, folder, values, warm, solvers):
+    return decks.converge(command_deck(deck, folder, values["SIGNOFF_NETLIST"], warm), folder, values, solvers)
+
+
+BENCHES["startup"] = startup
 
 
 def main(bench):

@@ -102,9 +102,12 @@ xm_wait_p sinks_wait settled vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.6e-
 * gain at slow_hot
 xm_header vl header_gate vcc vcc sg13_hv_pmos w=1000e-6 l=0.45e-6 ng=100 as=300e-12 ad=300e-12 ps=2000.6e-6 pd=2000.6e-6
 * it turns off over some 100 ns, since the if nodes fall with it and pull the followers' emitters
-* down through their base-emitter capacitance
-xm_header_off header_gate on_hdr vcc vcc sg13_hv_pmos w=1.25e-6 l=2e-6 ng=1 as=0.375e-12 ad=0.375e-12 ps=3.1e-6 pd=3.1e-6
-xr_header header_gate header_slow vss rhigh w=0.5e-6 l=12.5e-6
+* down through their base-emitter capacitance, and no slower, since it must be off before vqb falls.
+* the off switch is sized for this header's gate: 1.25 um, as for 400 um, left it on at fast_hot_high
+* when the quad's current stopped (2.73 v on the quad), and 3.2 um let the followers reach 1.50 v at
+* slow_cold; 1.8 to 2.6 um read 1.47 to 1.48 v there and 1.42 v at fast_hot_high (stress bench)
+xm_header_off header_gate on_hdr vcc vcc sg13_hv_pmos w=2.2e-6 l=2e-6 ng=1 as=0.66e-12 ad=0.66e-12 ps=4.8e-6 pd=4.8e-6
+xr_header header_gate header_slow vss rhigh w=0.5e-6 l=5e-6
 xm_header_on header_slow on_hdr vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
 
 * power-down: sinks and loop held off, the if-node sources and the amplifier's nodes at vcc. the

@@ -124,16 +124,65 @@ def test_the_mixing_decks_take_the_warm_start_after_the_macro(tmp_path):
     assert ".include $ROOT/spice/hagmix_top.spice\n$WARM\n" in text
 
 
-def test_a_scaled_warm_start_multiplies_each_value_by_the_deck_parameter(tmp_path, monkeypatch):
-    monkeypatch.setattr(decks, "simulate", fake_warm_run([], WARM_NODES))
-    deck = tmp_path / "a.sp"
-    deck.write_text("title\n$WARM_COPY\n$WARM\n.end\n")
-    text = decks.prepare(deck, tmp_path, {}).read_text()
-    scaled = tmp_path / "warm_nodes_copy.spice"
-    assert text == f"title\n.include {scaled.resolve()}\n.include {(tmp_path / 'warm_nodes.spice').resolve()}\n.end\n"
-    assert ".nodeset v(xdut.vqb) = {copy*2.8}\n.nodeset v(xdut.xbias.v2) = {copy*2.25}\n" in scaled.read_text()
+COPY_LOG = ("copy_final_rf = 0.0001001516\ncopy_final_lo = 0.000100545\ncopy_final_if = 0.0001001517\n"
+            "copy_final_cm = 2.817038\ncopy_final_drop = 0.4829618\ncopy_celsius = 27\n")
 
 
-def test_the_startup_deck_takes_the_scaled_warm_start(tmp_path):
-    text = mixing.command_deck("startup", tmp_path, whole_netlist(tmp_path), "$WARM_COPY").read_text()
-    assert ".include $ROOT/spice/hagmix_top.spice\n$WARM_COPY\n" in text and "\n$WARM\n" not in text
+HELD_LOG = "held_rf = 0.0001\nheld_lo = 0.0001\nheld_if = 0.0001\nheld_cm = 2.8\nheld_drop = 0.48\n"
+
+
+def fake_startup_runs(runs, copy_log, held_log=HELD_LOG):
+    """ngspice in place: each deck's values are kept, the copy deck writes copy_log, the held deck
+    held_log and the ramped deck one figure."""
+    def simulate(deck, folder, values):
+        runs.append((Path(deck).name, values))
+        log = {"startup.sp": "error_ramp_pct = 0.1\n", "startup_copy.sp": copy_log, "startup_held.sp": held_log}[Path(deck).name]
+        (Path(folder) / Path(deck).with_suffix(".log").name).write_text(log)
+    return simulate
+
+
+def test_the_startup_copy_takes_the_warm_start_and_the_released_cases_none(tmp_path):
+    copy = mixing.command_deck("startup_copy", tmp_path, whole_netlist(tmp_path)).read_text()
+    assert ".include $ROOT/spice/hagmix_top.spice\n$WARM\n" in copy
+    held = mixing.command_deck("startup_held", tmp_path, whole_netlist(tmp_path), "").read_text()
+    released = mixing.command_deck("startup", tmp_path, whole_netlist(tmp_path), "").read_text()
+    assert "$WARM" not in released and "$WARM" not in held
+    assert all(f"${name.upper()}" in released for name in mixing.COPY_FIGURES + mixing.HELD_FIGURES)
+
+
+def test_the_startup_bench_gives_the_copys_figures_to_the_released_cases(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(decks, "simulate", fake_startup_runs(runs, COPY_LOG))
+    values = {"SIGNOFF_NETLIST": whole_netlist(tmp_path), "WARM": "* warm"}
+    found, lines = mixing.startup(tmp_path, values)
+    assert [name for name, _ in runs] == ["startup_copy.sp", "startup_held.sp", "startup.sp"]
+    assert runs[2][1]["COPY_FINAL_LO"] == 0.000100545 and runs[2][1]["COPY_CELSIUS"] == 27.0
+    assert runs[2][1]["HELD_DROP"] == 0.48 and "COPY_FINAL_LO" not in runs[1][1]
+    assert found == {"error_ramp_pct": 0.1}
+    assert lines == ["startup_copy.sp converged with .option rshunt=1e10", "startup_held.sp converged with .option reltol=1e-4",
+                     "startup.sp converged with .option reltol=1e-4"]
+
+
+def test_a_held_case_without_every_figure_stops_the_bench(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(decks, "simulate", fake_startup_runs(runs, COPY_LOG, HELD_LOG.replace("held_if = 0.0001\n", "")))
+    with pytest.raises(MeasureError, match="startup_held.sp gave no value for held_if"):
+        mixing.startup(tmp_path, {"SIGNOFF_NETLIST": whole_netlist(tmp_path), "WARM": "* warm"})
+    assert [name for name, _ in runs] == ["startup_copy.sp", "startup_held.sp"]
+
+
+def test_the_startup_decks_set_no_shunt_that_could_start_the_core():
+    assert not any("rshunt" in solver for solver in mixing.STARTUP_SOLVERS)
+    assert all("rshunt=1e10" in solver for solver in mixing.COPY_SOLVERS)
+    for deck in ("startup", "startup_held", "startup_copy"):
+        assert ".option reltol=1e-4 rshunt=1e12\n" in (mixing.DECKS / f"{deck}.sp").read_text()
+
+
+@pytest.mark.parametrize("copy_log", ["", COPY_LOG.replace("copy_final_drop = 0.4829618\n", ""),
+                                      COPY_LOG.replace("copy_celsius = 27", "copy_celsius = nan")])
+def test_a_startup_copy_without_every_figure_stops_the_bench(tmp_path, monkeypatch, copy_log):
+    runs = []
+    monkeypatch.setattr(decks, "simulate", fake_startup_runs(runs, copy_log))
+    with pytest.raises(MeasureError, match="startup_copy.sp gave no value"):
+        mixing.startup(tmp_path, {"SIGNOFF_NETLIST": whole_netlist(tmp_path), "WARM": "* warm"})
+    assert [name for name, _ in runs] == ["startup_copy.sp"]
