@@ -18,16 +18,16 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-# the core's configuration first on every core, then the macro's and the fast_hot_high one side by
-# side on one core less and one core, so that no run waits on an oversubscribed core: with all three
-# on every core at once, runs of over ten minutes came near signoff's 30-minute time-out. each log is
-# printed whole once both have ended, and the target fails if any configuration did
+# the core's configuration first, then the macro's on every core beside the fast_hot_high one on one
+# more: with all three on every core at once, three runs to a core, the fast_hot_high stress, wake-up
+# and lo_port runs ran into signoff's 30-minute time-out. each log is printed whole once both have
+# ended, and the target fails if any configuration did
 CORES := $(shell nproc)
 test: extract
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs
 	@signoff run signoff/core.toml > build/logs/core.log 2>&1; rc=$$?; \
-	signoff run -j $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )) signoff/hagmix.toml > build/logs/hagmix.log 2>&1 & h=$$!; \
+	signoff run -j $(CORES) signoff/hagmix.toml > build/logs/hagmix.log 2>&1 & h=$$!; \
 	signoff run -j 1 signoff/powerdown_hot.toml > build/logs/powerdown_hot.log 2>&1 & p=$$!; \
 	wait $$h; rh=$$?; wait $$p; rp=$$?; \
 	cat build/logs/core.log build/logs/hagmix.log build/logs/powerdown_hot.log; \

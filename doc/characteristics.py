@@ -70,8 +70,9 @@ def number(value, row):
 def characteristics(folder, hot=None):
     values = read_values(folder)
     if hot:
+        # the hot configuration names its copies of the specification's rows NAME_hot
         for name, found in read_values(hot).items():
-            values[name] += found
+            values[name.removesuffix("_hot")] += found
     table = []
     for row in rows_of_configuration():
         found = values.get(row["name"], [])
