@@ -1,14 +1,15 @@
-hagmix bias start-up: a copy released from a conducting state, for the final values of benches/startup.sp
+hagmix bias start-up: a copy brought to its conducting state by a kick, for the final values of benches/startup.sp
 .include ../spice/hagmix.spice
 
-* the supply at vdd from the start, and the operating point from the nodesets of the mixing state
-* (hagmix.decks), which is a conducting one. in one deck with the other two cases, those nodesets
-* scaled to zero for the held case left it without an operating point, and the gate lines fixed at
-* their tt values by .ic, as before the warm start, left the copy without one at slow_hot
-vsup vcc 0 {vdd}
+* from all nodes at zero, so no operating point is needed: the supply ramps in 100 ns, and a bench
+* current into the core's nmos gate line starts the core whatever its own start-up circuit does,
+* so that a start-up left open still reads against a conducting copy. its operating point, from the
+* nodesets of the mixing state, failed at slow_hot without a shunt and with the start-up left open
+vsup vcc 0 pwl(0 0 100n {vdd})
 ven en_src 0 1.2
 ren en_src en 1k
 xdut rf_in lo_in out_p out_n en vcc 0 hagmix
+ikick 0 xdut.xbias.ngate pwl(0 0 200n 0 210n 5u 1u 5u 1.01u 0)
 
 * idle ports
 rrf rf_in 0 50
@@ -25,10 +26,10 @@ option noinit
 
 * the bias currents are read at the drains of the output devices of bias_ptat, which stays a
 * schematic. a measure that fails leaves its line out, and the command bench then gives no
-* value to benches/startup.sp
+* value to benches/startup.sp. steps of 2 ns at most, as the sequencer needs
 save v(vcc) v(tsense) v(xdut.if_p) v(xdut.if_n)
 save @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide] @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide] @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]
-tran 10n 20u 0 10n
+tran 2n 20u 0 2n uic
 let current_rf = @n.xdut.xbias.xmcrf.nsg13_hv_nmos[ide]
 let current_lo = @n.xdut.xbias.xmclo.nsg13_hv_nmos[ide]
 let current_if = @n.xdut.xbias.xmcif.nsg13_hv_nmos[ide]

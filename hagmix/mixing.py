@@ -92,7 +92,7 @@ def mixing_bench(bench, post, solvers=SOLVERS, warm="$WARM"):
 BENCHES = {bench: mixing_bench(bench, post.FIGURES.get(bench, lambda folder: {}))
            for bench in ("mixer", "compression", "rf_ac", "vqb_loop", "vce", "if_cm")}
 # the start-up decks keep their own shunt of 1 Tohm, which leaks far too little to start the core, so
-# no option set for the cases that the start-up circuit must start sets a shunt
+# no option set here sets a shunt
 STARTUP_SOLVERS = (
     "reltol=1e-4",
     "reltol=1e-4 gmin=1e-11",
@@ -101,36 +101,31 @@ STARTUP_SOLVERS = (
     "reltol=1e-3",
     "reltol=1e-4 klu gmin=1e-11",
 )
-# the copy starts conducting, so a shunt cannot start it; its operating point at slow_hot converged
-# only with one. 10 Gohm at most: with 100 Mohm its final currents there moved 0.6 %
-COPY_SOLVERS = ("rshunt=1e10", "klu rshunt=1e10", "reltol=1e-4 gmin=1e-11 rshunt=1e10", "reltol=1e-3 rshunt=1e10")
 COPY_FIGURES = ("copy_final_rf", "copy_final_lo", "copy_final_if", "copy_final_cm", "copy_final_drop", "copy_celsius")
 HELD_FIGURES = ("held_rf", "held_lo", "held_if", "held_cm", "held_drop")
 
 
 def startup(folder, values):
-    """The bias start-up: a copy released from a conducting state, from the nodesets of the mixing
-    state, gives the final values (startup_copy.sp); the core released from zero current with the
-    supply up is read 1 us later (startup_held.sp); the ramped case is judged against both
-    (startup.sp, with their figures as COPY_ and HELD_ tokens)."""
-    netlist = values["SIGNOFF_NETLIST"]
+    """The bias start-up: a copy started by a bench kick gives the final values (startup_copy.sp); the
+    core released from zero current with the supply up is read 1 us later (startup_held.sp); the
+    ramped case is judged against both (startup.sp, with their figures as COPY_ and HELD_ tokens).
+    Each runs from all nodes at zero or from a trivial operating point, with no nodesets."""
     lines, tokens = [], {}
-    for deck, names, warm, solvers in (("startup_copy", COPY_FIGURES, "$WARM", COPY_SOLVERS),
-                                       ("startup_held", HELD_FIGURES, "", STARTUP_SOLVERS)):
-        solver = converge(deck, folder, values, warm, solvers)
+    for deck, names in (("startup_copy", COPY_FIGURES), ("startup_held", HELD_FIGURES)):
+        solver = converge(deck, folder, values)
         lines.append(f"{deck}.sp converged with .option {solver}")
         found = deck_figures(deck, folder)
         for name in names:
             if not isinstance(found.get(name), float) or not math.isfinite(found[name]):
                 raise MeasureError(f"{deck}.sp gave no value for {name}")
             tokens[name.upper()] = found[name]
-    solver = converge("startup", folder, values | tokens, "", STARTUP_SOLVERS)
+    solver = converge("startup", folder, values | tokens)
     lines.append(f"startup.sp converged with .option {solver}")
     return deck_figures("startup", folder), lines
 
 
-def converge(deck, folder, values, warm, solvers):
-    return decks.converge(command_deck(deck, folder, values["SIGNOFF_NETLIST"], warm), folder, values, solvers)
+def converge(deck, folder, values):
+    return decks.converge(command_deck(deck, folder, values["SIGNOFF_NETLIST"], ""), folder, values, STARTUP_SOLVERS)
 
 
 BENCHES["startup"] = startup

@@ -206,7 +206,7 @@ def main():
         parameters["isat"], parameters["nrf"] = core_large(folder)
         decks.converge(DECKS / "if_path_large.sp", folder, values | {"LEVELS": " ".join(IF_LEVELS)}, mixing.SOLVERS)
         parameters["vtop"], parameters["ntop"] = if_path_large(folder)
-        simulate(DECKS / "if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)})
+        decks.converge(DECKS / "if_buffer_large.sp", folder, values | {"LEVELS": " ".join(BUFFER_LEVELS)}, mixing.SOLVERS)
         parameters.update(if_buffer_large(folder))
         (folder / "model_params.spice").write_text(model_card(parameters, corner, vdd))
 

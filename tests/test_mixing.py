@@ -141,13 +141,11 @@ def fake_startup_runs(runs, copy_log, held_log=HELD_LOG):
     return simulate
 
 
-def test_the_startup_copy_takes_the_warm_start_and_the_released_cases_none(tmp_path):
-    copy = mixing.command_deck("startup_copy", tmp_path, whole_netlist(tmp_path)).read_text()
-    assert ".include $ROOT/spice/hagmix_top.spice\n$WARM\n" in copy
-    held = mixing.command_deck("startup_held", tmp_path, whole_netlist(tmp_path), "").read_text()
-    released = mixing.command_deck("startup", tmp_path, whole_netlist(tmp_path), "").read_text()
-    assert "$WARM" not in released and "$WARM" not in held
-    assert all(f"${name.upper()}" in released for name in mixing.COPY_FIGURES + mixing.HELD_FIGURES)
+def test_the_startup_decks_take_no_warm_start_and_the_ramp_takes_the_others_figures(tmp_path):
+    texts = [mixing.command_deck(deck, tmp_path, whole_netlist(tmp_path), "").read_text()
+             for deck in ("startup_copy", "startup_held", "startup")]
+    assert not any("$WARM" in text for text in texts)
+    assert all(f"${name.upper()}" in texts[2] for name in mixing.COPY_FIGURES + mixing.HELD_FIGURES)
 
 
 def test_the_startup_bench_gives_the_copys_figures_to_the_released_cases(tmp_path, monkeypatch):
@@ -159,8 +157,7 @@ def test_the_startup_bench_gives_the_copys_figures_to_the_released_cases(tmp_pat
     assert runs[2][1]["COPY_FINAL_LO"] == 0.000100545 and runs[2][1]["COPY_CELSIUS"] == 27.0
     assert runs[2][1]["HELD_DROP"] == 0.48 and "COPY_FINAL_LO" not in runs[1][1]
     assert found == {"error_ramp_pct": 0.1}
-    assert lines == ["startup_copy.sp converged with .option rshunt=1e10", "startup_held.sp converged with .option reltol=1e-4",
-                     "startup.sp converged with .option reltol=1e-4"]
+    assert lines == [f"{deck}.sp converged with .option reltol=1e-4" for deck in ("startup_copy", "startup_held", "startup")]
 
 
 def test_a_held_case_without_every_figure_stops_the_bench(tmp_path, monkeypatch):
@@ -173,7 +170,6 @@ def test_a_held_case_without_every_figure_stops_the_bench(tmp_path, monkeypatch)
 
 def test_the_startup_decks_set_no_shunt_that_could_start_the_core():
     assert not any("rshunt" in solver for solver in mixing.STARTUP_SOLVERS)
-    assert all("rshunt=1e10" in solver for solver in mixing.COPY_SOLVERS)
     for deck in ("startup", "startup_held", "startup_copy"):
         assert ".option reltol=1e-4 rshunt=1e12\n" in (mixing.DECKS / f"{deck}.sp").read_text()
 

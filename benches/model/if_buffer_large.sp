@@ -16,7 +16,12 @@ vref_lo ib_lo vcc 0
 cib_if ib_if 0 30f
 cvqb vqb 0 15f
 
+* solver options from the mixing benches' list (hagmix.mixing), tried in turn: with the follower
+* sinks a decade narrow (a planted fault), the operating point failed at slow_hot with the defaults
+.option $SOLVER
+
 .control
+$OPTRAN
 set wr_singlescale
 set wr_vecnames
 save v(in_p) v(in_n) v(out_p) v(out_n)
