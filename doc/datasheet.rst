@@ -10,7 +10,8 @@ diode-connected HBT, after Wang et al., "A Single-Ended Fully Integrated
 SiGe 77/79 GHz Receiver for Automotive Radar" (IEEE JSSC, 2008), section
 II.C. The diode keeps the mirror transistor a VBE further from avalanche and
 balances the two RF currents into the quad. Every HBT stack is partitioned so
-that no collector-emitter voltage exceeds 1.5 V at 3.6 V.
+that no collector-emitter voltage exceeds 1.5 V at 3.6 V, while mixing, in
+power-down and through the mode changes.
 
 A power-down mode, beyond the specification, switches the macro off between
 radar frames while the LO keeps running. It is controlled by ``en`` from
@@ -44,17 +45,18 @@ Block diagram
        diode-connected Q6 into pair b, every unit with its own emitter
        resistor, and bleeds that keep the quad current flat
    * - quad
-     - HBT switching quad with 640 ohm loads and base bias from vqb
+     - HBT switching quad with 640 ohm loads from vl and base bias from vqb
    * - lo_balun
      - Differential pair with a 50 ohm terminated single-ended input and
        emitter followers
    * - if_buffer
      - Emitter-follower pair into 100 ohm differential, with the IF-node
-       current sources and the common-mode loop that sets them
+       current sources, the common-mode loop that sets them and the header
+       that ties the quad's loads (vl) to vcc while mixing
    * - bias_ptat
      - PTAT current reference with start-up, degenerated output mirrors, the
-       bleeds' reference, a flat current for the common-mode reference and
-       the vqb shunt regulator
+       bleeds' reference, a flat current for the common-mode reference, the
+       vqb shunt regulator and the levels that hold the stack in power-down
 
 The core (rf_stage and quad with their resistors, capacitors and bias PMOS)
 is drawn, 80.5 um by 94.9 um. The input match inductors are outside the
@@ -82,7 +84,7 @@ Ports
    * - out_p, out_n
      - output
      - IF, DC-coupled emitter followers, for a 100 ohm differential load
-       (both at vcc in power-down)
+       (both at 0.7 of vcc in power-down)
    * - en
      - input
      - high (0.9 V or more) for mixing, low (0.3 V or less) or open for
@@ -198,13 +200,20 @@ Power-down
 ----------
 
 With ``en`` low the macro draws its leakage alone: the bias core is held off,
-its start-up is cut by a series switch, every bias line sits at its off rail,
-vqb and the RF stage's nodes a and b are pulled to vss, and the quad stands
-at vcc with its bases tied to its emitters. The LO input keeps its match.
-When ``en`` rises, the sequencer, a ramp charged by the bias core's current,
-brings the blocks up in order: the bias core, vqb and the release of a and
-b, then the IF buffer, then the RF stage's current and the bleeds over about
-100 ns, and the LO balun last. Shut-down runs backwards, the LO going first.
+its start-up is cut by a series switch and every bias line sits at its off
+rail. With no current in the stack, no resistor drops anything, so the stack
+is held at fixed shares of vcc: a header in the IF buffer cuts the quad's
+loads from vcc, and a 1.5 uA ladder in bias_ptat holds the loads' top (vl) at
+half of vcc and vqb, with the RF stage's nodes a and b, at a third. The IF
+outputs sit at 0.7 of vcc. The LO input keeps its match. When ``en`` rises,
+the sequencer, ramps charged by the bias core's current, brings the blocks
+up in order: the RF stage's current first, over some 70 ns with the quad
+still off, then vqb to its regulated level and the IF common-mode loop,
+then the header, the IF follower sinks and, once those carry 80 % of their
+current, the LO balun. Shut-down runs backwards, the LO going with ``en``
+itself. No HBT stands above 1.5 V of collector-emitter voltage in
+power-down with the LO at +3 dBm, or through the wake-up, the shut-down and
+the supply's start-up (10 us and 100 ns ramps) at 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -215,23 +224,33 @@ b, then the IF buffer, then the RF stage's current and the bleeds over about
      - Unit
      - Conditions
    * - Supply current in power-down
-     - 0.0014
-     - 0.084
+     - 0.85
+     - 2.64
      - uA
      - en at 0 V, LO and RF idle
    * - Supply current in power-down, LO at +3 dBm
-     - 0.77
-     - 2.65
+     - -4.93
+     - 5.99
      - uA
-     - mean over 77 LO periods
+     - mean over the first 77 LO periods of the tone, not the steady current
+   * - Peak VCE of every HBT in power-down, LO at +3 dBm
+     -
+     - 1.26
+     - V
+     - 3.6 V
+   * - Peak VCE of every HBT through start-up, wake-up and shut-down
+     -
+     - 1.48
+     - V
+     - 3.6 V, LO crest lift added where the LO balun conducts
    * - Wake-up: bias currents 1 us after en rises, from their final values
      -
-     - 3.65
+     - 0.80
      - %
      - quad and bleed currents, ib_lo, ib_if
    * - Shut-down: supply current 1 us after en falls
      -
-     - 0.27
+     - 2.70
      - uA
      -
    * - en rising trip point
@@ -255,21 +274,29 @@ b, then the IF buffer, then the RF stage's current and the bleeds over about
      - uA
      -
 
-Figures are over tt, slow_hot, slow_cold and fast_cold from the release run
-``signoff run signoff/hagmix.toml --release`` of 2026-12-21 on commit e948681,
-which ended SIGNOFF PASS, and fast_hot_high (ff, 3.6 V, 125 C, bcs passives
-and HBT) from ``signoff run signoff/powerdown_hot.toml`` of the same day on
-commit 5e542de, which ended SIGNOFF PASS; extracted core, other blocks
-schematic. fast_hot_high sets the largest power-down current (84 nA), the
-lowest trip points and the largest current into en. The limits are the
-project's power-down rows (``signoff/parts/powerdown.toml``).
+Figures are over tt, slow_hot, slow_cold and fast_cold from
+``signoff run signoff/hagmix.toml`` and at fast_hot_high (ff, 3.6 V, 125 C,
+bcs passives and HBT) from ``signoff run signoff/powerdown_hot.toml``, both
+in the clean-clone CI run of 2026-12-21 on commit e61d7c3, in which every
+row of both was met; extracted core, other blocks schematic. Most of the
+power-down current is the ladder that holds the stack. fast_hot_high sets
+the largest power-down current (2.64 uA), the lowest trip points and the
+largest current into en. With the LO at +3 dBm the record starts 0.2 us
+after a 1 us supply ramp, while the ladder still settles, and reads
+-4.93 uA at fast_hot_high, a reading that was not analysed further. The
+limits are the project's power-down rows (``signoff/parts/powerdown.toml``)
+and, for the peak VCE, the specification's.
 
 .. figure:: wakeup.png
 
    Wake-up at tt: the quad and bleed currents, the balun's and the IF
    buffer's reference currents against their final values, vqb and the IF
-   load drop (``make wakeup``, extracted core). The quad current overshoots
-   while the bleeds come up after the RF stage's current.
+   load drop (``make wakeup`` of 2026-12-21 on commit 1cf822f, extracted
+   core, other blocks schematic). The bleeds and the RF stage's current come
+   first, then vqb and the IF buffer's current; the quad carries its full
+   current once the header is on, and the balun's current comes last. In
+   power-down the IF nodes sit on vl, at half of vcc, below the load drop
+   of the mixing state.
 
 Behavioural model
 -----------------
@@ -301,7 +328,8 @@ quad held switched each way, eta from a transient of the core driven by the
 LO balun with the IF nodes held, R_L A and the pole from an AC run of the IF
 path, i_sat from a large-signal run of the core, v_top from a large-signal
 current injected at the IF nodes, and i_sink from a large-signal run of
-if_buffer. The parameters of the release run are:
+if_buffer. The parameters fitted in the clean-clone CI run of 2026-12-21 on
+commit e61d7c3 are:
 
 .. include:: model_parameters.inc
 

@@ -178,16 +178,17 @@ release run reads 6.99 dB, and ``signoff/pending`` lists it.
 
 The power-down lines differ from the plan's port table. ``enable`` holds the
 input detector (``enable_input``) and the sequencer, and gives ``on``,
-``off``, ``on_if``, ``off_if``, ``soft``, ``on_lo``, ``off_lo`` and
-``lift_on``; the sequencer's ramp runs on a 20 uA line ``ib_seq`` from the
-bias core. The RF stage's clamps are in bias_ptat on its lines, so the drawn
-core gains the single line ``off``. The plan's order brings the bleeds up
-after the RF stage's current; here they come up together, the bleeds
-lagging, because the full Q1 current with no bleed doubled the quad current
-that the IF-node sources had to follow. The plan does not place the LO
-balun; it comes up last and goes first, because the LO's crest lift on Q1 and
-Q4 while their current is small left no room (failure notes), and vqb is
-lifted about 0.14 V until then.
+``off``, ``on_if``, ``off_if``, ``on_hdr``, ``on_sink``, ``off_sink``,
+``soft``, ``on_lo`` and ``off_lo``; the sequencer's two ramps run on a 20 uA
+line ``ib_seq`` from the bias core, and the LO waits besides on
+``sinks_wait`` from if_buffer. The drawn core gains ``off``, ``off_ab``,
+``hold`` and ``vl``. The plan's order brings the bleeds up after the RF
+stage's current; here they come up together, the bleeds lagging, because
+the full Q1 current with no bleed doubled the quad current that the IF-node
+sources had to follow. The plan does not place the LO balun; it comes up
+last and goes first, because the LO's crest lift on Q1 and Q4 while their
+current is small left no room (failure notes). Nor does the plan hold the
+stack while it carries no current; the header and the ladder of PR4-1 do.
 
 The bias cell's output mirrors run from a degenerated copy of the core current
 with 0.2 V of emitter drop. The IF-node DC level is the difference of the
@@ -481,13 +482,10 @@ while it conducts through the supply's start-up, and a 100 ns supply step),
 and plan revision 4, which adds the power-down mode, was read against the
 built netlists. The figures in the fix column come from the release run
 ``signoff run signoff/hagmix.toml --release`` of 2026-12-20 on commit 8807b2b
-(extracted core, other blocks schematic), which met every power-down row at
-the four locked corners and ended SIGNOFF ERROR on rows of the mixing mode,
-unless they say otherwise. The release run of 2026-12-21 on commit e948681,
-which ended SIGNOFF PASS, gave the same power-down figures at those
-corners: its 68 values equal, to six digits, those of the clean-clone CI run
-of 2026-12-20 on commit 5c941f1, whose figures were those of that release
-run. The power-down rows are the
+(extracted core, other blocks schematic), unless they name another run;
+those of PR4-1 to PR4-4 come from the clean-clone CI run of 2026-12-21 on
+commit e61d7c3, after the stack was held at zero current. The power-down
+rows are the
 project's own (``signoff/parts/powerdown.toml``), run at the four locked
 corners by ``signoff/hagmix.toml`` and at fast_hot_high (ff, 3.6 V, 125 C,
 bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
@@ -523,6 +521,13 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - The wake-up order of PR4-2. The first order, with the RF stage's
        line let go by a switch, still gave the followers 2.44 V at tt.
      - ``mode_change_stress``, wake-up and shut-down in its ``wake`` record.
+   * - RM3
+     - At zero current the quad stood at 3.6 V of VCE in power-down, and Q1
+       at 2.4 V while the stack waited for its current; the benches skipped
+       tied and idle HBTs.
+     - high
+     - PR4-1 and PR4-2.
+     - ``vce_peak_powerdown``, ``vce_peak_mode_change``.
    * - PR4-1
      - In power-down a and b charge toward vcc through the off bleeds, and
        Q1 and Q4 stand near 3 V on zero-current diode references. Before the
@@ -530,35 +535,38 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
        0.50 V (tt) and 0.68 V (fast_cold), and the quad at 2.81 to 3.00 V of
        VCE with its emitters on no tie.
      - high
-     - Weak pull-downs behind the bleeds' 300 ohm resistors (0.5 um by
-       10 um, 28 uA at most with 2 V across at fast_cold), vb and xr pulled
-       down, x pulled down behind 10 kohm, vqb pulled down, and in every
-       other block each diode reference's line clamped to its off rail. a
-       and b read 1 uV (tt) to 0.7 mV (fast_hot_high) in ``signoff sim``
-       runs of the powerdown bench; no gate or base
-       floats; the quad stands at vcc with its base within 0.14 V of its
-       emitter.
-     - Rows ``pd_floating_nodes``, ``pd_untied_vce``, ``pd_tied_vbe``
-       (``powerdown`` bench: operating point and the LO run); the fault
-       ``ab_pulldowns_missing.patch``.
+     - With no current in the stack no resistor drops anything, so it is
+       held at fixed shares of vcc. A header in if_buffer cuts the quad's
+       loads from vcc; a 1.5 uA ladder in bias_ptat holds the loads' top
+       (vl) at half of vcc and vqb, with a and b on it through 2 um holds,
+       at a third; the IF outputs sit at 0.7 of vcc; MIM capacitors split in
+       the same shares hold the levels on a fast supply edge. Each diode
+       reference's line is clamped to its off rail, and no gate or base
+       floats. Every HBT, tied or not, at most 1.26 V with the LO at
+       +3 dBm (fast_cold) in the clean-clone CI run of 2026-12-21 on commit
+       e61d7c3.
+     - Rows ``vce_peak_powerdown``, ``pd_floating_nodes``,
+       ``pd_untied_vce``, ``pd_tied_vbe`` (``powerdown`` bench: operating
+       point and the LO run); the fault ``ab_holds_at_vss.patch``.
    * - PR4-2
      - At wake-up the quad current arrives before the IF-node sources take
        their share, and Q1 may conduct with a still high.
      - high
-     - One ramp of the sequencer, charged by the bias core's current, sets
-       the order: bias core, vqb and the release of a and b first, then
-       if_buffer, then the RF stage's current and the bleeds let go over
-       about 100 ns by clamps on a slow node, then the LO balun over some
-       20 ns. vqb stands about 0.14 V higher until the RF stage's current is
-       half up, so the quad keeps its VCE while its current is small, and is
-       back down some 50 ns before the LO lifts Q1 and Q4.
-       Shut-down runs backwards, the LO going with en itself. The same order
-       holds at the supply's start-up, because the ramp moves only once the
-       core runs. Worst VCE while conducting, with each device's LO crest
-       lift where the balun conducts: 1.39 V (tt), 1.36 V (slow_hot),
-       1.39 V (slow_cold), 1.47 V (fast_cold).
-     - ``mode_change_stress``; ``wake_bias_currents``, ``wake_vqb``,
-       ``wake_if_drop``.
+     - Two ramps of the sequencer, charged by the bias core's current, set
+       the order: the RF stage's current first, let go over some 70 ns with
+       the quad off and a and b at their hold level; then vqb to its
+       regulated level, which takes a and b with it, and the IF common-mode
+       loop, preset until the follower sinks are up; then, on the second
+       ramp, the header, the sinks and, once the sinks carry 80 % of their
+       current, the LO balun. Shut-down runs backwards, the LO going with en
+       itself and the second ramp falling at twice its rate. The same order
+       holds at the supply's start-up, because the ramps move only once the
+       core runs. Worst VCE of every HBT at any current, with each device's
+       LO crest lift where the balun conducts: 1.41 V (tt), 1.35 V
+       (slow_hot), 1.48 V (slow_cold and fast_cold), 1.42 V (fast_hot_high),
+       in the same run.
+     - ``vce_peak_mode_change``, ``mode_change_stress``;
+       ``wake_bias_currents``, ``wake_vqb``, ``wake_if_drop``.
    * - PR4-3
      - A start-up stopped by holding its sense node high draws 6.5 to 8 uA;
        diode mirrors multiply their off reference's leakage; leakage is
@@ -566,9 +574,9 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - medium
      - The start-up is stopped by a switch in series with its device, every
        mirror gate line is clamped, and the rows run at fast_hot_high too.
-       Power-down current 1.4 to 19 nA at the locked corners (enable's share
-       at most 1.2 nA) and 82 nA at fast_hot_high in a ``signoff sim`` run;
-       with the LO at +3 dBm 0.77 to 2.65 uA.
+       Power-down current 0.85 to 1.70 uA at the locked corners and 2.64 uA
+       at fast_hot_high in the same run, most of it the ladder of PR4-1
+       (enable's share at most 85 nA).
      - ``pd_supply_current``, ``pd_supply_current_lo``, ``pd_enable_current``
        with each block's share printed; the fault
        ``startup_free_in_powerdown.patch``.
@@ -577,8 +585,8 @@ bcs passives and HBT) by ``signoff/powerdown_hot.toml``.
      - medium
      - The wake-up row reads the quad and bleed currents, ib_lo and ib_if
        within 5 %, vqb within 10 mV and the IF load drop within 5 %, 1 us
-       after en rises, against the mixing operating point. Worst: 3.65 %,
-       5.1 mV and 0.75 % (slow_cold).
+       after en rises, against the mixing operating point. Worst in the
+       same run: 0.80 %, 1.2 mV and 0.12 % (slow_cold).
      - ``wake_bias_currents``, ``wake_vqb``, ``wake_if_drop``,
        ``shut_supply_current``.
    * - PR4-5
@@ -608,12 +616,13 @@ operating point there. A device's LO crest lift (from a run of the LO at
 conducts, because with the balun off the quad bases see the LO's leakage
 alone.
 
-The mixing operating point of the whole macro with the sequencer did not
-converge from ngspice's first guess in part of the corners and mismatch
-samples (failure notes). The mixer, compression, rf_ac and vqb_loop benches
-and the model's whole-mixer deck run their decks through a fixed list of
-solver options in the same way (``python3 -m hagmix.mixing``), with no
-transient fallback, and print the options used.
+The mixing operating point of the whole macro with the sequencer does not
+converge from ngspice's first guess, every line of the sequencer at 0 V
+(failure notes). Every deck that needs it starts from nodesets taken at the
+end of a 3 us transient that reaches the mixing state from a 100 ns supply
+ramp (``benches/warm.sp``), runs with no transient fallback, and tries a
+fixed list of solver options in turn if it still fails
+(``python3 -m hagmix.mixing``); the options used are printed.
 
 Crossed corners
 ---------------

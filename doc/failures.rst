@@ -687,14 +687,26 @@ had every node's nodeset at 0 V with the supply up and found no operating
 point (tt, extracted core). As a deck of its own, the held case's operating
 point, with the core's gate lines fixed by .ic, still failed at slow_cold
 and fast_cold, at fast_cold with each of 13 option sets, and the copy's
-failed at slow_hot, with the core's gate lines fixed by .ic at their tt
-values or not. The held case now starts from a transient from zero in which
-bench switches hold the gate lines until 2 us (3.2 us in all instead of 20),
-and it and the ramped case, which takes both other decks' figures, go
-through option sets that set no shunt below the decks' own 1 Tohm. The copy
-starts from the nodesets alone, with a 10 Gohm shunt, with which alone it
-converged at slow_hot: it starts conducting, so no shunt can start it, and
-with 100 Mohm its final currents moved 0.6 %.
+failed at slow_hot, with its gate lines fixed at their tt values or not.
+The held case now starts from a transient from zero in which bench switches
+hold the gate lines until 2 us (3.2 us in all instead of 20), and it and the
+ramped case, which takes both other decks' figures, go through option sets
+that set no shunt below the decks' own 1 Tohm. The copy then converged from
+the nodesets with a 10 Gohm shunt, but with the start-up device left open
+(the planted fault) the warm start never left the zero-current state, and
+the copy found no operating point at three corners, so the fault ended as an
+error instead of a miss (clean-clone CI run of commit e61d7c3). The copy now
+runs from zero too, with a 100 ns supply ramp and a 5 uA bench current into
+the core's NMOS gate line from 0.2 to 1 us, which starts the core whatever
+its own start-up circuit does.
+
+The followers' large-signal deck under the narrow-sink fault
+------------------------------------------------------------
+In the same CI run the model bench's large-signal deck of if_buffer, which
+ran with ngspice's defaults, lost its operating point at slow_hot with the
+follower sinks a decade narrow, and that fault too ended as an error. The
+deck now goes through the mixing benches' option sets, as the other model
+decks do, and the first of them (a 10 Gohm shunt) ran it.
 
 The warm start at its largest step
 ----------------------------------
@@ -727,5 +739,8 @@ Its own local runs had shown the causes, each holding a core until
 signoff's 30-minute time-out: the core's rf_ac bench on the unmerged
 extraction, warm starts at reltol 1e-5 in mixer samples, and the
 fast_hot_high stress, wake-up and LO-port benches beside the two other
-configurations. Each cause above is mended, and the clean-clone CI time is
-given in the README.
+configurations, three runs to a core. Each is mended above, and ``make
+test`` now runs the core's configuration first, then the macro's on every
+core beside the fast_hot_high one on one more. The clean-clone CI run of
+commit e61d7c3 then took 98 minutes on 8 cores, 79 of them the macro's
+spec check, whose 44 mixer runs take some 400 s each.
