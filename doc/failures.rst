@@ -679,6 +679,16 @@ The 10 us supply ramp stopped at slow_cold with "timestep too small" at a
 quad device, at 6.06 us while the sequencer ran at 2.2 V, with every solver
 option set. At 5 ns steps at most instead of 10 ns it ran.
 
+The header's off switch sized for a smaller header
+--------------------------------------------------
+With the header widened from 400 to 1000 um for the slow_hot gain, its
+1.25 um off switch, sized for the smaller gate, left it on at fast_hot_high
+when the quad's current stopped at shut-down, and the quad stood at 2.73 V
+(stress bench, wake record, extracted core). 3.2 um turned it off in time but
+let the IF followers reach 1.50 V at slow_cold; 1.8, 2.2 and 2.6 um read
+1.475, 1.476 and 1.485 V there and 1.42 V at fast_hot_high. The switch is
+2.2 um, and the on resistor 5 um.
+
 The start-up bench's held case under the warm start
 ---------------------------------------------------
 The start-up bench's three cases ran as one deck, and its conducting copy
