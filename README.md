@@ -170,7 +170,7 @@ drawn with three emitters) ended SIGNOFF PASS. The stretch noise estimate
 
 `.ci/run` on a clean clone with an empty HOME took 98 minutes on 8 cores
 at commit e61d7c3, where it ended with exit status 2 on the two faults
-above. The same run of commit 073d4ee, with both benches mended, met all 40 rows of the macro's configuration (spec 4915 s), and the fast_hot_high and core configurations ended SIGNOFF PASS; its fault check had not ended when this was written, so no full clean-clone pass of that commit is recorded here. The mended benches were also run alone
+above. The same run of commit 073d4ee, with both benches mended, passed in 101 minutes (exit status 0): the macro's configuration met all 40 rows (spec 4915 s) and caught all four faults (895 s), and hagmix, fast_hot_high and core each ended SIGNOFF PASS. The mended benches were also run alone
 (`signoff sim`, extracted core): the start-up bench at the four locked
 corners reads 0.02 to 0.86 % and, with the start-up device left open, 100 %
 at tt; the model bench at slow_hot reads a model input P1dB of -5.02 dBm,
