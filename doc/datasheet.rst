@@ -199,12 +199,13 @@ not follow.
 Power-down
 ----------
 
-With ``en`` low the macro draws its leakage alone: the bias core is held off,
-its start-up is cut by a series switch and every bias line sits at its off
-rail. With no current in the stack, no resistor drops anything, so the stack
-is held at fixed shares of vcc: a header in the IF buffer cuts the quad's
-loads from vcc, and a 1.5 uA ladder in bias_ptat holds the loads' top (vl) at
-half of vcc and vqb, with the RF stage's nodes a and b, at a third. The IF
+With ``en`` low the macro draws its leakage and the 1.5 uA of the ladder that
+holds the stack: the bias core is held off, its start-up is cut by a series
+switch and every bias line sits at its off rail. With no current in the
+stack, no resistor drops anything, so the stack is held at fixed shares of
+vcc: a header in the IF buffer cuts the quad's loads from vcc, and the
+ladder, in bias_ptat, holds the loads' top (vl) at half of vcc and vqb, with
+the RF stage's nodes a and b, at a third. The IF
 outputs sit at 0.7 of vcc. The LO input keeps its match. When ``en`` rises,
 the sequencer, ramps charged by the bias core's current, brings the blocks
 up in order: the RF stage's current first, over some 70 ns with the quad

@@ -21,9 +21,10 @@ as the vce, powerdown and stress benches show at every corner.
 Beyond the specification, the macro has a power-down mode for the time
 between radar frames, when the LO, shared by every channel, keeps running.
 The pin `en` comes from 1.2 V logic: high is mixing, low or open is
-power-down. In power-down every block is off and the macro draws nanoamperes
-(under 10 uA with the LO at +3 dBm at every corner, see Results), and it is
-back to its mixing bias within 1 us of `en` rising.
+power-down. In power-down every block but the ladder that holds the stack is
+off and the macro draws 0.85 to 2.64 uA (under 10 uA with the LO at +3 dBm
+at every corner, see Results); it is back to its mixing bias within 1 us of
+`en` rising.
 
 ```
                          lo_in (50 ohm, 0 dBm)
