@@ -199,14 +199,15 @@ not follow.
 Power-down
 ----------
 
-With ``en`` low the macro draws its leakage and the 1.5 uA of the ladder that
-holds the stack: the bias core is held off, its start-up is cut by a series
-switch and every bias line sits at its off rail. With no current in the
-stack, no resistor drops anything, so the stack is held at fixed shares of
-vcc: a header in the IF buffer cuts the quad's loads from vcc, and the
-ladder, in bias_ptat, holds the loads' top (vl) at half of vcc and vqb, with
-the RF stage's nodes a and b, at a third. The IF
-outputs sit at 0.7 of vcc. The LO input keeps its match. When ``en`` rises,
+With ``en`` low the macro draws its leakage and the current of the ladder
+that holds the stack (2.4 Mohm from vcc to vss, 1.5 uA at 3.6 V by the
+schematic's resistor values), most of the power-down current in the table
+below: the bias core is held off, its start-up is cut by a series switch and
+every bias line sits at its off rail. With no current in the stack, no
+resistor drops anything, so the stack is held at fixed shares of vcc: a
+header in the IF buffer cuts the quad's loads from vcc, and the ladder, in
+bias_ptat, holds the loads' top (vl) at half of vcc and vqb, with the RF
+stage's nodes a and b, at a third. The IF outputs sit at 0.7 of vcc. The LO input keeps its match. When ``en`` rises,
 the sequencer, ramps charged by the bias core's current, brings the blocks
 up in order: the RF stage's current first, over some 70 ns with the quad
 still off, then vqb to its regulated level and the IF common-mode loop,
@@ -279,8 +280,7 @@ Figures are over tt, slow_hot, slow_cold and fast_cold from
 ``signoff run signoff/hagmix.toml`` and at fast_hot_high (ff, 3.6 V, 125 C,
 bcs passives and HBT) from ``signoff run signoff/powerdown_hot.toml``, both
 in the clean-clone CI run of 2026-12-21 on commit e61d7c3, in which every
-row of both was met; extracted core, other blocks schematic. Most of the
-power-down current is the ladder that holds the stack. fast_hot_high sets
+row of both was met; extracted core, other blocks schematic. fast_hot_high sets
 the largest power-down current (2.64 uA), the lowest trip points and the
 largest current into en. With the LO at +3 dBm the record starts 0.2 us
 after a 1 us supply ramp, while the ladder still settles, and reads

@@ -22,9 +22,10 @@ Beyond the specification, the macro has a power-down mode for the time
 between radar frames, when the LO, shared by every channel, keeps running.
 The pin `en` comes from 1.2 V logic: high is mixing, low or open is
 power-down. In power-down every block but the ladder that holds the stack is
-off and the macro draws 0.85 to 2.64 uA (under 10 uA with the LO at +3 dBm
-at every corner, see Results); it is back to its mixing bias within 1 us of
-`en` rising.
+off and the macro draws 0.85 to 2.64 uA (extracted core, other blocks
+schematic, clean-clone CI run of 2026-12-21 on commit e61d7c3; under 10 uA
+with the LO at +3 dBm at every corner, see Results); it is back to its mixing
+bias within 1 us of `en` rising.
 
 ```
                          lo_in (50 ohm, 0 dBm)
@@ -171,7 +172,13 @@ drawn with three emitters) ended SIGNOFF PASS. The stretch noise estimate
 
 `.ci/run` on a clean clone with an empty HOME took 98 minutes on 8 cores
 at commit e61d7c3, where it ended with exit status 2 on the two faults
-above. The same run of commit 073d4ee, with both benches mended, passed in 101 minutes (exit status 0): the macro's configuration met all 40 rows (spec 4915 s) and caught all four faults (895 s), and hagmix, fast_hot_high and core each ended SIGNOFF PASS. The mended benches were also run alone
+above. The same run of commit 073d4ee, with both benches mended, passed in
+101 minutes (exit status 0): the macro's configuration met all 40 rows (spec
+4915 s) and caught all four faults (895 s), and hagmix, fast_hot_high and
+core each ended SIGNOFF PASS. That of commit b86ca1d (2026-12-22), which
+changes documents alone, passed in 49 minutes with the same verdicts (spec
+2350 s, faults 477 s): on the same circuits and benches the time moves by a
+factor of two from run to run. The mended benches were also run alone
 (`signoff sim`, extracted core): the start-up bench at the four locked
 corners reads 0.02 to 0.86 % and, with the start-up device left open, 100 %
 at tt; the model bench at slow_hot reads a model input P1dB of -5.02 dBm,
